@@ -1,0 +1,45 @@
+PYTHON ?= python3
+MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+CELLS = unit_n unit_p steer_n steer_p slice_n slice_p
+XSCHEM_NETLIST = xschem -n -s -q -x --rcfile xschem/xschemrc \
+	--tcl 'set top_is_subckt 1; set lvs_netlist 1; set undo_type memory'
+
+.PHONY: all install netlists layouts signoff test runtime clean
+
+all: netlists layouts
+
+install:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -e '.[test]'
+
+netlists: $(CELLS:%=build/netlist/%.spice)
+
+# xschem prints its errors only to the log, and exits 0 when a symbol is missing, leaving a comment in the netlist
+build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc
+	mkdir -p build/netlist $(HOME)/.xschem
+	$(XSCHEM_NETLIST) -l build/netlist/$*.log -o build/netlist -N $*.spice $< \
+		|| { cat build/netlist/$*.log >&2; rm -f $@; exit 1; }
+	@if grep -n 'IS MISSING' $@ >&2; then rm -f $@; exit 1; fi
+
+layouts: build/layout.done
+
+# the folder is emptied first, since Magic would load a stale cell of the same name instead of drawing it anew
+build/layout.done: $(wildcard ammonite_ramp/*.py)
+	rm -rf build/mag build/gds
+	mkdir -p build/mag build/gds
+	$(PYTHON) -m ammonite_ramp.magic build/mag/cells.tcl
+	cd build/mag && magic -dnull -noconsole -rcfile $(MAGICRC) cells.tcl > magic.log 2>&1 \
+		|| { cat magic.log >&2; exit 1; }
+	@for cell in $(CELLS); do test -s build/gds/$$cell.gds || { echo "no GDS for $$cell" >&2; cat build/mag/magic.log >&2; exit 1; }; done
+	touch $@
+
+signoff: netlists layouts
+	signoff run signoff/ramp.toml
+
+test:
+	$(PYTHON) -m pytest -q
+
+runtime:
+	$(PYTHON) -m ammonite_ramp.standin --cells 1000 --folder build/runtime
+
+clean:
+	rm -rf build

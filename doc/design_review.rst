@@ -1,0 +1,97 @@
+=============
+Design review
+=============
+
+The plan in *Architecture of the ammonite-ramp generator* was reviewed before any design work, and its findings are written up in *Design review of the ramp generator plan*.
+The reviewers worked each case by hand or with small ngspice runs of single devices and small circuits on the kit's models.
+The plan was changed for every finding, and no requirement was eased.
+The table below keeps one row per finding with the case that fails, the change made to the plan, and the test or run that must cover it.
+Headroom at ss, 85 C and 1.425 V, mismatch and area were checked in the same review and needed no change.
+
+A covering test is named with the part of the build order that brings it.
+Only the *cell bench (benches/slice.sp, this release's first step)* and the *stand-in timing (doc/runtime.rst)* exist now.
+The cell bench prints the unit current, the output impedance at several output levels (slice_n down to 0.53 V), the off-side leakage fraction, and the common-node swing when the pair switches with OUT near the top of the ramp.
+Every other test is marked as to come with its part, which is one of *hand sizing and sizing report*, *schematic benches*, *primitives and placement check*, *whole generator with carry, static, noise, supply benches*, and *corners, crossings and mc runs*.
+
+.. list-table:: Findings of the design review
+   :header-rows: 1
+   :widths: 5 9 34 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - serious
+     - With full-swing PMOS switches a dumped PMOS cell drain rests one V_SG above VSS (0.30 V at fs 85 C to 0.74 V at sf -20 C) and must be charged up to OUT (1.05 to 1.16 V) when its bit turns on. At unit code 15 to 16 near the top of the ramp this draws 5.6 fC from the 2 pF load, an undershoot of 4.5 to 7.4 LSB that takes 6.3 to 7.4 ns to come within 0.25 LSB.
+     - The PMOS switches swing between VSWP and VDD, so both switches of a pair stay saturated. The top headroom becomes 0.40 V and V_TH moves to 0.714 VDD. The rerun peaks at 0.1 to 0.3 LSB and settles in 2.8 ns.
+     - The *cell bench (benches/slice.sp, this release's first step)* prints the common-node swing of slice_p with OUT near the top. The carry staircase from code 1016 through the reset to code 16 at fs_hot_high is to come with *whole generator with carry, static, noise, supply benches*.
+   * - R2
+     - serious
+     - A step held alone for 20 ns misses the residue of earlier steps (4.72 ns alone against 5.07 ns inside the 200 MHz ramp at ss_hot_low). In it the major carry settles early (0.34 to 2.85 ns) while bit-0 steps do not, and a short between two phase outputs goes unseen when the step measured belongs to another unit.
+     - Settling is measured in one 200 MHz staircase clocked through the CK pins, each step timed from its own CK_k edge at the port against the static level of its code. Windows cover the top of the ramp after a reset, a segment carry and the major carries, and the worst step is the figure.
+     - The carry run, and the fault with two phase outputs shorted, which must make it fail. Both are to come with *whole generator with carry, static, noise, supply benches*.
+   * - R3
+     - serious
+     - The plan allowed 0.4 ns from clock to switch, but stand-in paths at L 0.35 um take 0.88 to 1.34 ns at tt and 1.18 to 1.88 ns at ss_hot_low. With about 0.7 pF on OUT beyond the 2 pF load and an R_TH of 1 kohm, settling at ss_hot_low is 5.3 to 5.5 ns, and 5.8 ns with the resistors high.
+     - R_TH is lowered to 0.8 kohm (I_LSB 600 nA), the low-swing output stage is merged into the flip-flop, the clock path is held to 1.0 ns at ss_hot_low by simulation in the sizing code, and 0.6 pF is budgeted for OUT parasitics. The staircase estimate becomes 4.2 ns at ss_hot_low and 4.7 ns with the resistors high.
+     - The settling row of the sizing report, to come with *hand sizing and sizing report*. The carry run at the CI corners, to come with *whole generator with carry, static, noise, supply benches*, and at the remaining corners, to come with *corners, crossings and mc runs*.
+   * - R4
+     - serious
+     - In the fs section pfet_01v8_lvt at L 0.35 um leaks 1 uA per device at 85 C and 1.575 V. The 76 flip-flops, their clock wires and the gate leakage take 0.77 mA where the plan allowed 80 uA, which makes 1.61 mA in all against a limit of 1.5 mA.
+     - Seven segments of 32 replace fifteen of 16, so a unit has 12 flip-flops instead of 19. The logic uses L of at least 0.5 um and minimum width off the clock path, within 200 uA at fs_hot_high taken from the kit's leakage. The estimate becomes about 1.35 mA at fs_hot_high.
+     - The supply bench over 20 ns frames at the top and the bottom of the ramp, to come with *whole generator with carry, static, noise, supply benches*. The crossing with the resistors low at 1.575 V, to come with *corners, crossings and mc runs*.
+   * - R5
+     - serious
+     - A flat netlist of 3,060 devices takes 13 s to load, 28 ms per Newton iteration and 44 iterations per simulated ns at reltol 1e-4. The planned runs then need about 100 single-thread minutes (140 at reltol 1e-5) for 3,000 devices, while CI has 60 minutes on 2 cores and the design is nearer 5,000 devices.
+     - Carry and settle share one run, supply is averaged over two 20 ns frames, glitch and PSRR run at tt only, the static bench uses fewer points, reltol is set in every bench, and CI runs 20 mismatch samples (300 with ``make mc``). A stand-in netlist of 1,000 cells is timed first, and the sizing report keeps a run-time budget.
+     - The *stand-in timing (doc/runtime.rst)*, which exists now. The run-time budget is to come with *hand sizing and sizing report*. The time CI takes is recorded in the closing note of every part.
+   * - R6
+     - serious
+     - The switch gates draw about 0.7 uA on average while ramping and about 1 pC when the ramp resets from 1020 to 0, while a replica carries 0.49 uA. With 20 pF on the rail VSWN sags 50 to 200 mV during a ramp and needs about 2 us to recover after a reset, which takes the NMOS cells out of saturation at ss 85 C.
+     - VSWN and VSWP are set by replicas and driven by buffers of some tens of uA, with decoupling sized for the reset burst.
+     - The bench of the buffers at every corner, to come with *schematic benches*. The carry staircase, which starts with a reset, to come with *whole generator with carry, static, noise, supply benches*.
+   * - R7
+     - moderate
+     - An NMOS pass device at 20 uA with its source at VREF = 0.5 V needs 1.05 to 1.19 V on its gate, and a five-transistor OTA with a PMOS input pair reaches only 0.91 to 0.97 V, so at fs_hot_high the loop saturates and the span collapses. A folded cascode has no margin at fs, -20 C and 1.425 V.
+     - A PMOS pass device feeds R_REF and is the master of the PMOS mirrors. It is regulated by a folded-cascode OTA with a PMOS input pair, whose gate range is 0.56 to 1.12 V.
+     - The bias bench at every corner and supply, including fs at -20 C and 1.425 V, holding I_REF within 1%, to come with *schematic benches*.
+   * - R8
+     - moderate
+     - The plan's INL budget carried 0.12 LSB of bow where its own formula gives 0.35 LSB at 0.5 Gohm. A cell with a W 2 um, L 0.35 um cascode switch bows 0.48 LSB at ss_hot_low and fs_hot_high and 0.73 LSB at the resistors-low crossing at 85 C, where mismatch samples reach 1.27 LSB, and a two-point conductance model reads 0.40 LSB for a bow of 0.48 LSB.
+     - The cell must reach 0.6 Gohm at the bottom of the ramp at ss_hot_low with at least 0.35 V across it. The bow is part of the INL budget, the behavioural Monte Carlo uses the cell-and-switch I(V) table, and the static bench measures the current of each line at several levels of OUT.
+     - The *cell bench (benches/slice.sp, this release's first step)* prints the output impedance of slice_n at several output levels down to 0.53 V. The INL row of the sizing report is to come with *hand sizing and sizing report*, and the static bench with *whole generator with carry, static, noise, supply benches*.
+   * - R9
+     - moderate
+     - The kit gives each on-cell with its switch 1.1 to 1.2e-25 A²/Hz, 2.8 times 4kT(2/3)gm, so 504 on-cells give 89 to 98 uV over the output pole. The load's kT/C and a 40 uV flicker allowance bring this to about 119 uV against the 120 uV limit before the OTA, R_REF and mirrors are counted, and they reach OUT with a current gain of 12 below the filter corner.
+     - The noise budget uses the kit's per-cell noise and includes the OUT parasitics. The bias chain is held to 30 uV. The noise of the load network is checked by hand against kT/C and 4kTR.
+     - The noise row of the sizing report, to come with *hand sizing and sizing report*. The noise bench at fs_hot_high and the hand check of its integration, to come with *whole generator with carry, static, noise, supply benches*.
+   * - R10
+     - minor
+     - R_TH C was given as 2.4 ns without saying that it counted 0.4 pF of parasitics, and 1.39 x 2.4 + 0.4 was written as 3.4 ns where it is 3.7 ns. The INL row added up to more than its limit, and the PMOS cell sigma is 1.56% (1.86% at sf cold) rather than 1.3%.
+     - Corrected in the plan. The sizing code recomputes every row of the budget.
+     - The sizing report, to come with *hand sizing and sizing report*.
+
+Second review
+=============
+
+A second review read the plan again and found three more cases. Nothing was simulated for it.
+Each case sets a rule for the part it concerns, and the status column tracks it.
+
+.. list-table:: Cases of the second review
+   :header-rows: 1
+   :widths: 38 14 48
+
+   * - Case
+     - Status
+     - Rule
+   * - The noise bench never loads code 510. ngspice .noise solves its own operating point and with static clocks the DC state of the flip-flops does not follow D, so the noise row can be read at another code (about 50 uV near code 0).
+     - not built yet, listed in signoff/pending
+     - Code 510 is clocked in by a transient and the node voltages are passed to .noise and .ac as .nodeset, because the psrr bench has the same fault. The bench fails unless OUT at the operating point equals the static level of code 510 within 0.25 LSB.
+   * - D has no setup or hold time, and the counter changes D on the edge that captures it. At D = 31 to 32 the binary bits can be captured new and the decoded segments old, an error of about 31 LSB for 20 ns that the 1 ns default delay of the XSPICE counters hides.
+     - not built yet, listed
+     - The counter changes D_k on the falling edge of CK_k. The ports of ramp_gen state setup and hold limits and a latency of one CK period, and the carry bench drives D at those limits.
+   * - Nothing holds the ramp at code 0 after a reset. The units reset on successive clocks in four steps of 255 LSB 5 ns apart, so code 1 is judged with about 4 LSB of reset residue left (255 x exp(-9 / 2.14) x 1.11), and code 2 with 0.4 LSB.
+     - not built yet, listed
+     - The port description states a minimum hold at code 0 in CK periods. The carry bench uses exactly that hold and scores every step from code 1 onward.

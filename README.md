@@ -1,0 +1,41 @@
+# ammonite-ramp
+
+ammonite-ramp is a Python library that writes Magic Tcl for matched analog layout on SKY130, and the shared ramp generator of a column-parallel single-slope ADC built with it. The generator has four interleaved 8-bit current-steering DAC units on quarter-phase clocks, PMOS sources for the lower bits and NMOS sources for the upper bits, summed in one resistive load. It is judged as a 10-bit converter at 200 MHz against the specification in `signoff/ramp.limits.toml`.
+
+This release holds the central cells of the generator: the NMOS and PMOS unit current sources, their differential steering switch pairs, and the slices that join one source to its pair inside a guard ring. Each cell has an xschem schematic and a layout that the library writes as Magic Tcl.
+
+## Commands
+
+Both commands do all the set-up on a fresh machine and are run from the project's root.
+
+| job | command |
+|---|---|
+| main job: build every netlist and layout, then sign off | `make install signoff` |
+| tests | `make install test` |
+
+`make install` installs the Python packages with pip. The other targets are `netlists` (xschem to `build/netlist/`), `layouts` (Magic to `build/mag/` and `build/gds/`) and `runtime` (the timed stand-in of doc/runtime.rst). Built files go to `build/` and are never committed.
+
+## Tools
+
+The project needs these tools on the PATH, with `PDK_ROOT` naming the folder of the process kits and `PDK` the kit (sky130A).
+
+| tool | use |
+|---|---|
+| signoff | the project's sign-off: DRC, LVS, extraction and the benches on the extracted netlists |
+| xschem | schematics and LVS netlists |
+| Magic | layout from the library's Tcl, and the kit's device generator |
+| Netgen, KLayout | called by signoff |
+| ngspice | benches and the library's single-device runs |
+
+Only a run of `signoff run signoff/ramp.toml` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which CI prints. The locked files in `signoff/` are copies of the team's specification and are not edited here.
+
+## Layout
+
+| path | contents |
+|---|---|
+| ammonite_ramp/ | the library: sizes (`sizing`), Magic Tcl writers (`magic`), netlist reader, single-device ngspice runs, the timed stand-in |
+| xschem/ | schematics and symbols of the cells |
+| benches/ | ngspice decks that signoff runs |
+| signoff/ | `ramp.toml`, the locked limits and corner files, and `pending` |
+| tests/ | pytest tests, with their inputs in tests/cases/ |
+| doc/ | design review table, cell bench report, simulation run time |
