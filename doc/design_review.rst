@@ -76,8 +76,11 @@ Every other test is marked as to come with its part, which is one of *hand sizin
 Second review
 =============
 
-A second review read the plan again and found three more cases. Nothing was simulated for it.
+A second review read the plan again and found three more cases, without simulating anything.
 Each case sets a rule for the part it concerns, and the status column tracks it.
+The third case was rerun for this release as an RC deck of the load network with ideal current steps (doc/studies/reset_residue.sp, R_TH 820 ohm, 2.6 pF, 1 ns from clock to current).
+It gives 4.0 LSB of residue at the deadline of code 1 and 0.23 LSB at code 2, so the case holds for the plan.
+The first two cases need the flip-flops and the decoder, which are not drawn yet, so no simulation can show them in this release.
 
 .. list-table:: Cases of the second review
    :header-rows: 1
@@ -88,10 +91,10 @@ Each case sets a rule for the part it concerns, and the status column tracks it.
      - Rule
    * - The noise bench never loads code 510. ngspice .noise solves its own operating point and with static clocks the DC state of the flip-flops does not follow D, so the noise row can be read at another code (about 50 uV near code 0).
      - not built yet, listed in signoff/pending
-     - Code 510 is clocked in by a transient and the node voltages are passed to .noise and .ac as .nodeset, because the psrr bench has the same fault. The bench fails unless OUT at the operating point equals the static level of code 510 within 0.25 LSB.
+     - Code 510 is clocked in by a transient and the node voltages are passed to .noise and .ac as .nodeset, and the psrr bench follows the same rule. The bench fails unless OUT at the operating point equals the static level of code 510 within 0.25 LSB.
    * - D has no setup or hold time, and the counter changes D on the edge that captures it. At D = 31 to 32 the binary bits can be captured new and the decoded segments old, an error of about 31 LSB for 20 ns that the 1 ns default delay of the XSPICE counters hides.
      - not built yet, listed
      - The counter changes D_k on the falling edge of CK_k. The ports of ramp_gen state setup and hold limits and a latency of one CK period, and the carry bench drives D at those limits.
    * - Nothing holds the ramp at code 0 after a reset. The units reset on successive clocks in four steps of 255 LSB 5 ns apart, so code 1 is judged with about 4 LSB of reset residue left (255 x exp(-9 / 2.14) x 1.11), and code 2 with 0.4 LSB.
-     - not built yet, listed
+     - held for the plan in an RC deck, not built yet, listed
      - The port description states a minimum hold at code 0 in CK periods. The carry bench uses exactly that hold and scores every step from code 1 onward.
