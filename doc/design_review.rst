@@ -26,7 +26,7 @@ Every other test is marked as to come with its part, which is one of *hand sizin
      - serious
      - With full-swing PMOS switches a dumped PMOS cell drain rests one V_SG above VSS (0.30 V at fs 85 C to 0.74 V at sf -20 C) and must be charged up to OUT (1.05 to 1.16 V) when its bit turns on. At unit code 15 to 16 near the top of the ramp this draws 5.6 fC from the 2 pF load, an undershoot of 4.5 to 7.4 LSB that takes 6.3 to 7.4 ns to come within 0.25 LSB.
      - The PMOS switches swing between VSWP and VDD, so both switches of a pair stay saturated. The top headroom becomes 0.40 V and V_TH moves to 0.714 VDD. The rerun peaks at 0.1 to 0.3 LSB and settles in 2.8 ns.
-     - The *cell bench (benches/slice.sp, this release's first step)* prints the common-node swing of slice_p with OUT near the top. The carry staircase from code 1016 through the reset to code 16 at fs_hot_high is to come with *whole generator with carry, static, noise, supply benches*.
+     - The *cell bench (benches/slice.sp, this release's first step)* prints the common-node swing of slice_p with OUT near the top. It reads 74 to 79 mV with mid-swing crossing drives (doc/cell_bench.rst). The carry staircase from code 1016 through the reset to code 16 at fs_hot_high is to come with *whole generator with carry, static, noise, supply benches*.
    * - R2
      - serious
      - A step held alone for 20 ns misses the residue of earlier steps (4.72 ns alone against 5.07 ns inside the 200 MHz ramp at ss_hot_low). In it the major carry settles early (0.34 to 2.85 ns) while bit-0 steps do not, and a short between two phase outputs goes unseen when the step measured belongs to another unit.
@@ -61,7 +61,7 @@ Every other test is marked as to come with its part, which is one of *hand sizin
      - moderate
      - The plan's INL budget carried 0.12 LSB of bow where its own formula gives 0.35 LSB at 0.5 Gohm. A cell with a W 2 um, L 0.35 um cascode switch bows 0.48 LSB at ss_hot_low and fs_hot_high and 0.73 LSB at the resistors-low crossing at 85 C, where mismatch samples reach 1.27 LSB, and a two-point conductance model reads 0.40 LSB for a bow of 0.48 LSB.
      - The cell must reach 0.6 Gohm at the bottom of the ramp at ss_hot_low with at least 0.35 V across it. The bow is part of the INL budget, the behavioural Monte Carlo uses the cell-and-switch I(V) table, and the static bench measures the current of each line at several levels of OUT.
-     - The *cell bench (benches/slice.sp, this release's first step)* prints the output impedance of slice_n at several output levels down to 0.53 V. The INL row of the sizing report is to come with *hand sizing and sizing report*, and the static bench with *whole generator with carry, static, noise, supply benches*.
+     - The *cell bench (benches/slice.sp, this release's first step)* prints the output impedance of slice_n at several output levels down to 0.53 V. With the first sizes it reads 0.39 Gohm at 0.53 V at ss_hot_low (doc/cell_bench.rst), which the hand sizing must raise. The INL row of the sizing report is to come with *hand sizing and sizing report*, and the static bench with *whole generator with carry, static, noise, supply benches*.
    * - R9
      - moderate
      - The kit gives each on-cell with its switch 1.1 to 1.2e-25 A²/Hz, 2.8 times 4kT(2/3)gm, so 504 on-cells give 89 to 98 uV over the output pole. The load's kT/C and a 40 uV flicker allowance bring this to about 119 uV against the 120 uV limit before the OTA, R_REF and mirrors are counted, and they reach OUT with a current gain of 12 below the filter corner.
