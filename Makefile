@@ -4,7 +4,7 @@ CELLS = unit_n unit_p steer_n steer_p slice_n slice_p
 XSCHEM_NETLIST = xschem -n -s -q -x --rcfile xschem/xschemrc \
 	--tcl 'set top_is_subckt 1; set lvs_netlist 1; set undo_type memory'
 
-.PHONY: all install netlists layouts signoff test runtime clean
+.PHONY: all install netlists layouts pictures signoff test runtime clean
 
 all: netlists layouts
 
@@ -31,6 +31,10 @@ build/layout.done: $(wildcard ammonite_ramp/*.py)
 		|| { cat magic.log >&2; exit 1; }
 	@for cell in $(CELLS); do test -s build/gds/$$cell.gds || { echo "no GDS for $$cell" >&2; cat build/mag/magic.log >&2; exit 1; }; done
 	touch $@
+
+# the pictures are committed, so that the documents show the layouts without a build
+pictures: layouts
+	$(PYTHON) -m ammonite_ramp.pictures doc/pictures build/gds/slice_n.gds build/gds/slice_p.gds
 
 signoff: netlists layouts
 	signoff run signoff/ramp.toml

@@ -20,6 +20,7 @@ METAL_INSET = 0.06
 VIA_SIZE = 0.26
 WIRE = 0.3
 CLEARANCE = 0.4
+SLICE_GAP = 0.6
 
 # gate contact row offset from the channel edge, as the kit's generator draws it
 GATE_ROW_OFFSET = {"nfet": 0.16, "pfet": 0.205}
@@ -254,7 +255,7 @@ def unit(kind, device):
     cell.label("D", "m1", source.right, port=True)
     cell.label(bias, "m1", source.gate("top"), port=True)
     cell.label(supply, "m1", tap.grown(-METAL_INSET), port=True)
-    return cell
+    return cell, {"source": source, "tap": tap}
 
 
 def steer(kind, device):
@@ -294,14 +295,13 @@ def slice_cell(kind, unit_device, switch_device):
     polarity = "n" if kind == "nfet" else "p"
     cell = Cell(f"slice_{polarity}")
     supply, bias = ("VSS", "VBN") if kind == "nfet" else ("VDD", "VBP")
-    unit_cell = unit(kind, unit_device)
+    unit_cell, unit_parts = unit(kind, unit_device)
     steer_cell, steer_parts = steer(kind, switch_device)
-    source = Placed("M1", unit_device, 0, 0)
+    source, unit_tap = unit_parts["source"], unit_parts["tap"]
 
     cell.step("unit and switch pair")
-    unit_tap_left = source.diffusion.x0 - CLEARANCE - TAP_WIDTH
-    x_steer = unit_device.l / 2 - 1.5
-    y_steer = source.extent.y1 + CLEARANCE - steer_parts["tap"].y0
+    x_steer = source.diffusion.x1 + SLICE_GAP - steer_parts["out"].diffusion.x0
+    y_steer = 0
     cell.instance(unit_cell.name, "x1", 0, 0)
     cell.instance(steer_cell.name, "x2", x_steer, y_steer)
     tail = steer_parts["tail"].moved(x_steer, y_steer)
@@ -315,20 +315,19 @@ def slice_cell(kind, unit_device, switch_device):
     cell.via(x_via, 0)
     x_tail, y_tail = tail.centre
     cell.via(x_tail, y_tail)
-    cell.paint("m2", Rect(x_via - WIRE / 2, -WIRE / 2, x_via + WIRE / 2, y_tail + WIRE / 2))
-    cell.paint("m2", Rect(x_tail - WIRE / 2, y_tail - WIRE / 2, x_via + WIRE / 2, y_tail + WIRE / 2))
+    cell.paint("m2", Rect(x_via - WIRE / 2, min(0, y_tail) - WIRE / 2, x_via + WIRE / 2, max(0, y_tail) + WIRE / 2))
+    cell.paint("m2", Rect(min(x_via, x_tail) - WIRE / 2, y_tail - WIRE / 2, max(x_via, x_tail) + WIRE / 2, y_tail + WIRE / 2))
 
     cell.step("guard ring")
-    content = Rect(unit_tap_left, source.extent.y0, max(source.outline.x1, x_via + VIA_SIZE / 2 + 0.07),
-                   max(out.extent.y1, dump.extent.y1))
+    content = Rect(unit_tap.x0, min(source.extent.y0, steer_tap.y0), max(steer_tap.x1, dump.outline.x1),
+                   max(source.extent.y1, out.extent.y1 + GATE_PAD))
     inner = content.grown(CLEARANCE)
     outer = cell.ring("n" if kind == "pfet" else "p", inner)
     if kind == "pfet":
         cell.paint("nwell", outer.grown(NWELL_BEYOND_DIFFUSION))
 
     cell.step("taps to the ring")
-    unit_tap = Rect(unit_tap_left, -1, unit_tap_left + TAP_WIDTH, 1).grown(-METAL_INSET)
-    cell.paint("m1", Rect(inner.x0 - 0.1, -bar_half(unit_device), unit_tap.x1, bar_half(unit_device)))
+    cell.paint("m1", Rect(inner.x0 - 0.1, -bar_half(unit_device), unit_tap.x1 - METAL_INSET, bar_half(unit_device)))
     strap = steer_tap.grown(-METAL_INSET)
     cell.paint("m1", Rect(strap.x1 - 0.1, strap.y0, inner.x1 + 0.1, strap.y1))
 

@@ -51,5 +51,15 @@ Layout
 
 The library places each generated device by its centre and draws wires against its own model of the generator's terminals.
 A test draws devices of four sizes with Magic and checks the model against the metal1 that the generator draws.
-The slices are drawn as instances of the unit and steering cells, and the tail runs on metal2 from the drain of the unit cell to the sources of the pair.
+The slices are drawn as instances of the unit and steering cells, with the pair beside the drain end of the unit cell, and the tail runs on metal2 from the drain of the unit cell to the sources of the pair.
 The ring is a closed band of tap diffusion with contacts, local interconnect and metal1 all the way round.
+
+.. figure:: pictures/slice_n.png
+
+   slice_n: unit_n on the left, steer_n on the right, joined on metal2, inside the substrate ring.
+
+.. figure:: pictures/slice_p.png
+
+   slice_p: unit_p and steer_p inside the well ring.
+
+The pictures are written from the built GDS by ``make pictures`` (``ammonite_ramp.pictures``) and committed so that this page shows them without a build.
