@@ -30,7 +30,7 @@ The controlled sources and the reference currents are bench elements and stand i
 Results
 =======
 
-The figures below come from the signoff run of commit b75afb7 on a clean clone, at the CI corners, on the extracted netlists.
+The figures below come from the signoff run of commit 3621461 on a clean clone, at the CI corners, on the extracted netlists.
 
 .. list-table::
    :header-rows: 1
@@ -100,18 +100,18 @@ The figures below come from the signoff run of commit b75afb7 on a clean clone, 
      - 224
    * - swing_n_mv
      - at most 50
-     - 33.0
-     - 28.3
-     - 36.9
-     - 37.2
-     - 28.8
+     - 36.0
+     - 30.6
+     - 40.7
+     - 40.9
+     - 31.1
    * - swing_p_mv
      - at most 50
-     - 77.0
-     - 79.5
-     - 75.4
-     - 74.4
-     - 75.5
+     - 84.7
+     - 86.2
+     - 83.8
+     - 87.0
+     - 78.7
 
 Findings
 ========
@@ -126,7 +126,7 @@ A sweep of the same deck at tt on the same extracted netlists, with the PMOS dra
 With 0.35 V on the cell, the 0.40 V of top headroom at 1.425 V leaves 0.05 V for the switch, which is then in triode at the top of the ramp, and slice_p's output impedance there is 11 to 62 Mohm.
 Since only 12 of the 1,020 cells are PMOS, this matters less to INL than the NMOS impedance, but the plan's claim that the PMOS cell and a saturated switch fit in 0.40 V does not hold with these sizes.
 
-The common node of slice_p swings 74 to 79 mV when its pair switches, against 50 mV for slice_n.
+The common node of slice_p swings 79 to 87 mV when its pair switches, against the target of 50 mV, and that of slice_n 31 to 41 mV.
 Both drives cross at mid-swing in this bench, which leaves both switches partly off at the crossing.
 The drive of the real switches comes with the flip-flop's low-swing output stage, whose crossing point is set there.
 
