@@ -10,7 +10,8 @@ WIDTH, HEIGHT = 1200, 600
 
 
 def picture(gds, png):
-    properties = Path(os.environ.get("PDK_ROOT", "")) / os.environ.get("PDK", "sky130A") / "libs.tech/klayout/tech/sky130A.lyp"
+    kit = os.environ.get("PDK", "sky130A")
+    properties = Path(os.environ.get("PDK_ROOT", "")) / kit / f"libs.tech/klayout/tech/{kit}.lyp"
     if not properties.is_file():
         raise FileNotFoundError(f"the kit's layer properties {properties} do not exist")
     if not Path(gds).is_file():

@@ -7,7 +7,10 @@ from pathlib import Path
 
 LIBRARY = "libs.tech/combined/sky130.lib.spice"
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
-FIGURE = re.compile(r"^(\w+) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.M)
+NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
+FIGURE = re.compile(rf"^(\w+) = {NUMBER}\s*$", re.M)
+# ngspice reads these before the deck, as the kit's own spinit asks
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
 ERROR = re.compile(r"^(?:Error|.*\berror\b|.*could not find a valid modelname).*$", re.M | re.I)
 
 
@@ -30,7 +33,7 @@ def run(deck, folder, names):
     """Run a deck in folder and return {name: value} for each name, failing on an error or a missing figure."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    (folder / ".spiceinit").write_text(SPICEINIT + "set num_threads=1\n")
     (folder / "run.sp").write_text(deck)
     try:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=600)

@@ -27,11 +27,6 @@ EDGE_SPACING = 4e-9
 EDGE_TIME = 100e-12
 CORNER = "tt"
 
-# ngspice reads these from .spiceinit before the deck, as the kit's own spinit asks
-SPICEINIT = """set ngbehavior=hsa
-set ng_nomodcheck
-"""
-
 LOAD_FIGURES = {
     "load_s": "Netlist loading time",
     "expand_s": "Subckt and Param expansion time",
@@ -58,7 +53,6 @@ VALUES = {
     "op_tail_v": ("op", r"v\(tail1\)"),
     "tran_out_v": ("tran", r"out_final"),
 }
-NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
 
 
 class StandinError(RuntimeError):
@@ -142,7 +136,7 @@ def sections(text):
 
 
 def figure(body, label, name):
-    match = re.search(rf"^{re.escape(label)}\s*=\s*{NUMBER}", body, re.MULTILINE)
+    match = re.search(rf"^{re.escape(label)}\s*=\s*{spice.NUMBER}", body, re.MULTILINE)
     if not match:
         raise StandinError(f"ngspice output has no '{label}' for {name}")
     return float(match.group(1))
@@ -160,7 +154,7 @@ def parse(text):
         for name, label in table.items():
             figures[name] = figure(found[section], label, name)
     for name, (section, label) in VALUES.items():
-        match = re.search(rf"^{label}\s*=\s*{NUMBER}", found[section], re.MULTILINE)
+        match = re.search(rf"^{label}\s*=\s*{spice.NUMBER}", found[section], re.MULTILINE)
         if not match:
             raise StandinError(f"ngspice output has no value of {label} for {name}")
         figures[name] = float(match.group(1))
@@ -189,7 +183,7 @@ def run(cells=CELLS, folder="build/runtime", step=STEP, klu=False):
     log = folder / f"{stem}.log"
     text = deck(cells, spice.library(), step, klu)
     netlist.write_text(text)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / ".spiceinit").write_text(spice.SPICEINIT)
 
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
