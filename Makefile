@@ -4,12 +4,16 @@ CELLS = unit_n unit_p steer_n steer_p slice_n slice_p
 XSCHEM_NETLIST = xschem -n -s -q -x --rcfile xschem/xschemrc \
 	--tcl 'set top_is_subckt 1; set lvs_netlist 1; set undo_type memory'
 
-.PHONY: all install netlists layouts pictures signoff test runtime clean
+.PHONY: all install sizing netlists layouts pictures signoff test runtime clean
 
 all: netlists layouts
 
 install:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -e '.[test]'
+
+# rewrites ammonite_ramp/sizing.toml and doc/sizing.rst from the kit's models, both committed
+sizing:
+	$(PYTHON) -m ammonite_ramp.sizing --folder build/sizing
 
 netlists: $(CELLS:%=build/netlist/%.spice)
 
@@ -23,7 +27,7 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) xschem
 layouts: build/layout.done
 
 # the folder is emptied first, since Magic would load a stale cell of the same name instead of drawing it anew
-build/layout.done: $(wildcard ammonite_ramp/*.py)
+build/layout.done: $(wildcard ammonite_ramp/*.py) ammonite_ramp/sizing.toml
 	rm -rf build/mag build/gds
 	mkdir -p build/mag build/gds
 	$(PYTHON) -m ammonite_ramp.magic build/mag/cells.tcl

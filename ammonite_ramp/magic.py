@@ -21,6 +21,8 @@ VIA_SIZE = 0.26
 WIRE = 0.3
 CLEARANCE = 0.4
 SLICE_GAP = 0.6
+# rule LU.2: no diffusion further than 15 um from a tap of the other type, kept with a margin
+LATCHUP_DISTANCE = 14.0
 
 # gate contact row offset from the channel edge, as the kit's generator draws it
 GATE_ROW_OFFSET = {"nfet": 0.16, "pfet": 0.205}
@@ -246,9 +248,17 @@ def unit(kind, device):
     edge = source.diffusion.x0
     half = max(device.w / 2 + 0.3, 0.6)
     tap = Rect(edge - CLEARANCE - TAP_WIDTH, -half, edge - CLEARANCE, half)
+    strip = None
+    if source.diffusion.x1 - tap.x1 > LATCHUP_DISTANCE:
+        # a long device also gets a strip below it, joined to the side tap, since its drain is out of reach
+        top = min(source.extent.y0, source.gate("bottom").y0 - GATE_PAD) - CLEARANCE
+        tap = Rect(tap.x0, top - TAP_WIDTH, tap.x1, tap.y1)
+        strip = Rect(tap.x0, top - TAP_WIDTH, source.diffusion.x1, top)
+        cell.tap("n" if kind == "pfet" else "p", strip)
     cell.tap("n" if kind == "pfet" else "p", tap)
     if kind == "pfet":
-        cell.paint("nwell", tap.grown(NWELL_BEYOND_DIFFUSION).joined(source.outline))
+        well = tap.grown(NWELL_BEYOND_DIFFUSION).joined(source.outline)
+        cell.paint("nwell", well.joined(strip.grown(NWELL_BEYOND_DIFFUSION)) if strip else well)
     cell.paint("m1", bar(source.left, tap.grown(-METAL_INSET), bar_half(device)))
 
     cell.step("ports")
@@ -319,7 +329,7 @@ def slice_cell(kind, unit_device, switch_device):
     cell.paint("m2", Rect(min(x_via, x_tail) - WIRE / 2, y_tail - WIRE / 2, max(x_via, x_tail) + WIRE / 2, y_tail + WIRE / 2))
 
     cell.step("guard ring")
-    content = Rect(unit_tap.x0, min(source.extent.y0, steer_tap.y0), max(steer_tap.x1, dump.outline.x1),
+    content = Rect(unit_tap.x0, min(source.extent.y0, steer_tap.y0, unit_tap.y0), max(steer_tap.x1, dump.outline.x1),
                    max(source.extent.y1, out.extent.y1 + GATE_PAD))
     inner = content.grown(CLEARANCE)
     outer = cell.ring("n" if kind == "pfet" else "p", inner)

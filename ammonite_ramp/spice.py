@@ -1,12 +1,17 @@
 """Short ngspice runs of single devices with the kit's models, one thread each."""
 
+import concurrent.futures
+import dataclasses
 import os
 import re
 import subprocess
+import tomllib
 from pathlib import Path
 
 LIBRARY = "libs.tech/combined/sky130.lib.spice"
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
+PASSIVES = ("typ", "low", "high")
+LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "ramp.limits.toml"
 NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
 FIGURE = re.compile(rf"^(\w+) = {NUMBER}\s*$", re.M)
 # ngspice reads these before the deck, as the kit's own spinit asks
@@ -16,6 +21,81 @@ ERROR = re.compile(r"^(?:Error|.*\berror\b|.*could not find a valid modelname).*
 
 class SpiceError(RuntimeError):
     pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str = "typ"
+
+    def __post_init__(self):
+        if self.process not in CORNERS:
+            raise SpiceError(f"corner {self.name}: process {self.process!r} is not one of {CORNERS}")
+        if self.res not in PASSIVES:
+            raise SpiceError(f"corner {self.name}: res {self.res!r} is not one of {PASSIVES}")
+        for key in ("vdd", "temp"):
+            value = getattr(self, key)
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise SpiceError(f"corner {self.name}: {key} = {value!r} is not a number")
+
+
+def corners(path=LIMITS):
+    """The corners of a limits file by name, in the file's order."""
+    try:
+        table = tomllib.loads(Path(path).read_text())
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise SpiceError(f"cannot read the corners of {path}: {error}") from error
+    found = {}
+    for entry in table.get("corner", []):
+        try:
+            corner = Corner(entry["name"], entry["process"], entry["vdd"], entry["temp"], entry.get("res", "typ"))
+        except (KeyError, TypeError) as error:
+            raise SpiceError(f"{path}: a corner lacks {error}") from error
+        found[corner.name] = corner
+    if not found:
+        raise SpiceError(f"{path} names no corner")
+    return found
+
+
+def _section(path, name):
+    text = path.read_text()
+    match = re.search(rf"^\.lib {name}[ \t]*$(.*?)^\.endl", text, re.S | re.M)
+    if not match:
+        raise SpiceError(f"{path} has no section {name}")
+    for line in match[1].split("\n"):
+        words = [word.strip("\"'") for word in line.split()]
+        if line.startswith(".lib "):
+            yield from _section(path.parent / words[1], words[2])
+        elif line.startswith(".include "):
+            yield f".include {path.parent / words[1]}"
+        elif line.startswith("."):
+            yield line
+
+
+def models(corner, mismatch=False):
+    """The lines that load the kit's models at a corner.
+
+    The kit pairs its resistor and capacitor corners with typical transistors only,
+    so the passive files are swapped into the transistor corner's section by name.
+    """
+    section = corner.process + ("_mm" if mismatch else "")
+    text = "\n".join(_section(library(), section))
+    if corner.res != "typ":
+        if "res_nom" not in text:
+            raise SpiceError(f"section {section} names no passive corner to replace")
+        text = text.replace("res_nom", f"res_{corner.res}").replace("cap_nom", f"cap_{corner.res}")
+        text = text.replace("res_typical__cap_typical", f"res_{corner.res}__cap_{corner.res}")
+    return text
+
+
+def header(corner, seed=None, options="reltol=1e-6"):
+    """Models, temperature and supply of a corner. A seed draws one mismatch sample."""
+    lines = [models(corner, seed is not None), f".option seed={seed or 1} {options}", f".temp {corner.temp:g}",
+             f".param vdd={corner.vdd:g}"]
+    return "\n".join(lines) + "\n"
 
 
 def library():
@@ -47,6 +127,13 @@ def run(deck, folder, names):
     if missing := [name for name in names if name not in found]:
         raise SpiceError(f"ngspice printed no {', '.join(missing)} in {folder}")
     return {name: found[name] for name in names}
+
+
+def run_all(jobs, workers=None):
+    """Run (deck, folder, names) jobs on separate ngspice processes, one thread each, in the order given."""
+    workers = workers or max(1, min(len(jobs), os.cpu_count() or 1))
+    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
+        return list(pool.map(lambda job: run(*job), jobs))
 
 
 def operating_point(device, vgs, vds, folder, corner="tt", temp=27):

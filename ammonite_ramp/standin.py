@@ -14,9 +14,6 @@ from ammonite_ramp import sizing, spice
 CELLS = 1000
 GROUPS = 4
 SUPPLY = 1.5
-# the lowest 10 mV step of VSWN that keeps the cell drain at 0.35 V or more at tt,
-# from a DC sweep of one cell with its bias diode and OUT held at 0.6 V (0.355 V on the drain)
-VSWN = 0.91
 R_TOP = 1.12e3
 R_BOT = 2.8e3
 LOAD = 2e-12
@@ -70,6 +67,7 @@ def deck(cells=CELLS, models="sky130.lib.spice", step=STEP, klu=False):
         raise StandinError(f"a step of {step} s does not fit a transient of {STOP} s")
     unit = sizing.devices()["unit_n"]
     switch = sizing.devices()["switch_n"]
+    vswn = sizing.load()["rails"]["switch_n_v"][CORNER]
     groups = min(GROUPS, cells)
 
     def fet(name, drain, gate, source, device):
@@ -86,7 +84,7 @@ def deck(cells=CELLS, models="sky130.lib.spice", step=STEP, klu=False):
         f"RBOT out vss {spice_number(R_BOT)}",
         f"CLOAD out vss {spice_number(LOAD)}",
         "",
-        f"IBIAS vdd vbn {spice_number(sizing.UNIT_CURRENT)}",
+        f"IBIAS vdd vbn {spice_number(sizing.unit_current())}",
         fet("XMBIAS", "vbn", "vbn", "vss", unit),
         "",
     ]
@@ -95,8 +93,8 @@ def deck(cells=CELLS, models="sky130.lib.spice", step=STEP, klu=False):
     for group in range(groups):
         delay = spice_number(FIRST_EDGE + group * EDGE_SPACING)
         edge = spice_number(EDGE_TIME)
-        lines.append(f"VSWOUT{group} swout{group} vss PULSE(0 {VSWN:g} {delay} {edge} {edge} 1e-06 2e-06)")
-        lines.append(f"VSWDUMP{group} swdump{group} vss PULSE({VSWN:g} 0 {delay} {edge} {edge} 1e-06 2e-06)")
+        lines.append(f"VSWOUT{group} swout{group} vss PULSE(0 {vswn:g} {delay} {edge} {edge} 1e-06 2e-06)")
+        lines.append(f"VSWDUMP{group} swdump{group} vss PULSE({vswn:g} 0 {delay} {edge} {edge} 1e-06 2e-06)")
     lines.append("")
 
     for cell in range(1, cells + 1):
@@ -169,7 +167,7 @@ def parse(text):
 
 def check_swing(figures, cells):
     """Refuses a run in which OUT did not step, since its timing would not be that of switching cells."""
-    expected = cells * sizing.UNIT_CURRENT * R_TOP * R_BOT / (R_TOP + R_BOT)
+    expected = cells * sizing.unit_current() * R_TOP * R_BOT / (R_TOP + R_BOT)
     swing = figures["op_out_v"] - figures["tran_out_v"]
     if swing < 0.5 * expected:
         raise StandinError(f"OUT moved {swing:.4g} V in the transient instead of about {expected:.4g} V")

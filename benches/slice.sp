@@ -1,9 +1,9 @@
 slice cell bench: unit current, output impedance, off-side leakage and common-node swing
 
 .param vdd=1.5
-.param unit_current=600n
+.param unit_current=606.5n
 .param cell_n=0.35
-.param cell_p=0.35
+.param cell_p=0.27
 .param ramp_top={0.714*vdd+0.006}
 
 vdd vdd 0 {vdd}

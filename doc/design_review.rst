@@ -9,7 +9,8 @@ The table below keeps one row per finding with the case that fails, the change m
 Headroom at ss, 85 C and 1.425 V, mismatch and area were checked in the same review and needed no change.
 
 A covering test is named with the part of the build order that brings it.
-Only the *cell bench (benches/slice.sp, this release's first step)* and the *stand-in timing (doc/runtime.rst)* exist now.
+The *cell bench (benches/slice.sp, this release's first step)*, the *stand-in timing (doc/runtime.rst)* and the *hand sizing (doc/sizing.rst)* exist now.
+The hand sizing's tests are in ``tests/test_sizing_run.py``, which reruns the whole sizing and checks each budget, and ``tests/test_sizing.py``, which checks its parts against hand calculations and second runs.
 The cell bench prints the unit current, the output impedance at several output levels (slice_n down to 0.53 V), the off-side leakage fraction, and the common-node swing when the pair switches with OUT near the top of the ramp.
 Every other test is marked as to come with its part, which is one of *hand sizing and sizing report*, *schematic benches*, *primitives and placement check*, *whole generator with carry, static, noise, supply benches*, and *corners, crossings and mc runs*.
 
@@ -26,7 +27,7 @@ Every other test is marked as to come with its part, which is one of *hand sizin
      - serious
      - With full-swing PMOS switches a dumped PMOS cell drain rests one V_SG above VSS (0.30 V at fs 85 C to 0.74 V at sf -20 C) and must be charged up to OUT (1.05 to 1.16 V) when its bit turns on. At unit code 15 to 16 near the top of the ramp this draws 5.6 fC from the 2 pF load, an undershoot of 4.5 to 7.4 LSB that takes 6.3 to 7.4 ns to come within 0.25 LSB.
      - The PMOS switches swing between VSWP and VDD, so both switches of a pair stay saturated. The top headroom becomes 0.40 V and V_TH moves to 0.714 VDD. The rerun peaks at 0.1 to 0.3 LSB and settles in 2.8 ns.
-     - The *cell bench (benches/slice.sp, this release's first step)* prints the common-node swing of slice_p with OUT near the top. It reads 79 to 87 mV with mid-swing crossing drives (doc/cell_bench.rst). The carry staircase from code 1016 through the reset to code 16 at fs_hot_high is to come with *whole generator with carry, static, noise, supply benches*.
+     - The *cell bench (benches/slice.sp, this release's first step)* prints the common-node swing of slice_p with OUT near the top. It reads 79 to 87 mV with mid-swing crossing drives (doc/cell_bench.rst). The hand sizing keeps both PMOS switches saturated at the top of the ramp at every corner and crossing, ``test_r11_both_polarities_saturated_at_both_ends``. The carry staircase from code 1016 through the reset to code 16 at fs_hot_high is to come with *whole generator with carry, static, noise, supply benches*.
    * - R2
      - serious
      - A step held alone for 20 ns misses the residue of earlier steps (4.72 ns alone against 5.07 ns inside the 200 MHz ramp at ss_hot_low). In it the major carry settles early (0.34 to 2.85 ns) while bit-0 steps do not, and a short between two phase outputs goes unseen when the step measured belongs to another unit.
@@ -36,17 +37,17 @@ Every other test is marked as to come with its part, which is one of *hand sizin
      - serious
      - The plan allowed 0.4 ns from clock to switch, but stand-in paths at L 0.35 um take 0.88 to 1.34 ns at tt and 1.18 to 1.88 ns at ss_hot_low. With about 0.7 pF on OUT beyond the 2 pF load and an R_TH of 1 kohm, settling at ss_hot_low is 5.3 to 5.5 ns, and 5.8 ns with the resistors high.
      - R_TH is lowered to 0.8 kohm (I_LSB 600 nA), the low-swing output stage is merged into the flip-flop, the clock path is held to 1.0 ns at ss_hot_low by simulation in the sizing code, and 0.6 pF is budgeted for OUT parasitics. The staircase estimate becomes 4.2 ns at ss_hot_low and 4.7 ns with the resistors high.
-     - The settling row of the sizing report, to come with *hand sizing and sizing report*. The carry run at the CI corners, to come with *whole generator with carry, static, noise, supply benches*, and at the remaining corners, to come with *corners, crossings and mc runs*.
+     - The settling and clock path rows of doc/sizing.rst, ``test_r3_settling_within_the_staircase_at_every_corner`` and ``test_r3_clock_path_at_ss_hot_low``. The carry run at the CI corners, to come with *whole generator with carry, static, noise, supply benches*, and at the remaining corners, to come with *corners, crossings and mc runs*.
    * - R4
      - serious
      - In the fs section pfet_01v8_lvt at L 0.35 um leaks 1 uA per device at 85 C and 1.575 V. The 76 flip-flops, their clock wires and the gate leakage take 0.77 mA where the plan allowed 80 uA, which makes 1.61 mA in all against a limit of 1.5 mA.
      - Seven segments of 32 replace fifteen of 16, so a unit has 12 flip-flops instead of 19. The logic uses L of at least 0.5 um and minimum width off the clock path, within 200 uA at fs_hot_high taken from the kit's leakage. The estimate becomes about 1.35 mA at fs_hot_high.
-     - The supply bench over 20 ns frames at the top and the bottom of the ramp, to come with *whole generator with carry, static, noise, supply benches*. The crossing with the resistors low at 1.575 V, to come with *corners, crossings and mc runs*.
+     - The supply and logic current rows of doc/sizing.rst, over the CI corners and the crossings, ``test_r4_supply_current`` and ``test_r4_logic_current_at_fs_hot_high``. The supply bench over 20 ns frames at the top and the bottom of the ramp, to come with *whole generator with carry, static, noise, supply benches*. The crossing with the resistors low at 1.575 V on the generator, to come with *corners, crossings and mc runs*.
    * - R5
      - serious
      - A flat netlist of 3,060 devices takes 13 s to load, 28 ms per Newton iteration and 44 iterations per simulated ns at reltol 1e-4. The planned runs then need about 100 single-thread minutes (140 at reltol 1e-5) for 3,000 devices, while CI has 60 minutes on 2 cores and the design is nearer 5,000 devices.
      - Carry and settle share one run, supply is averaged over two 20 ns frames, glitch and PSRR run at tt only, the static bench uses fewer points, reltol is set in every bench, and CI runs 20 mismatch samples (300 with ``make mc``). A stand-in netlist of 1,000 cells is timed first, and the sizing report keeps a run-time budget.
-     - The *stand-in timing (doc/runtime.rst)*, which exists now. The run-time budget is to come with *hand sizing and sizing report*. The time CI takes is recorded in the closing note of every part.
+     - The *stand-in timing (doc/runtime.rst)* and the run-time budget of doc/sizing.rst, ``test_runtime_budget``. The time CI takes is recorded in the closing note of every part.
    * - R6
      - serious
      - The switch gates draw about 0.7 uA on average while ramping and about 1 pC when the ramp resets from 1020 to 0, while a replica carries 0.49 uA. With 20 pF on the rail VSWN sags 50 to 200 mV during a ramp and needs about 2 us to recover after a reset, which takes the NMOS cells out of saturation at ss 85 C.
@@ -61,17 +62,22 @@ Every other test is marked as to come with its part, which is one of *hand sizin
      - moderate
      - The plan's INL budget carried 0.12 LSB of bow where its own formula gives 0.35 LSB at 0.5 Gohm. A cell with a W 2 um, L 0.35 um cascode switch bows 0.48 LSB at ss_hot_low and fs_hot_high and 0.73 LSB at the resistors-low crossing at 85 C, where mismatch samples reach 1.27 LSB, and a two-point conductance model reads 0.40 LSB for a bow of 0.48 LSB.
      - The cell must reach 0.6 Gohm at the bottom of the ramp at ss_hot_low with at least 0.35 V across it. The bow is part of the INL budget, the behavioural Monte Carlo uses the cell-and-switch I(V) table, and the static bench measures the current of each line at several levels of OUT.
-     - The *cell bench (benches/slice.sp, this release's first step)* prints the output impedance of slice_n at several output levels down to 0.53 V. With the first sizes it reads 0.39 Gohm at 0.53 V at ss_hot_low (doc/cell_bench.rst), which the hand sizing must raise. The INL row of the sizing report is to come with *hand sizing and sizing report*, and the static bench with *whole generator with carry, static, noise, supply benches*.
+     - The *cell bench (benches/slice.sp, this release's first step)* prints the output impedance of slice_n at several output levels down to 0.53 V (doc/cell_bench.rst). The hand sizing chooses the NMOS cell and switch for 0.6 Gohm at the bottom at ss_hot_low and feeds the I(V) tables into the behavioural Monte Carlo, ``test_r8_output_impedance_at_the_bottom``, ``test_r8_inl_yield_with_the_bow`` and ``test_impedance_just_short_of_the_target_refuses_the_cell``. The static bench is to come with *whole generator with carry, static, noise, supply benches*.
    * - R9
      - moderate
      - The kit gives each on-cell with its switch 1.1 to 1.2e-25 A²/Hz, 2.8 times 4kT(2/3)gm, so 504 on-cells give 89 to 98 uV over the output pole. The load's kT/C and a 40 uV flicker allowance bring this to about 119 uV against the 120 uV limit before the OTA, R_REF and mirrors are counted, and they reach OUT with a current gain of 12 below the filter corner.
      - The noise budget uses the kit's per-cell noise and includes the OUT parasitics. The bias chain is held to 30 uV. The noise of the load network is checked by hand against kT/C and 4kTR.
-     - The noise row of the sizing report, to come with *hand sizing and sizing report*. The noise bench at fs_hot_high and the hand check of its integration, to come with *whole generator with carry, static, noise, supply benches*.
+     - The noise rows of doc/sizing.rst with the kit's per-cell noise and the bias chain, ``test_r9_noise_and_its_bias_share`` and ``test_r9_cell_noise_is_the_kits_not_the_textbooks``. The integration is checked against kT/C and 4kTR by hand on the load alone, ``test_load_noise_against_kt_over_c`` and ``test_load_noise_in_the_band_by_hand``. The noise bench at fs_hot_high, to come with *whole generator with carry, static, noise, supply benches*.
    * - R10
      - minor
      - R_TH C was given as 2.4 ns without saying that it counted 0.4 pF of parasitics, and 1.39 x 2.4 + 0.4 was written as 3.4 ns where it is 3.7 ns. The INL row added up to more than its limit, and the PMOS cell sigma is 1.56% (1.86% at sf cold) rather than 1.3%.
      - Corrected in the plan. The sizing code recomputes every row of the budget.
-     - The sizing report, to come with *hand sizing and sizing report*.
+     - doc/sizing.rst, which ``test_committed_report_is_fresh`` holds equal to a fresh run, and ``test_staircase_settling_by_hand`` for the settling arithmetic.
+   * - R11
+     - moderate
+     - The plan's PMOS cell of W 3 um and L 9 um needs 0.31 to 0.37 V across it, so the 0.40 V of top headroom leaves its switch 0.03 to 0.09 V and in triode at the top of the ramp. The NMOS cell of W 1 um and L 12 um needs 0.26 to 0.31 V of its 0.35 V.
+     - The 12 PMOS cells carry only the two lowest bits and are sized for headroom at a W/L of 4 (W 8 um, L 2 um in the review), with the PMOS switch in weak inversion. The NMOS cell keeps a low gm/Id for noise.
+     - The headroom rows of doc/sizing.rst at every corner and crossing, ``test_r11_both_polarities_saturated_at_both_ends`` and ``test_headroom_just_short_fails``. The cell bench prints slice_p's current and output impedance at the top of the ramp.
 
 Second review
 =============

@@ -14,10 +14,10 @@ The stand-in
    * - element
      - count
      - connection
-   * - unit nfet (unit_n, W 1 um, L 12 um)
+   * - unit nfet (unit_n of the sizing table)
      - N
      - drain on the cell's own tail node, gate VBN, source and body VSS
-   * - OUT switch (switch_n, W 2 um, L 0.35 um)
+   * - OUT switch (switch_n of the sizing table)
      - N
      - drain OUT, gate from the group's OUT pulse source, source on the tail
    * - dump switch (switch_n)
@@ -25,7 +25,7 @@ The stand-in
      - drain VDD, gate from the group's dump pulse source, source on the tail
    * - bias diode (unit_n)
      - 1
-     - drain and gate VBN, fed by 600 nA from VDD
+     - drain and gate VBN, fed by the unit current of the sizing table from VDD
    * - load
      - 3
      - 1.12 kohm from VDD to OUT, 2.8 kohm from OUT to VSS, 2 pF from OUT to VSS
@@ -37,7 +37,8 @@ The deck includes the kit's models with ``.lib $PDK_ROOT/sky130A/libs.tech/combi
 
 At the operating point all cells are steered to the dump and OUT sits at V_TH = 1.071 V. The four groups steer their cells to OUT at 2, 6, 10 and 14 ns with 100 ps edges, so OUT steps down four times.
 
-VSWN is 0.91 V. It was chosen with a DC sweep of one cell with its bias diode at tt, with OUT held at 0.6 V and VSWN swept in 10 mV steps. 0.91 V is the lowest step that keeps the cell drain at 0.35 V or more (0.355 V, and 0.352 to 0.362 V for OUT from 0.5 to 1.1 V).
+The figures below were taken with the plan's first sizes (unit W 1 um, L 12 um, switch W 2 um, L 0.35 um) and a VSWN of 0.91 V, the lowest 10 mV step that kept the cell drain at 0.35 V or more at tt in a DC sweep of one cell with its bias diode.
+The stand-in now reads its sizes, its unit current and VSWN at tt from the sizing table (doc/sizing.rst), so a rerun uses the hand-sized cells (unit W 1.5 um, L 16 um, switch W 1 um, L 0.5 um). It has the same count of devices and nodes, and it was not rerun for this document.
 
 Running it
 ----------

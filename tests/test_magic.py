@@ -11,7 +11,7 @@ MAGICRC = Path(os.environ.get("PDK_ROOT", "")) / os.environ.get("PDK", "sky130A"
 
 
 def table(**changes):
-    entries = {name: dict(entry) for name, entry in sizing.DEVICES.items()}
+    entries = {name: dict(entry) for name, entry in sizing.entries().items()}
     for name, entry in changes.items():
         entries[name] = entry
     return entries
@@ -91,3 +91,12 @@ def test_terminal_model_matches_the_kit_generator(tmp_path, kind, w, l):
     instance = next(box.cell("probe").each_inst())
     assert instance.bbox().center().x * dbu == pytest.approx(1.5, abs=0.006)
     assert instance.bbox().center().y * dbu == pytest.approx(-2.0, abs=0.006)
+
+
+@pytest.mark.parametrize("length, strips", [(12.0, 1), (16.0, 2)])
+def test_long_unit_gets_a_second_tap_within_latch_up_reach(length, strips):
+    devices = sizing.devices(table(unit_n={"kind": "nfet", "w": 1.5, "l": length}))
+    cell, parts = magic.unit("nfet", devices["unit_n"])
+    assert cell.tcl().count("paint psd") == strips
+    reach = parts["source"].diffusion.x1 - parts["tap"].x1
+    assert (reach > magic.LATCHUP_DISTANCE) is (strips == 2)

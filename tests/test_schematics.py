@@ -88,7 +88,7 @@ def test_sizes(netlists, cell):
         assert transistors == {PREFIX + name for name in sizing.SCHEMATIC_DEVICES[cell]}, f"{cell} in {source}.spice"
         for name, entry in sizing.SCHEMATIC_DEVICES[cell].items():
             device = subcircuit.devices[PREFIX + name]
-            size = sizing.DEVICES[entry]
+            size = sizing.entries()[entry]
             assert device.model == sizing.MODELS[size["kind"]], f"{name} of {cell} in {source}.spice"
             assert device.number("w") == size["w"], f"W of {name} of {cell} in {source}.spice"
             assert device.number("l") == size["l"], f"L of {name} of {cell} in {source}.spice"

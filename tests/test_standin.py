@@ -72,7 +72,7 @@ def test_output_without_a_step_of_out_fails():
 
 def test_swing_just_either_side_of_half_the_expected_step():
     figures = standin.parse((CASES / "standin_good.out").read_text())
-    expected = 3 * sizing.UNIT_CURRENT * standin.R_TOP * standin.R_BOT / (standin.R_TOP + standin.R_BOT)
+    expected = 3 * sizing.unit_current() * standin.R_TOP * standin.R_BOT / (standin.R_TOP + standin.R_BOT)
     figures["tran_out_v"] = figures["op_out_v"] - 0.501 * expected
     standin.check_swing(figures, 3)
     figures["tran_out_v"] = figures["op_out_v"] - 0.499 * expected

@@ -30,7 +30,7 @@ def test_unit_current_against_gm_over_id(tmp_path):
     # exponential from gm/Id, which holds in weak and moderate inversion where this cell sits
     expected = below["id_a"] * math.exp(efficiency * STEP)
     assert figures["i_n_na"] * 1e-9 == pytest.approx(expected, rel=0.1)
-    assert figures["i_n_na"] * 1e-9 == pytest.approx(sizing.UNIT_CURRENT, rel=0.1)
+    assert figures["i_n_na"] * 1e-9 == pytest.approx(sizing.unit_current(), rel=0.1)
 
 
 def test_operating_point_refuses_a_corner_it_does_not_know(tmp_path):

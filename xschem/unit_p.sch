@@ -9,8 +9,8 @@ N 340 -200 380 -200 {lab=VBP}
 N 420 -270 420 -230 {lab=VDD}
 N 420 -200 460 -200 {lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -200 0 0 {name=M1
-W=3
-L=9
+W=16
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
