@@ -32,12 +32,15 @@ PMOS_LINE = "bit1"
 FIRST_CODE = 24
 WINDOW = 16
 
+# The PMOS lengths between 0.35 and 0.5 um trade the clock path at ss_hot_low against the leakage at fs_hot_high,
+# where an off lvt PMOS of L 0.35 um leaks about 0.5 uA per um of width.
 SIZES = {
+    # both stages are skewed towards the edges that follow a rising pin, the only edge that captures
     "clock_buffer": {
-        "first_n": {"kind": "nfet", "w": 4.0, "l": 0.35},
-        "first_p": {"kind": "pfet", "w": 2.0, "l": 0.5},
-        "second_n": {"kind": "nfet", "w": 1.5, "l": 0.35},
-        "second_p": {"kind": "pfet", "w": 4.0, "l": 0.5},
+        "first_n": {"kind": "nfet", "w": 5.0, "l": 0.35},
+        "first_p": {"kind": "pfet", "w": 3.0, "l": 0.35},
+        "second_n": {"kind": "nfet", "w": 2.0, "l": 0.35},
+        "second_p": {"kind": "pfet", "w": 6.0, "l": 0.4},
     },
     "master": {
         "input_n": {"kind": "nfet", "w": 0.42, "l": 0.5},
@@ -55,9 +58,9 @@ SIZES = {
         "keep_n": {"kind": "nfet", "w": 0.42, "l": 1.0},
         "keep_p": {"kind": "pfet", "w": 0.42, "l": 1.0},
         "invert_n": {"kind": "nfet", "w": 1.0, "l": 0.35},
-        "invert_p": {"kind": "pfet", "w": 1.0, "l": 0.5},
+        "invert_p": {"kind": "pfet", "w": 1.0, "l": 0.4},
         "buffer_n": {"kind": "nfet", "w": 1.0, "l": 0.35},
-        "buffer_p": {"kind": "pfet", "w": 3.0, "l": 0.5},
+        "buffer_p": {"kind": "pfet", "w": 2.0, "l": 0.4},
         "boost_n": {"kind": "nfet", "w": 6.0, "l": 0.35},
         "level_p": {"kind": "pfet", "w": 1.5, "l": 0.35},
         "park_n": {"kind": "nfet", "w": 1.5, "l": 0.35},
@@ -68,8 +71,8 @@ SIZES = {
         "keep_n": {"kind": "nfet", "w": 0.42, "l": 1.0},
         "keep_p": {"kind": "pfet", "w": 0.42, "l": 1.0},
         "invert_n": {"kind": "nfet", "w": 1.0, "l": 0.35},
-        "invert_p": {"kind": "pfet", "w": 0.42, "l": 0.5},
-        "boost_p": {"kind": "pfet", "w": 3.0, "l": 0.5},
+        "invert_p": {"kind": "pfet", "w": 0.42, "l": 0.45},
+        "boost_p": {"kind": "pfet", "w": 3.0, "l": 0.45},
         "level_n": {"kind": "nfet", "w": 1.0, "l": 0.35},
         "park_p": {"kind": "pfet", "w": 1.0, "l": 0.5},
     },

@@ -630,9 +630,14 @@ def main(argv=None):
     from . import sizing_report
 
     try:
-        sizing_report.write(compute(arguments.folder), arguments.table, arguments.report)
+        results = compute(arguments.folder)
+        sizing_report.write(results, arguments.table, arguments.report)
     except (SizingError, ValueError, RuntimeError) as error:
         sys.exit(f"sizing: {error}")
+
+    # a budget that does not close is a row of signoff/pending, not a failed run
+    for budget in budgets(results):
+        print(budget)
 
 
 def write_atomically(path, text):

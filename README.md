@@ -13,7 +13,7 @@ Both commands do all the set-up on a fresh machine and are run from the project'
 | main job: build every netlist and layout, then sign off | `make install signoff` |
 | tests | `make install test` |
 
-`make install` installs the Python packages with pip (NumPy, and pytest and the KLayout module for the tests). The other targets are `sizing` (rewrites the sizing table and report, both committed, in about a minute), `netlists` (xschem to `build/netlist/`), `layouts` (Magic to `build/mag/` and `build/gds/`) and `runtime` (the timed stand-in of doc/runtime.rst). Built files go to `build/` and are never committed. The tests rerun the sizing and fail when the committed table or report differs from the fresh run.
+`make install` installs the Python packages with pip (NumPy, and pytest and the KLayout module for the tests). The other targets are `sizing` (rewrites the sizing table and report, both committed, in 15 single-thread minutes, about 3 minutes on 8 cores), `netlists` (xschem to `build/netlist/`), `layouts` (Magic to `build/mag/` and `build/gds/`) and `runtime` (the timed stand-in of doc/runtime.rst). Built files go to `build/` and are never committed. The tests rerun the sizing and fail when the committed table or report differs from the fresh run.
 
 ## Tools
 
