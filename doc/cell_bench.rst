@@ -9,8 +9,8 @@ Their bounds are the plan's design targets where the plan gives one, and the pro
 Set-up
 ======
 
-The bench feeds 600 nA into a diode-connected unit_n and a diode-connected unit_p to make VBN and VBP.
-VSWN and VSWP come from a replica of a unit cell and its steering cell, closed by a controlled source that holds the NMOS cell drain at 0.35 V and the PMOS cell drain at 0.35 V below VDD.
+The bench feeds the unit current of the sizing table, 606.5 nA, into a diode-connected unit_n and a diode-connected unit_p to make VBN and VBP.
+VSWN and VSWP come from a replica of a unit cell and its steering cell, closed by a controlled source that holds the NMOS cell drain at 0.35 V and the PMOS cell drain at 0.27 V below VDD, the drain targets of the sizing table.
 The controlled sources and the reference currents are bench elements and stand in for the bias block, which is not built yet.
 
 .. list-table::
@@ -30,7 +30,8 @@ The controlled sources and the reference currents are bench elements and stand i
 Results
 =======
 
-The figures below come from the signoff run of commit 3621461 on a clean clone, at the CI corners, on the extracted netlists.
+The figures below come from the signoff run of commit 7bc2f9f on a clean clone, at the CI corners, on the extracted netlists.
+The cells have the sizes of the sizing table (doc/sizing.rst): unit_n W 1.5 um, L 16 um with an NMOS switch of W 1 um, L 0.5 um, and unit_p W 16 um, L 4 um with a PMOS switch of W 1 um, L 0.35 um.
 
 .. list-table::
    :header-rows: 1
@@ -44,90 +45,93 @@ The figures below come from the signoff run of commit 3621461 on a clean clone, 
      - fs_hot_high
    * - i_n_na
      - 540 to 660
-     - 586.6
-     - 585.5
-     - 586.5
-     - 586.7
-     - 585.6
+     - 594.3
+     - 594.1
+     - 593.9
+     - 594.2
+     - 593.9
    * - i_p_na
      - 540 to 660
-     - 578.9
-     - 571.0
-     - 582.7
-     - 581.9
-     - 568.9
+     - 588.1
+     - 588.1
+     - 588.2
+     - 577.6
+     - 592.5
    * - zout_n_530mv_gohm
      - at least 0.6
-     - 0.619
-     - 0.394
-     - 0.740
-     - 0.752
-     - 0.404
+     - 0.940
+     - 0.621
+     - 1.113
+     - 1.103
+     - 0.647
    * - zout_n_1020mv_gohm
      - printed
-     - 1.148
-     - 0.803
-     - 1.291
-     - 1.317
-     - 0.814
+     - 2.083
+     - 1.617
+     - 2.205
+     - 2.207
+     - 1.644
    * - zout_p_530mv_gohm
      - printed
-     - 0.129
-     - 0.098
-     - 0.167
-     - 0.202
-     - 0.070
+     - 0.186
+     - 0.171
+     - 0.204
+     - 0.197
+     - 0.090
    * - zout_p_1020mv_gohm
      - printed
-     - 0.034
-     - 0.011
-     - 0.062
-     - 0.033
-     - 0.025
+     - 0.077
+     - 0.046
+     - 0.098
+     - 0.069
+     - 0.035
    * - leak_n_ppm
      - at most 1000
      - 1.7
-     - 3.4
+     - 2.6
      - 1.7
      - 1.7
-     - 3.4
+     - 2.6
    * - leak_p_ppm
      - at most 1000
-     - 1.7
-     - 1.8
-     - 1.8
+     - 1.9
+     - 3.0
+     - 1.9
      - 1.5
-     - 224
+     - 2243.6
    * - swing_n_mv
      - at most 50
-     - 36.0
-     - 30.6
-     - 40.7
-     - 40.9
-     - 31.1
+     - 28.9
+     - 23.4
+     - 34.0
+     - 34.0
+     - 23.8
    * - swing_p_mv
      - at most 50
-     - 84.7
-     - 86.2
-     - 83.8
-     - 87.0
-     - 78.7
+     - 64.2
+     - 62.8
+     - 64.9
+     - 62.7
+     - 62.8
 
 Findings
 ========
 
-The first sizes miss three targets, and the hand sizing has to close them.
+The sized cells meet the unit current, the output impedance and the slice_n targets, and miss two targets of slice_p, which are listed in signoff/pending.
 
-The output impedance of slice_n at the bottom of the ramp is 0.39 Gohm at ss_hot_low, against the 0.6 Gohm that the bow of the INL budget assumes (design review R8).
-With 0.35 V on the cell, the switch has only 0.18 V across it at 0.53 V, where its intrinsic gain is low, and the impedance doubles by 1.02 V, where the switch has 0.67 V.
+The output impedance of slice_n at the bottom of the ramp is 0.621 Gohm at ss_hot_low, against the 0.6 Gohm that the bow of the INL budget assumes (design review R8).
+The first sizes, unit_n W 1 um, L 12 um with a switch of W 2 um, L 0.35 um, gave 0.394 Gohm there.
+The sizing computation predicts 0.647 Gohm for the same point from single-device runs without the extracted wiring.
 
-The PMOS unit cell of W 3 um and L 9 um needs about 0.35 V across it to hold its current within 4% of the reference.
-A sweep of the same deck at tt on the same extracted netlists, with the PMOS drain held 0.25 V, 0.30 V and 0.40 V below VDD, gave 532, 563 and 587 nA.
-With 0.35 V on the cell, the 0.40 V of top headroom at 1.425 V leaves 0.05 V for the switch, which is then in triode at the top of the ramp, and slice_p's output impedance there is 11 to 62 Mohm.
-Since only 12 of the 1,020 cells are PMOS, this matters less to INL than the NMOS impedance, but the plan's claim that the PMOS cell and a saturated switch fit in 0.40 V does not hold with these sizes.
+The PMOS cell of W/L 4 needs less headroom than the plan's W 3 um, L 9 um, which needed about 0.35 V and left its switch in triode at the top of the ramp.
+The replica now holds it 0.27 V below VDD, and slice_p carries 578 to 593 nA into OUT at 1.02 V with an output impedance of 35 to 98 Mohm there.
+Only 12 of the 1,020 cells are PMOS, so this impedance costs little INL, and the sizing's behavioural Monte Carlo counts it through the cell-and-switch I(V) table.
 
-The common node of slice_p swings 79 to 87 mV when its pair switches, against the target of 50 mV, and that of slice_n 31 to 41 mV.
-Both drives cross at mid-swing in this bench, which leaves both switches partly off at the crossing.
-The drive of the real switches comes with the flip-flop's low-swing output stage, whose crossing point is set there.
+The common node of slice_p swings 63 to 65 mV when its pair switches, against the project's target of 50 mV, and that of slice_n 23 to 34 mV.
+Both drives of this bench cross at mid-swing, which leaves both switches partly off at the crossing.
+The flip-flop of ``ammonite_ramp.logic`` crosses its PMOS pair at 0.34 to 0.37 of its swing above VSWP at ss_hot_low, so both PMOS switches are on at the crossing of the real drive.
+The bench keeps its mid-swing drive until the flip-flop is drawn as a cell that it can use.
 
-The off-switch leakage of slice_p reaches 224 ppm at fs_hot_high, where the kit's fast PMOS leaks most (design review R4), and stays below 2 ppm elsewhere.
+The off-switch leakage of slice_p reaches 2,244 ppm at fs_hot_high, against the project's target of 1,000 ppm, and stays below 3 ppm elsewhere.
+The off switch has its gate at VDD and its source at the cell drain 0.27 V below VDD, and the fast lvt PMOS at 85 C still conducts 1.3 nA with that reverse bias.
+Since a dumped PMOS cell leaks a fixed share of its own current, the leakage moves the weight of bits 0 and 1 by at most 3 cells times 0.22%, which is 0.007 LSB.
