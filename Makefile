@@ -1,10 +1,12 @@
 PYTHON ?= python3
 MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CELLS = unit_n unit_p steer_n steer_p slice_n slice_p
+# drawn as schematics only, so far
+SCHEMATICS = clock_buffer flop_n flop_p decoder dac_unit
 XSCHEM_NETLIST = xschem -n -s -q -x --rcfile xschem/xschemrc \
 	--tcl 'set top_is_subckt 1; set lvs_netlist 1; set undo_type memory'
 
-.PHONY: all install sizing netlists layouts pictures signoff test runtime clean
+.PHONY: all install sizing schematics stimulus timing netlists layouts pictures signoff transfer test runtime clean
 
 all: netlists layouts
 
@@ -15,7 +17,20 @@ install:
 sizing:
 	$(PYTHON) -m ammonite_ramp.sizing --folder build/sizing
 
-netlists: $(CELLS:%=build/netlist/%.spice)
+# rewrites the schematics and symbols of the logic and of dac_unit from the sizing table, all committed
+schematics:
+	$(PYTHON) -m ammonite_ramp.schematic xschem
+
+# rewrites the d_source files of the dac_unit benches, committed
+stimulus:
+	$(PYTHON) -m ammonite_ramp.stimulus benches
+
+# searches the unit's setup and hold at the CI corners, about 11 minutes on 8 cores, and fails unless the
+# limits stated in ammonite_ramp/timing.py cover them
+timing:
+	$(PYTHON) -m ammonite_ramp.timing --folder build/timing
+
+netlists: $(CELLS:%=build/netlist/%.spice) $(SCHEMATICS:%=build/netlist/%.spice)
 
 # xschem prints its errors only to the log, and exits 0 when a symbol is missing, leaving a comment in the netlist
 build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc
@@ -42,6 +57,10 @@ pictures: layouts
 
 signoff: netlists layouts
 	signoff run signoff/ramp.toml
+
+# the 256-code transfer of the DAC unit at tt, about 20 minutes of one core, which CI leaves out
+transfer: netlists
+	signoff sim signoff/ramp.toml dac_unit_transfer --corner tt -D extra=transfer
 
 test:
 	$(PYTHON) -m pytest -q

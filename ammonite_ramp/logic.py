@@ -26,6 +26,7 @@ OPTIONS = "reltol=1e-4"
 # bits 0 and 1 drive PMOS pairs, bits 2 to 4 and the thermometer segments NMOS pairs
 LINES = (("bit0", "pfet", 1), ("bit1", "pfet", 2), ("bit2", "nfet", 4), ("bit3", "nfet", 8),
          ("bit4", "nfet", 16)) + tuple((f"segment{index}", "nfet", 32) for index in range(1, 8))
+BITS = tuple(f"bit{index}" for index in range(8))
 SEGMENT = "segment7"
 PMOS_LINE = "bit1"
 # the first code of the current bench, so that its window of 16 clocks holds the carry into segment 1
@@ -47,8 +48,8 @@ SIZES = {
         "input_p": {"kind": "pfet", "w": 0.42, "l": 0.5},
         "first_n": {"kind": "nfet", "w": 1.0, "l": 0.5},
         "first_p": {"kind": "pfet", "w": 2.0, "l": 0.5},
-        "hold_n": {"kind": "nfet", "w": 0.42, "l": 2.0},
-        "hold_p": {"kind": "pfet", "w": 0.42, "l": 2.0},
+        "hold_n": {"kind": "nfet", "w": 0.42, "l": 4.0},
+        "hold_p": {"kind": "pfet", "w": 0.42, "l": 4.0},
         "second_n": {"kind": "nfet", "w": 1.0, "l": 0.5},
         "second_p": {"kind": "pfet", "w": 2.0, "l": 0.5},
     },
@@ -72,13 +73,21 @@ SIZES = {
         "keep_p": {"kind": "pfet", "w": 0.42, "l": 1.0},
         "invert_n": {"kind": "nfet", "w": 1.0, "l": 0.35},
         "invert_p": {"kind": "pfet", "w": 0.42, "l": 0.45},
-        "boost_p": {"kind": "pfet", "w": 3.0, "l": 0.45},
+        "boost_p": {"kind": "pfet", "w": 4.0, "l": 0.45},
         "level_n": {"kind": "nfet", "w": 1.0, "l": 0.35},
-        "park_p": {"kind": "pfet", "w": 1.0, "l": 0.5},
+        "park_p": {"kind": "pfet", "w": 0.6, "l": 0.5},
+    },
+    "decoder": {
+        "gate_n": {"kind": "nfet", "w": 0.42, "l": 0.5},
+        "gate_p": {"kind": "pfet", "w": 0.42, "l": 0.5},
+        "drive_n": {"kind": "nfet", "w": 0.42, "l": 0.5},
+        "drive_p": {"kind": "pfet", "w": 1.5, "l": 0.5},
     },
 }
 
 # devices that carry the capture edge from the pin to the switch gates, which may use L below 0.5 um
+# off the clock path, these must be wider than the minimum to overpower the master's keeper
+DRIVERS = {"decoder": {"drive_p"}}
 CLOCK_PATH = {
     "clock_buffer": {"first_n", "first_p", "second_n", "second_p"},
     "master": {"first_n", "first_p", "second_n", "second_p"},
@@ -94,7 +103,9 @@ CLOCK_BUFFER = (
     ("second_n", "clock clock_bar vss vss"),
     ("second_p", "clock clock_bar vdd vdd"),
 )
-# the master is transparent while the clock is low and holds through a weak inverter, so only its input is clocked
+# The master is transparent while the clock is low and holds through a weak inverter, so only its input is
+# clocked. Whatever drives D overpowers that inverter through the input gate, which takes a PMOS of W 1.5 um at
+# L 0.5 um and a keeper of L 4 um to finish within about 1.3 ns at the slow corners.
 MASTER = (
     ("input_n", "d clock_bar store vss"),
     ("input_p", "d clock store vdd"),
@@ -137,7 +148,8 @@ OUTPUT_N = (
     ("level_p", "q_bar turn_bar vswn vdd"),
     ("park_n", "q_bar boost vss vss"),
 )
-# the mirror image: a PMOS follower pulls each output down towards VSWP and an NMOS sets the final level
+# The mirror image: a PMOS follower pulls each output down towards VSWP and an NMOS sets the final level. The
+# park PMOS is narrow so that the pair still crosses below half its swing at sf_cold_low, where it is slow.
 OUTPUT_P = (
     ("invert_n", "turn set vss vss"),
     ("invert_p", "turn set vdd vdd"),
@@ -149,6 +161,58 @@ OUTPUT_P = (
     ("boost_p", "vswp turn_bar q vdd"),
     ("level_n", "q set_bar vswp vss"),
     ("park_p", "q set_bar vdd vdd"),
+)
+# Segment k is on when bits 7 to 5 count at least k. Every line passes two stages, so that the seven lines
+# reach their flip-flops together. Names, then entry of SIZES, then drain, gate, source and body.
+DECODER = (
+    ("any_p7", "gate_p", "any_a b7 vdd vdd"),
+    ("any_p6", "gate_p", "any_b b6 any_a vdd"),
+    ("any_p5", "gate_p", "none b5 any_b vdd"),
+    ("any_n7", "gate_n", "none b7 vss vss"),
+    ("any_n6", "gate_n", "none b6 vss vss"),
+    ("any_n5", "gate_n", "none b5 vss vss"),
+    ("t1_p", "drive_p", "t1 none vdd vdd"),
+    ("t1_n", "drive_n", "t1 none vss vss"),
+    ("upper_p7", "gate_p", "upper_a b7 vdd vdd"),
+    ("upper_p6", "gate_p", "below_two b6 upper_a vdd"),
+    ("upper_n7", "gate_n", "below_two b7 vss vss"),
+    ("upper_n6", "gate_n", "below_two b6 vss vss"),
+    ("t2_p", "drive_p", "t2 below_two vdd vdd"),
+    ("t2_n", "drive_n", "t2 below_two vss vss"),
+    ("three_p7", "gate_p", "three_a b7 vdd vdd"),
+    ("three_p6", "gate_p", "below_three b6 three_a vdd"),
+    ("three_p5", "gate_p", "below_three b5 three_a vdd"),
+    ("three_n7", "gate_n", "below_three b7 vss vss"),
+    ("three_n6", "gate_n", "below_three b6 three_b vss"),
+    ("three_n5", "gate_n", "three_b b5 vss vss"),
+    ("t3_p", "drive_p", "t3 below_three vdd vdd"),
+    ("t3_n", "drive_n", "t3 below_three vss vss"),
+    ("four_p", "gate_p", "below_four b7 vdd vdd"),
+    ("four_n", "gate_n", "below_four b7 vss vss"),
+    ("t4_p", "drive_p", "t4 below_four vdd vdd"),
+    ("t4_n", "drive_n", "t4 below_four vss vss"),
+    ("five_p7", "gate_p", "below_five b7 vdd vdd"),
+    ("five_p6", "gate_p", "five_a b6 vdd vdd"),
+    ("five_p5", "gate_p", "below_five b5 five_a vdd"),
+    ("five_n7", "gate_n", "below_five b7 five_b vss"),
+    ("five_n6", "gate_n", "five_b b6 vss vss"),
+    ("five_n5", "gate_n", "five_b b5 vss vss"),
+    ("t5_p", "drive_p", "t5 below_five vdd vdd"),
+    ("t5_n", "drive_n", "t5 below_five vss vss"),
+    ("six_p7", "gate_p", "below_six b7 vdd vdd"),
+    ("six_p6", "gate_p", "below_six b6 vdd vdd"),
+    ("six_n7", "gate_n", "below_six b7 six_a vss"),
+    ("six_n6", "gate_n", "six_a b6 vss vss"),
+    ("t6_p", "drive_p", "t6 below_six vdd vdd"),
+    ("t6_n", "drive_n", "t6 below_six vss vss"),
+    ("all_p7", "gate_p", "below_all b7 vdd vdd"),
+    ("all_p6", "gate_p", "below_all b6 vdd vdd"),
+    ("all_p5", "gate_p", "below_all b5 vdd vdd"),
+    ("all_n7", "gate_n", "below_all b7 all_a vss"),
+    ("all_n6", "gate_n", "all_a b6 all_b vss"),
+    ("all_n5", "gate_n", "all_b b5 vss vss"),
+    ("t7_p", "drive_p", "t7 below_all vdd vdd"),
+    ("t7_n", "drive_n", "t7 below_all vss vss"),
 )
 
 
@@ -172,38 +236,52 @@ def devices(sizes=None):
     return found
 
 
-def transistor(name, nodes, model, w, l):
-    area = w * DIFFUSION
-    perimeter = 2 * (w + DIFFUSION)
-    return (f"X{name} {nodes} {model} W={w:.4g} L={l:.4g} nf=1 "
-            f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}")
+def diffusion(w, nf):
+    """Drain and source areas and perimeters of a device of nf fingers, as the kit's xschem symbols write them."""
+    finger = w / nf
+    drains, sources = (nf + 1) // 2, (nf + 2) // 2
+    return {"ad": drains * finger * DIFFUSION, "as": sources * finger * DIFFUSION,
+            "pd": 2 * drains * (finger + DIFFUSION), "ps": 2 * sources * (finger + DIFFUSION)}
 
 
-def subcircuit(name, ports, rows, table):
-    """A subcircuit of rows of (entry, nodes), the second transistor of an entry named with _bar."""
-    lines = [f".subckt {name} {ports}"]
-    seen = set()
+def transistor(name, nodes, model, w, l, nf=1, m=1):
+    shares = " ".join(f"{key}={value:.4g}" for key, value in diffusion(w, nf).items())
+    return f"X{name} {nodes} {model} W={w:.4g} L={l:.4g} nf={nf} {shares}" + (f" m={m}" if m != 1 else "")
+
+
+def named(rows):
+    """Rows of (entry, nodes) as (name, entry, nodes), the second transistor of an entry named with _bar."""
+    seen, found = set(), []
     for entry, nodes in rows:
-        label = f"{entry}_bar" if entry in seen else entry
+        found.append((f"{entry}_bar" if entry in seen else entry, entry, nodes))
         seen.add(entry)
-        device = table[entry]
-        lines.append(transistor(label, nodes, device.model, device.w, device.l))
-    lines.append(f".ends {name}")
-    return "\n".join(lines)
+    return tuple(found)
+
+
+def cells(sizes=None):
+    """Each logic cell by name as (ports, rows of name, device and nodes), the nodes in lower case."""
+    table = devices(sizes)
+    master = tuple((f"master_{name}", table["master"][entry], nodes) for name, entry, nodes in named(MASTER))
+
+    def sized(rows, block):
+        return tuple((name, table[block][entry], nodes) for name, entry, nodes in rows)
+
+    return {
+        "clock_buffer": ("pin clock clock_bar vdd vss", sized(named(CLOCK_BUFFER), "clock_buffer")),
+        "flop_n": ("d clock clock_bar q q_bar vdd vss vswn", master + sized(named(SLAVE + OUTPUT_N), "slave_n")),
+        "flop_p": ("d clock clock_bar q q_bar vdd vss vswp", master + sized(named(SLAVE + OUTPUT_P), "slave_p")),
+        "decoder": ("b5 b6 b7 t1 t2 t3 t4 t5 t6 t7 vdd vss", sized(DECODER, "decoder")),
+    }
 
 
 def subcircuits(sizes=None):
-    """The clock buffer and the flip-flops with NMOS-pair and PMOS-pair output stages as SPICE text."""
-    table = devices(sizes)
-    master = {f"master_{name}": device for name, device in table["master"].items()}
-    rows = tuple((f"master_{entry}", nodes) for entry, nodes in MASTER)
-    return "\n\n".join([
-        subcircuit("clock_buffer", "pin clock clock_bar vdd vss", CLOCK_BUFFER, table["clock_buffer"]),
-        subcircuit("flop_n", "d clock clock_bar q q_bar vdd vss vswn", rows + SLAVE + OUTPUT_N,
-                   master | table["slave_n"]),
-        subcircuit("flop_p", "d clock clock_bar q q_bar vdd vss vswp", rows + SLAVE + OUTPUT_P,
-                   master | table["slave_p"]),
-    ]) + "\n"
+    """The clock buffer, the flip-flops with NMOS-pair and PMOS-pair output stages and the decoder as SPICE text."""
+    texts = []
+    for cell, (ports, rows) in cells(sizes).items():
+        lines = [f".subckt {cell} {ports}"]
+        lines += [transistor(name, nodes, device.model, device.w, device.l) for name, device, nodes in rows]
+        texts.append("\n".join(lines + [f".ends {cell}"]))
+    return "\n\n".join(texts) + "\n"
 
 
 def check(corner, switch, pmos_switch, vswn, vswp):
@@ -218,26 +296,35 @@ def check(corner, switch, pmos_switch, vswn, vswp):
 
 
 def load(name, kind, cells, switch):
-    """The switch pair of a line as its gate load, with its tail and drains on sources of their own."""
-    w, current = round(cells * switch.w, 4), cells * UNIT_CURRENT
+    """The switch pair of a line as its gate load, with its tail and drains on sources of their own.
+
+    Each switch of the pair is one unit switch per cell in parallel, as in the DAC unit. The kit selects its
+    model bins on the whole width, so a device of many fingers would not be the unit switch that the sizing
+    characterised, and at W 4 um, L 0.5 um with 4 fingers its bin fails ngspice's parameter check.
+    """
+    current = cells * UNIT_CURRENT
+    w, l = switch.w, switch.l
     if kind == "nfet":
         lines = [
-            transistor(f"{name}_out", f"out {name}_q {name}_common vss", switch.model, w, switch.l),
-            transistor(f"{name}_dump", f"dump {name}_q_bar {name}_common vss", switch.model, w, switch.l),
+            transistor(f"{name}_out", f"out {name}_q {name}_common vss", switch.model, w, l, m=cells),
+            transistor(f"{name}_dump", f"dump {name}_q_bar {name}_common vss", switch.model, w, l, m=cells),
             f"I{name} {name}_common vss {current:.4g}",
         ]
     else:
-        # pmos cells are steered to OUT on a 0
+        # pmos cells are steered to OUT when their bit is 0, which keeps the ramp falling
         lines = [
-            transistor(f"{name}_out", f"out {name}_q_bar {name}_common cell", switch.model, w, switch.l),
-            transistor(f"{name}_dump", f"vss {name}_q {name}_common cell", switch.model, w, switch.l),
+            transistor(f"{name}_out", f"out {name}_q {name}_common cell", switch.model, w, l, m=cells),
+            transistor(f"{name}_dump", f"vss {name}_q_bar {name}_common cell", switch.model, w, l, m=cells),
             f"I{name} cell {name}_common {current:.4g}",
         ]
     return lines + [f"C{name}_q {name}_q vss {GATE_WIRE:.4g}", f"C{name}_q_bar {name}_q_bar vss {GATE_WIRE:.4g}"]
 
 
 def unit(corner, switch, pmos_switch, vswn, vswp, data, cells=None):
-    """Testbench lines of one unit: supplies, clock buffer, and the 12 flip-flops with their loads and data."""
+    """Testbench lines of one unit: supplies, clock buffer, decoder, and the 12 flip-flops with their loads.
+
+    data holds a source for each of the eight bits, and cells may change the cell count of a line.
+    """
     cells = cells or {}
     lines = [
         subcircuits(),
@@ -251,10 +338,11 @@ def unit(corner, switch, pmos_switch, vswn, vswp, data, cells=None):
         "Xclock_buffer pin clock clock_bar vdd vss clock_buffer",
         f"Cclock clock vss {CLOCK_WIRE:.4g}",
         f"Cclock_bar clock_bar vss {CLOCK_WIRE:.4g}",
+        "Xdecoder bit5_d bit6_d bit7_d " + " ".join(f"segment{index}_d" for index in range(1, 8)) + " vdd vss decoder",
     ]
+    lines += [f"V{name} {name}_d 0 {data[name]}" for name in BITS]
     for name, kind, weight in LINES:
         rail, variant, device = ("vswn", "flop_n", switch) if kind == "nfet" else ("vswp", "flop_p", pmos_switch)
-        lines.append(f"V{name} {name}_d 0 {data[name]}")
         lines.append(f"X{name} {name}_d clock clock_bar {name}_q {name}_q_bar vdd vss {rail} {variant}")
         lines += load(name, kind, cells.get(name, weight), device)
     return lines
@@ -268,7 +356,8 @@ def edge(index):
 def path_deck(corner, switch, cells, vswn, vswp, pmos_switch=PMOS_SWITCH):
     """The clock-path testbench and the names of its figures.
 
-    Every line takes the same data, so that all 12 flip-flops switch on the measured edges.
+    Every bit takes the same data, so that the code steps between 0 and 255 and all 12 flip-flops switch on the
+    measured edges.
     Edge 0 sets the flip-flops to 0, edge 1 captures a rising and edge 2 a falling data bit.
     """
     check(corner, switch, pmos_switch, vswn, vswp)
@@ -277,7 +366,7 @@ def path_deck(corner, switch, cells, vswn, vswp, pmos_switch=PMOS_SWITCH):
     clock = f"PULSE(0 {{vdd}} {FIRST_EDGE:g} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:g} {PERIOD:g})"
     data = f"PULSE(0 {{vdd}} {edge(0) + PERIOD / 2 + DATA_DELAY:g} {EDGE:g} {EDGE:g} {PERIOD - EDGE:g} {2 * PERIOD:g})"
     lines = [f"clock path of a unit at {corner.name}", spice.header(corner, options=OPTIONS), f"VPIN pin 0 {clock}"]
-    lines += unit(corner, switch, pmos_switch, vswn, vswp, {name: data for name, _, _ in LINES}, {SEGMENT: cells})
+    lines += unit(corner, switch, pmos_switch, vswn, vswp, {name: data for name in BITS}, {SEGMENT: cells})
     names, control = [], [f"tran 5p {edge(2) + PERIOD / 4:g}"]
     for number, data_edge in ((1, "rise"), (2, "fall")):
         start = edge(number)
@@ -312,14 +401,8 @@ def clock_path(corner, switch, cells, vswn, vswp, folder, pmos_switch=PMOS_SWITC
 
 
 def codes(first, count):
-    """The line levels of a counter that starts at first and counts by one per clock."""
-    levels = {name: [] for name, _, _ in LINES}
-    for code in range(first, first + count):
-        for index in range(5):
-            levels[f"bit{index}"].append((code >> index) & 1)
-        for index in range(1, 8):
-            levels[f"segment{index}"].append(int(code >> 5 >= index))
-    return levels
+    """The bit levels of a counter that starts at first and counts by one per clock."""
+    return {name: [(code >> index) & 1 for code in range(first, first + count)] for index, name in enumerate(BITS)}
 
 
 def pwl(points):

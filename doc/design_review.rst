@@ -9,7 +9,7 @@ The table below keeps one row per finding with the case that fails, the change m
 Headroom at ss, 85 C and 1.425 V, mismatch and area were checked in the same review and needed no change.
 
 A covering test is named with the part of the build order that brings it.
-The *cell bench (benches/slice.sp, this release's first step)*, the *stand-in timing (doc/runtime.rst)* and the *hand sizing (doc/sizing.rst)* exist now.
+The *cell bench (benches/slice.sp, this release's first step)*, the *stand-in timing (doc/runtime.rst)*, the *hand sizing (doc/sizing.rst)* and the *unit bench (doc/dac_unit.rst)* exist now.
 The hand sizing's tests are in ``tests/test_sizing_run.py``, which reruns the whole sizing and checks each budget, and ``tests/test_sizing.py``, which checks its parts against hand calculations and second runs.
 The cell bench prints the unit current, the output impedance at several output levels (slice_n down to 0.53 V), the off-side leakage fraction, and the common-node swing when the pair switches with OUT near the top of the ramp.
 Every other test is marked as to come with its part, which is one of *hand sizing and sizing report*, *schematic benches*, *primitives and placement check*, *whole generator with carry, static, noise, supply benches*, and *corners, crossings and mc runs*.
@@ -27,7 +27,7 @@ Every other test is marked as to come with its part, which is one of *hand sizin
      - serious
      - With full-swing PMOS switches a dumped PMOS cell drain rests one V_SG above VSS (0.30 V at fs 85 C to 0.74 V at sf -20 C) and must be charged up to OUT (1.05 to 1.16 V) when its bit turns on. At unit code 15 to 16 near the top of the ramp this draws 5.6 fC from the 2 pF load, an undershoot of 4.5 to 7.4 LSB that takes 6.3 to 7.4 ns to come within 0.25 LSB.
      - The PMOS switches swing between VSWP and VDD, so both switches of a pair stay saturated. The top headroom becomes 0.40 V and V_TH moves to 0.714 VDD. The rerun peaks at 0.1 to 0.3 LSB and settles in 2.8 ns.
-     - The *cell bench (benches/slice.sp, this release's first step)* prints the common-node swing of slice_p with OUT near the top. It reads 63 to 65 mV with the sized cells and mid-swing crossing drives, against the project's target of 50 mV (doc/cell_bench.rst). The hand sizing keeps both PMOS switches saturated at the top of the ramp at every corner and crossing, ``test_r11_both_polarities_saturated_at_both_ends``. The carry staircase from code 1016 through the reset to code 16 at fs_hot_high is to come with *whole generator with carry, static, noise, supply benches*.
+     - The *cell bench (benches/slice.sp, this release's first step)* prints the common-node swing of slice_p with OUT near the top. It reads 63 to 65 mV with the sized cells and mid-swing crossing drives, against the project's target of 50 mV (doc/cell_bench.rst). The hand sizing keeps both PMOS switches saturated at the top of the ramp at every corner and crossing, ``test_r11_both_polarities_saturated_at_both_ends``. The unit bench's dac_unit_path deck (doc/dac_unit.rst) drives the pairs with the flip-flop's own output stage on the schematic. Its gates cross at 0.59 to 0.64 of the swing from VSS on the segment 4 pair and at 0.10 to 0.47 of the swing from VSWP on the bit 1 pair, so both switches conduct at the crossing at every CI corner. The common node still swings 34 to 74 mV on the segment pair and 70 to 114 mV on the bit 1 pair, which misses the project's 50 mV and is listed in signoff/pending. The carry staircase from code 1016 through the reset to code 16 at fs_hot_high is to come with *whole generator with carry, static, noise, supply benches*.
    * - R2
      - serious
      - A step held alone for 20 ns misses the residue of earlier steps (4.72 ns alone against 5.07 ns inside the 200 MHz ramp at ss_hot_low). In it the major carry settles early (0.34 to 2.85 ns) while bit-0 steps do not, and a short between two phase outputs goes unseen when the step measured belongs to another unit.
@@ -37,12 +37,12 @@ Every other test is marked as to come with its part, which is one of *hand sizin
      - serious
      - The plan allowed 0.4 ns from clock to switch, but stand-in paths at L 0.35 um take 0.88 to 1.34 ns at tt and 1.18 to 1.88 ns at ss_hot_low. With about 0.7 pF on OUT beyond the 2 pF load and an R_TH of 1 kohm, settling at ss_hot_low is 5.3 to 5.5 ns, and 5.8 ns with the resistors high.
      - R_TH is lowered to 0.8 kohm (I_LSB 600 nA), the low-swing output stage is merged into the flip-flop, the clock path is held to 1.0 ns at ss_hot_low by simulation in the sizing code, and 0.6 pF is budgeted for OUT parasitics. The staircase estimate becomes 4.2 ns at ss_hot_low and 4.7 ns with the resistors high.
-     - The settling and clock path rows of doc/sizing.rst, ``test_r3_settling_within_the_staircase_at_every_corner`` and ``test_r3_clock_path_at_ss_hot_low``. The carry run at the CI corners, to come with *whole generator with carry, static, noise, supply benches*, and at the remaining corners, to come with *corners, crossings and mc runs*.
+     - The settling and clock path rows of doc/sizing.rst, ``test_r3_settling_within_the_staircase_at_every_corner`` and ``test_r3_clock_path_at_ss_hot_low``. The unit bench measures the clock path from the CK port to the latest pair on the schematic, 0.78 ns at ss_hot_low without wire capacitance, against the sizing model's 0.90 ns with it (doc/dac_unit.rst). The carry run at the CI corners, to come with *whole generator with carry, static, noise, supply benches*, and at the remaining corners, to come with *corners, crossings and mc runs*.
    * - R4
      - serious
      - In the fs section pfet_01v8_lvt at L 0.35 um leaks 1 uA per device at 85 C and 1.575 V. The 76 flip-flops, their clock wires and the gate leakage take 0.77 mA where the plan allowed 80 uA, which makes 1.61 mA in all against a limit of 1.5 mA.
      - Seven segments of 32 replace fifteen of 16, so a unit has 12 flip-flops instead of 19. The logic uses L of at least 0.5 um and minimum width off the clock path, within 200 uA at fs_hot_high taken from the kit's leakage. The estimate becomes about 1.35 mA at fs_hot_high.
-     - The supply and logic current rows of doc/sizing.rst, over the CI corners and the crossings, ``test_r4_supply_current`` and ``test_r4_logic_current_at_fs_hot_high``. The supply bench over 20 ns frames at the top and the bottom of the ramp, to come with *whole generator with carry, static, noise, supply benches*. The crossing with the resistors low at 1.575 V on the generator, to come with *corners, crossings and mc runs*.
+     - The supply and logic current rows of doc/sizing.rst, over the CI corners and the crossings, ``test_r4_supply_current`` and ``test_r4_logic_current_at_fs_hot_high``. The unit bench measures one unit's logic with its cells off at fs_hot_high: 27 uA over a quiet clock period and 75 uA over the period of the carry 127 to 128, which misses the budget of 50 uA per unit for that period and is listed in signoff/pending (doc/dac_unit.rst). The supply bench over 20 ns frames at the top and the bottom of the ramp, to come with *whole generator with carry, static, noise, supply benches*. The crossing with the resistors low at 1.575 V on the generator, to come with *corners, crossings and mc runs*.
    * - R5
      - serious
      - A flat netlist of 3,060 devices takes 13 s to load, 28 ms per Newton iteration and 44 iterations per simulated ns at reltol 1e-4. The planned runs then need about 100 single-thread minutes (140 at reltol 1e-5) for 3,000 devices, while CI has 60 minutes on 2 cores and the design is nearer 5,000 devices.
@@ -86,7 +86,7 @@ A second review read the plan again and found three more cases, without simulati
 Each case sets a rule for the part it concerns, and the status column tracks it.
 The third case was rerun for this release as an RC deck of the load network with ideal current steps (doc/studies/reset_residue.sp, R_TH 820 ohm, 2.6 pF, 1 ns from clock to current).
 It gives 4.0 LSB of residue at the deadline of code 1 and 0.23 LSB at code 2, so the case holds for the plan.
-The first two cases need the flip-flops and the decoder, which are not drawn yet, so no simulation can show them in this release.
+The DAC unit now states its setup and hold, 2.0 ns and 0.5 ns against the rising edge of CK, and its dac_unit_setup bench drives the schematic with D changing exactly at those limits on the carries 31 to 32 and 127 to 128 (doc/dac_unit.rst). The generator's ports and its carry bench, and the noise bench of the first case, are not built yet.
 
 .. list-table:: Cases of the second review
    :header-rows: 1
@@ -99,7 +99,7 @@ The first two cases need the flip-flops and the decoder, which are not drawn yet
      - not built yet, listed in signoff/pending
      - Code 510 is clocked in by a transient and the node voltages are passed to .noise and .ac as .nodeset, and the psrr bench follows the same rule. The bench fails unless OUT at the operating point equals the static level of code 510 within 0.25 LSB.
    * - D has no setup or hold time, and the counter changes D on the edge that captures it. At D = 31 to 32 the binary bits can be captured new and the decoded segments old, an error of about 31 LSB for 20 ns that the 1 ns default delay of the XSPICE counters hides.
-     - not built yet, listed
+     - built for the DAC unit, listed for the generator
      - The counter changes D_k on the falling edge of CK_k. The ports of ramp_gen state setup and hold limits and a latency of one CK period, and the carry bench drives D at those limits.
    * - Nothing holds the ramp at code 0 after a reset. The units reset on successive clocks in four steps of 255 LSB 5 ns apart, so code 1 is judged with about 4 LSB of reset residue left (255 x exp(-9 / 2.14) x 1.11), and code 2 with 0.4 LSB.
      - held for the plan in an RC deck, not built yet, listed

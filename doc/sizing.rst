@@ -30,11 +30,11 @@ Each budget is its worst over the corners named in its own section. The limits o
      - at most 0.5 LSB
      - +16%
    * - settling
-     - 4.546 ns at sf_hot_low_rchigh
+     - 4.556 ns at sf_hot_low_rchigh
      - at most 5 ns
      - +9%
    * - clock path
-     - 0.9009 ns at ss_hot_low
+     - 0.897 ns at ss_hot_low
      - at most 1 ns
      - +10%
    * - noise at code 510
@@ -46,13 +46,13 @@ Each budget is its worst over the corners named in its own section. The limits o
      - at most 30 uV
      - +2%
    * - supply current
-     - 1.428 mA at fs_cold_high_rclow
+     - 1.431 mA at fs_cold_high_rclow
      - at most 1.5 mA
      - +5%
    * - logic current
-     - 172.8 uA at fs_hot_high
+     - 180.1 uA at fs_hot_high
      - at most 200 uA
-     - +14%
+     - +10%
    * - NMOS output impedance at the bottom
      - 0.6471 Gohm at ss_hot_low
      - at least 0.6 Gohm
@@ -431,48 +431,48 @@ The clock path and the logic current come from ``ammonite_ramp.logic``, which dr
      - Logic current (uA)
      - Leakage (uA)
    * - tt
-     - 0.665
-     - 101.4
+     - 0.663
+     - 103.8
      - 0.2
    * - ss_hot_low
-     - 0.901
-     - 96.9
+     - 0.897
+     - 99.1
      - 0.4
    * - ff_cold_high
-     - 0.500
-     - 107.1
+     - 0.499
+     - 109.8
      - 0.1
    * - sf_cold_low
-     - 0.885
-     - 91.9
+     - 0.962
+     - 94.1
      - 0.0
    * - fs_hot_high
-     - 0.680
-     - 172.8
-     - 51.6
+     - 0.677
+     - 180.1
+     - 55.4
    * - ss_cold_low
-     - 0.900
-     - 92.5
+     - 0.971
+     - 94.7
      - 0.0
    * - ff_hot_low
-     - 0.707
-     - 125.8
-     - 20.7
+     - 0.704
+     - 129.9
+     - 22.0
    * - ss_cold_low_rclow
-     - 0.904
-     - 92.7
+     - 0.977
+     - 94.8
      - 0.0
    * - ff_hot_low_rchigh
-     - 0.706
-     - 125.6
-     - 20.6
+     - 0.703
+     - 129.8
+     - 22.0
    * - sf_hot_low_rchigh
-     - 0.852
-     - 95.8
-     - 0.1
+     - 0.863
+     - 98.0
+     - 0.2
    * - fs_cold_high_rclow
-     - 0.562
-     - 109.0
+     - 0.560
+     - 111.8
      - 0.7
 
 Noise at code 510
@@ -550,58 +550,58 @@ Each step of the 200 MHz staircase must come within 0.25 LSB of its level 5 ns a
    * - tt
      - 800.1
      - 2.080
-     - 0.665
-     - 3.746
+     - 0.663
+     - 3.744
    * - ss_hot_low
      - 818.3
      - 2.128
-     - 0.901
-     - 4.064
+     - 0.897
+     - 4.060
    * - ff_cold_high
      - 789.7
      - 2.053
-     - 0.500
-     - 3.535
+     - 0.499
+     - 3.533
    * - sf_cold_low
      - 786.7
      - 2.045
-     - 0.885
-     - 3.906
+     - 0.962
+     - 3.984
    * - fs_hot_high
      - 821.5
      - 2.136
-     - 0.680
-     - 3.857
+     - 0.677
+     - 3.854
    * - ss_cold_low
      - 783.7
      - 2.038
-     - 0.900
-     - 3.908
+     - 0.971
+     - 3.979
    * - ff_hot_low
      - 824.6
      - 2.144
-     - 0.707
-     - 3.898
+     - 0.704
+     - 3.895
    * - ss_cold_low_rclow
      - 671.7
      - 1.746
-     - 0.904
-     - 3.428
+     - 0.977
+     - 3.500
    * - ff_hot_low_rchigh
      - 936.6
      - 2.435
-     - 0.706
-     - 4.416
+     - 0.703
+     - 4.413
    * - sf_hot_low_rchigh
      - 933.0
      - 2.426
-     - 0.852
-     - 4.546
+     - 0.863
+     - 4.556
    * - fs_cold_high_rclow
      - 674.2
      - 1.753
-     - 0.562
-     - 3.096
+     - 0.560
+     - 3.095
 
 Supply current
 ==============
@@ -621,68 +621,68 @@ Every cell draws its current from VDD whether it is steered to OUT or dumped, so
      - 619
      - 385
      - 99
-     - 101
-     - 1.203
+     - 104
+     - 1.206
    * - ss_hot_low
      - 605
      - 357
      - 98
-     - 97
-     - 1.157
+     - 99
+     - 1.159
    * - ff_cold_high
      - 627
      - 409
      - 99
-     - 107
-     - 1.242
+     - 110
+     - 1.245
    * - sf_cold_low
      - 629
      - 372
      - 99
-     - 92
-     - 1.192
+     - 94
+     - 1.195
    * - fs_hot_high
      - 603
      - 393
      - 98
-     - 173
-     - 1.266
+     - 180
+     - 1.274
    * - ss_cold_low
      - 632
      - 373
      - 100
-     - 93
-     - 1.197
+     - 95
+     - 1.199
    * - ff_hot_low
      - 600
      - 355
      - 98
-     - 126
-     - 1.178
+     - 130
+     - 1.182
    * - ss_cold_low_rclow
      - 737
      - 435
      - 106
-     - 93
-     - 1.371
+     - 95
+     - 1.373
    * - ff_hot_low_rchigh
      - 528
      - 312
      - 93
-     - 126
-     - 1.060
+     - 130
+     - 1.064
    * - sf_hot_low_rchigh
      - 530
      - 313
      - 93
-     - 96
-     - 1.033
+     - 98
+     - 1.035
    * - fs_cold_high_rclow
      - 734
      - 479
      - 106
-     - 109
-     - 1.428
+     - 112
+     - 1.431
 
 Run-time budget
 ===============

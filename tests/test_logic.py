@@ -188,7 +188,9 @@ def test_rails_outside_the_supply_fail(tmp_path, vswn, vswp):
 def test_logic_off_the_clock_path_is_long_and_narrow():
     for block, table in logic.devices().items():
         for name, device in table.items():
-            if name not in logic.CLOCK_PATH.get(block, set()):
+            if name in logic.DRIVERS.get(block, set()):
+                assert device.l >= logic.LOGIC_L, f"{block}.{name}"
+            elif name not in logic.CLOCK_PATH.get(block, set()):
                 assert device.l >= logic.LOGIC_L and device.w == sizing.MINIMUM_W, f"{block}.{name}"
 
 
@@ -209,5 +211,30 @@ def test_counter_window_toggles_twice_per_clock():
     levels = logic.codes(logic.FIRST_CODE, logic.WINDOW + 3)
     toggles = {name: sum(values[index] != values[index - 1] for index in range(3, logic.WINDOW + 3))
                for name, values in levels.items()}
-    assert toggles["bit0"] == 16 and toggles["bit1"] == 8 and toggles["bit4"] == 1 and toggles["segment1"] == 1
-    assert sum(toggles.values()) == 32
+    assert toggles["bit0"] == 16 and toggles["bit1"] == 8 and toggles["bit4"] == 1 and toggles["bit5"] == 1
+    assert toggles["bit6"] == 0 and sum(toggles.values()) == 32
+
+
+def decoder_deck(corner):
+    """The decoder alone, stepped through codes 0 to 7 of bits 7 to 5, 10 ns per code."""
+    lines = ["thermometer decoder", spice.header(corner, options=logic.OPTIONS), logic.subcircuits(),
+             "VDD vdd 0 {vdd}", "Xdecoder b5 b6 b7 t1 t2 t3 t4 t5 t6 t7 vdd 0 decoder"]
+    for bit in range(3):
+        period = 20e-9 * 2 ** bit
+        lines.append(f"VB{bit + 5} b{bit + 5} 0 PULSE(0 {{vdd}} {period / 2:g} 100p 100p {period / 2 - 100e-12:g} {period:g})")
+    lines += [f"C{line} t{line} 0 5f" for line in range(1, 8)]
+    names = [f"t{line}_{code}" for code in range(8) for line in range(1, 8)]
+    control = [f"meas tran t{line}_{code} find v(t{line}) at={code * 10 + 9}n" for code in range(8) for line in range(1, 8)]
+    lines += [".control", "tran 20p 80n", *control, *(f"print {name}" for name in names), ".endc", ".end", ""]
+    return "\n".join(lines), names
+
+
+@pytest.mark.parametrize("corner", ["ss_hot_low", "fs_hot_high"])
+def test_decoder_is_a_thermometer(tmp_path, corner):
+    corner = spice.corners()[corner]
+    deck, names = decoder_deck(corner)
+    found = spice.run(deck, tmp_path, names)
+    for code in range(8):
+        for line in range(1, 8):
+            expected = corner.vdd if code >= line else 0.0
+            assert found[f"t{line}_{code}"] == pytest.approx(expected, abs=0.05), f"line {line} at code {code}"

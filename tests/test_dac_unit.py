@@ -1,0 +1,113 @@
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from ammonite_ramp import logic, netlist, schematic, sizing
+
+ROOT = Path(__file__).resolve().parent.parent
+NETLIST_OPTIONS = "set top_is_subckt 1; set lvs_netlist 1; set undo_type memory"
+CELLS = ["clock_buffer", "flop_n", "flop_p", "decoder", "dac_unit"]
+UNIT_PORTS = ["VDD", "VSS", "VBN", "VBP", "VSWN", "VSWP", "CK"] + [f"D[{bit}]" for bit in range(7, -1, -1)] + ["OUT"]
+
+
+@pytest.fixture(scope="module")
+def netlists(tmp_path_factory):
+    if shutil.which("xschem") is None:
+        pytest.fail("xschem is not installed")
+    for variable in ("PDK_ROOT", "PDK"):
+        if not os.environ.get(variable):
+            pytest.fail(f"{variable} is not set, so xschem cannot find the kit's symbols")
+    folder = tmp_path_factory.mktemp("netlist")
+    environment = dict(os.environ, HOME=str(tmp_path_factory.mktemp("home")))
+    found = {}
+    for cell in CELLS:
+        command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", "xschem/xschemrc", "--tcl", NETLIST_OPTIONS,
+                   "-l", str(folder / f"{cell}.log"), "-o", str(folder), "-N", f"{cell}.spice", f"xschem/{cell}.sch"]
+        result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=120)
+        log = (folder / f"{cell}.log").read_text() if (folder / f"{cell}.log").exists() else ""
+        if result.returncode != 0 or "Error" in log:
+            pytest.fail(f"xschem failed on {cell} with exit code {result.returncode}:\n{log}{result.stderr}")
+        found[cell] = netlist.read(folder / f"{cell}.spice")
+    return found
+
+
+def test_committed_views_are_fresh(tmp_path):
+    for name in ("unit_n.sym", "unit_p.sym"):
+        shutil.copy(ROOT / "xschem" / name, tmp_path / name)
+    for name in schematic.write(tmp_path):
+        assert (tmp_path / name).read_text() == (ROOT / "xschem" / name).read_text(), name
+
+
+@pytest.mark.parametrize("cell", ["clock_buffer", "flop_n", "flop_p", "decoder"])
+def test_logic_cells_are_the_sizing_model(netlists, cell):
+    ports, rows = logic.cells()[cell]
+    subcircuit = netlists[cell][cell]
+    assert subcircuit.ports == [schematic.PORT_NAMES[port] for port in ports.split()]
+    assert set(subcircuit.devices) == {f"XM{name}" for name, _, _ in rows}
+    for name, device, nodes in rows:
+        found = subcircuit.devices[f"XM{name}"]
+        assert found.model == device.model, name
+        assert found.nodes == [schematic.PORT_NAMES.get(node, node) for node in nodes.split()], name
+        assert (found.number("w"), found.number("l"), found.number("nf")) == (device.w, device.l, 1), name
+
+
+def test_unit_ports(netlists):
+    assert netlists["dac_unit"]["dac_unit"].ports == UNIT_PORTS
+
+
+def test_unit_lines(netlists):
+    devices = netlists["dac_unit"]["dac_unit"].devices
+    switches = sizing.devices()
+    for line, kind, cells in logic.LINES:
+        tail = f"{line}_tail"
+        cell = "unit_n" if kind == "nfet" else "unit_p"
+        members = [device for device in devices.values() if device.model == cell and device.nodes[0] == tail]
+        assert len(members) == cells, line
+        bias, rail = ("VBN", "VSS") if kind == "nfet" else ("VBP", "VDD")
+        assert all(device.nodes[1:] == [bias, rail] for device in members), line
+        switch = switches["switch_n" if kind == "nfet" else "switch_p"]
+        out, dump = devices[f"XM{line}_out"], devices[f"XM{line}_dump"]
+        for device in (out, dump):
+            assert (device.number("w"), device.number("l"), device.number("m")) == (switch.w, switch.l, cells), line
+            assert device.model == switch.model and device.nodes[2] == tail, line
+        # nmos cells go to OUT on a 1 and dump into VDD, pmos cells go to OUT on a 0 and dump into VSS
+        if kind == "nfet":
+            assert (out.nodes[:2], dump.nodes[:2]) == (["OUT", f"{line}_q"], ["VDD", f"{line}_q_bar"]), line
+        else:
+            assert (out.nodes[:2], dump.nodes[:2]) == (["OUT", f"{line}_q"], ["VSS", f"{line}_q_bar"]), line
+
+
+def test_unit_holds_255_cells(netlists):
+    devices = netlists["dac_unit"]["dac_unit"].devices.values()
+    assert sum(device.model == "unit_n" for device in devices) == 252
+    assert sum(device.model == "unit_p" for device in devices) == 3
+
+
+def test_unit_data_paths(netlists):
+    devices = netlists["dac_unit"]["dac_unit"].devices
+    assert devices["xdecoder"].nodes[:3] == ["D[5]", "D[6]", "D[7]"]
+    for bit in range(5):
+        assert devices[f"xbit{bit}"].nodes[0] == f"D[{bit}]"
+    for segment in range(1, 8):
+        assert devices[f"xsegment{segment}"].nodes[0] == devices["xdecoder"].nodes[2 + segment]
+        assert devices[f"xsegment{segment}"].model == "flop_n"
+    assert devices["xbit0"].model == devices["xbit1"].model == "flop_p"
+
+
+def test_symbol_without_pins_fails(tmp_path):
+    (tmp_path / "empty.sym").write_text("v {xschem version=3.4.7 file_version=1.2}\n")
+    with pytest.raises(schematic.SchematicError, match="no pins"):
+        schematic.symbol_pins(tmp_path / "empty.sym")
+
+
+def test_unknown_logic_cell_fails():
+    with pytest.raises(schematic.SchematicError):
+        schematic.logic_schematic("nokit_cell")
+
+
+def test_instance_with_wrong_pins_fails():
+    with pytest.raises(schematic.SchematicError, match="pins"):
+        schematic.instance("unit_n.sym", "x1", {"D": "a", "VBN": "b"}, 0, 0, ROOT / "xschem")
