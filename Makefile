@@ -58,7 +58,7 @@ pictures: layouts
 signoff: netlists layouts
 	signoff run signoff/ramp.toml
 
-# the 256-code transfer of the DAC unit at tt, about 20 minutes of one core, which CI leaves out
+# the 256-code transfer of the DAC unit at tt, about 32 minutes of one core, which CI leaves out
 transfer: netlists
 	signoff sim signoff/ramp.toml dac_unit_transfer --corner tt -D extra=transfer
 

@@ -8,9 +8,10 @@ import sys
 from pathlib import Path
 
 PERIOD = 20e-9
-# the line-current bench holds each code for three levels of OUT of 8 ns each, since a tail takes about 5 ns
-# to settle within 0.01 LSB after OUT steps
-LINE_PERIOD = 24e-9
+# The line-current bench holds each code for 14 ns with OUT at the bottom of the ramp, then 12 ns at the middle
+# and 12 ns at the top. A line that has just turned on is about 0.5 LSB short 7 ns after the edge at sf_cold_low,
+# and after a step of OUT the current of every on-cell takes as long to settle.
+LINE_PERIOD = 38e-9
 # the first rising clock edge, late enough for the operating point to settle
 FIRST_EDGE = 5e-9
 BITS = 8

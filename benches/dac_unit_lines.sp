@@ -28,17 +28,17 @@ xrepsp 0 vswp tailp vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1
 vsetp setp 0 {vdd-cell_p}
 erepp vswp 0 setp tailp 1000
 
-* clock and a first period of code 0 that sets the flip-flops, then 13 codes of 24 ns, written by
+* clock and a first period of code 0 that sets the flip-flops, then 13 codes of 38 ns, written by
 * python3 -m ammonite_ramp.stimulus
 astimulus [ck_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d] codes
 .model codes d_source(input_file="$ROOT/benches/dac_unit_lines.vec")
 abridge [ck_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d] [ck d7 d6 d5 d4 d3 d2 d1 d0] volts
 .model volts dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
 
-* OUT at the bottom of the ramp, then the middle and the top, 8 ns each from every rising clock edge
+* OUT at the bottom of the ramp for 14 ns from every rising clock edge, then 12 ns at the middle and 12 ns at the top
 xdut vdd 0 vbn vbp vswn vswp ck d7 d6 d5 d4 d3 d2 d1 d0 out dac_unit
-vout out middle pulse(0 {span/2} 13n 100p 100p 15.8n 24n)
-vtop middle bottom pulse(0 {span/2} 21n 100p 100p 7.8n 24n)
+vout out middle pulse(0 {span/2} 19n 100p 100p 23.8n 38n)
+vtop middle bottom pulse(0 {span/2} 31n 100p 100p 11.8n 38n)
 vbottom bottom 0 {ramp_top-span}
 
 * the slaves start at 0, since a latch on its own has a balanced operating point that the first edge cannot leave
@@ -49,14 +49,14 @@ vbottom bottom 0 {ramp_top-span}
 
 .control
 set num_threads=1
-tran 20p 341n
+tran 20p 537n
 
 * current into OUT over 1.5 ns near the end of each level of each code, read by benches/dac_unit_lines.py
 let code = 0
 while code < 13
   let level = 0
   while level < 3
-    let start = 29n + code * 24n + level * 8n + 5.9n
+    let start = 43n + code * 38n + 12.2n + level * 12n
     let stop = start + 1.5n
     meas tran current avg i(vout) from=$&start to=$&stop
     let index = level * 13 + code

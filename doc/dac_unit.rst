@@ -149,7 +149,7 @@ No deck sets KLU: on the lines deck at tt, KLU took 45,022 Newton iterations for
      - Stimulus
      - Figures
    * - dac_unit_lines
-     - 13 codes of 24 ns (0, each binary bit alone, each segment on top of the ones below), OUT stepped through the bottom, middle and top of the ramp, 8 ns each
+     - 13 codes of 38 ns (0, each binary bit alone, each segment on top of the ones below), OUT at the bottom of the ramp for 14 ns, then 12 ns at the middle and 12 ns at the top
      - the current of each line and the unit's DNL at each level, from ``benches/dac_unit_lines.py``
    * - dac_unit_path
      - codes 0, 255, 0, 127, 128, 127 at 50 MHz, OUT held at the top of the ramp
@@ -168,4 +168,4 @@ The unit's DNL is computed by ``ammonite_ramp.unit_dnl`` in units of the unit's 
 A line's current is the difference of the currents into OUT's source at two codes, so the PMOS lines, which go to OUT on a 0, count with the same sign as the NMOS ones.
 The tests check it against a DNL worked by hand for one planted NMOS line and one planted PMOS line.
 
-The transfer deck takes about 20 minutes of one core, so CI leaves it out, and ``make transfer`` runs it through the extra configuration ``signoff/ramp.extra-transfer.toml``.
+The transfer deck takes about 32 minutes of one core, so CI leaves it out, and ``make transfer`` runs it through the extra configuration ``signoff/ramp.extra-transfer.toml``.
