@@ -129,7 +129,7 @@ Only 12 of the 1,020 cells are PMOS, so this impedance costs little INL, and the
 
 The common node of slice_p swings 63 to 65 mV when its pair switches, against the project's target of 50 mV, and that of slice_n 23 to 34 mV.
 Both drives of this bench cross at mid-swing, which leaves both switches partly off at the crossing.
-The flip-flop of ``ammonite_ramp.logic`` crosses its PMOS pair at 0.34 to 0.37 of its swing above VSWP at ss_hot_low, so both PMOS switches are on at the crossing of the real drive.
+The flip-flop of ``ammonite_ramp.logic`` crosses its PMOS pair at 0.10 to 0.47 of its swing above VSWP over the CI corners in the DAC unit's bench (doc/dac_unit.rst), so both PMOS switches are on at the crossing of the real drive, and the unit's bit 1 pair still swings 63 to 83 mV.
 The bench keeps its mid-swing drive until the flip-flop is drawn as a cell that it can use.
 
 The off-switch leakage of slice_p reaches 2,244 ppm at fs_hot_high, against the project's target of 1,000 ppm, and stays below 3 ppm elsewhere.

@@ -46,7 +46,7 @@ Design
 
 The cells of a line share one common node, the tail, with the sources of its switch pair.
 NMOS lines dump into VDD and PMOS lines into VSS.
-The PMOS lines go to OUT on a 0, since PMOS cells push current into OUT and NMOS cells pull it, and so every code step moves OUT down by one cell's current.
+The PMOS lines go to OUT on a 0, since PMOS cells push current into OUT and NMOS cells pull it, and so every code step moves OUT down by one cell's current times R_TH.
 
 Each switch of a pair is one unit switch per cell, written as the kit's device with m equal to the cell count.
 The kit selects its model bins on the whole width, so one device of 32 fingers of 1 um is not 32 unit switches, and at W 4 um, L 0.5 um with 4 fingers its bin fails ngspice's parameter check.
@@ -59,7 +59,7 @@ All logic devices off the clock path have L of at least 0.5 um and, but for thos
 
 The two gate signals of a pair are designed to cross where both switches conduct, so that the tail always has a path (design review R1).
 An NMOS pair crosses above half of its swing from VSS, and a PMOS pair below half of its swing from VSWP.
-The sizing model gives crossings at 0.55 to 0.58 of the swing for the NMOS pairs and 0.34 to 0.37 for the PMOS pairs at ss_hot_low (doc/sizing.rst).
+The clock-path run of the sizing model at ss_hot_low, from the latest ``make sizing``, crosses the segment pair at 0.56 to 0.58 of its swing and the bit 1 pair at 0.25 to 0.27.
 
 Ports
 =====
@@ -126,7 +126,7 @@ The dac_unit_setup bench then drives the schematic with D changing exactly at th
      - 1 CK period
      - every corner
 
-The search was run by ``make timing`` on this release's logic, and its run printed the figures above.
+The figures above are those that ``make timing`` printed on the sources of commit 6ecf191, whose logic is this release's.
 The setup is set by the decoder's lines, which pass two gates before their flip-flops, and is the same on both transitions searched.
 A negative hold means that D may change slightly before the edge and still not be taken.
 The search covers the CI corners only, and the crossings of the sizing report were not searched.
@@ -140,7 +140,7 @@ VSWN and VSWP come from replicas of a cell and its switch, held at the drain tar
 The clock and the codes come from XSPICE d_source files written by ``python3 -m ammonite_ramp.stimulus benches`` (``make stimulus``), or from a counter of XSPICE toggle flip-flops, through dac_bridge with 100 ps edges.
 A nodeset starts every slave at 0, since a latch alone has a balanced operating point.
 The path, step and setup decks integrate with Gear, since the trapezoidal rule stalled on a flip-flop's edge at tt in one run.
-No deck sets KLU: on the lines deck at tt, KLU took 45,022 Newton iterations for 45 ns where Sparse 1.3 took 7,502, and ran 2.9 times as long.
+Every run has reltol 1e-4 from the [spice] section of signoff/ramp.toml. No deck sets KLU. On the first 45 ns of an early version of the lines deck at tt, KLU took 45,022 Newton iterations where Sparse 1.3 took 7,502, and ran 2.9 times as long.
 
 .. list-table:: Decks of the unit bench
    :header-rows: 1
@@ -169,3 +169,201 @@ A line's current is the difference of the currents into OUT's source at two code
 The tests check it against a DNL worked by hand for one planted NMOS line and one planted PMOS line.
 
 The transfer deck takes about 32 minutes of one core, so CI leaves it out, and ``make transfer`` runs it through the extra configuration ``signoff/ramp.extra-transfer.toml``.
+
+Results
+=======
+
+The figures below come from the signoff run of commit b73ef6e on a clean clone, in ``.ci/run`` on two cores, at the five CI corners.
+The unit is its schematic, but for its unit cells, which are the extracted layouts of unit_n and unit_p, since signoff supplies the library's cells ahead of the copies in the unit's netlist.
+Crossings are shares of each pair's swing from its low rail, and setup and hold errors are shares of the step.
+
+.. list-table:: Figures of the unit bench at the CI corners
+   :header-rows: 1
+
+   * - Figure
+     - Target
+     - tt
+     - ss_hot_low
+     - ff_cold_high
+     - sf_cold_low
+     - fs_hot_high
+   * - clock path, rising codes (ns)
+     - at most 1.0
+     - 0.582
+     - 0.781
+     - 0.441
+     - 0.628
+     - 0.598
+   * - clock path, falling codes (ns)
+     - at most 1.0
+     - 0.551
+     - 0.739
+     - 0.419
+     - 0.593
+     - 0.575
+   * - skew of 12 lines (ps)
+     - printed
+     - 143
+     - 194
+     - 109
+     - 144
+     - 182
+   * - skew at 127 to 128 (ps)
+     - printed
+     - 170
+     - 229
+     - 128
+     - 170
+     - 206
+   * - crossing, segment 4 pair
+     - above 0.5
+     - 0.61
+     - 0.60
+     - 0.62
+     - 0.59
+     - 0.64
+   * - crossing, bit 1 pair
+     - below 0.5
+     - 0.20
+     - 0.19
+     - 0.20
+     - 0.47
+     - 0.10
+   * - common-node swing, segment 4 (mV)
+     - at most 50
+     - 46.9
+     - 50.5
+     - 39.4
+     - 70.8
+     - 32.2
+   * - common-node swing, bit 1 (mV)
+     - at most 50
+     - 63.7
+     - 63.2
+     - 63.1
+     - 83.4
+     - 69.2
+   * - mean cell current, bottom (nA)
+     - printed
+     - 594.4
+     - 594.1
+     - 593.9
+     - 594.0
+     - 594.1
+   * - mean cell current, middle (nA)
+     - printed
+     - 594.5
+     - 594.2
+     - 594.1
+     - 594.2
+     - 594.2
+   * - mean cell current, top (nA)
+     - printed
+     - 594.6
+     - 594.4
+     - 594.1
+     - 594.3
+     - 594.3
+   * - unit DNL, bottom (LSB)
+     - at most 0.5
+     - 0.014
+     - 0.011
+     - 0.016
+     - 0.065
+     - 0.024
+   * - unit DNL, middle (LSB)
+     - at most 0.5
+     - 0.024
+     - 0.017
+     - 0.025
+     - 0.074
+     - 0.003
+   * - unit DNL, top (LSB)
+     - at most 0.5
+     - 0.038
+     - 0.033
+     - 0.038
+     - 0.087
+     - 0.036
+   * - logic current, carry period (uA)
+     - at most 50
+     - 47.7
+     - 45.3
+     - 51.0
+     - 40.4
+     - 75.0
+   * - logic current, quiet period (uA)
+     - at most 50
+     - 11.5
+     - 10.8
+     - 12.3
+     - 9.7
+     - 27.3
+   * - glitch at 127 to 128 (pV s)
+     - printed
+     - 6.34
+     - 13.20
+     - 2.28
+     - 12.13
+     - 4.63
+   * - setup error, 31 to 32
+     - at most 0.05
+     - 0.0000
+     - 0.0013
+     - 0.0000
+     - 0.0004
+     - 0.0001
+   * - setup error, 127 to 128
+     - at most 0.05
+     - 0.0000
+     - 0.0013
+     - 0.0000
+     - 0.0004
+     - 0.0000
+   * - hold error, 31 to 32
+     - at most 0.05
+     - 0.0000
+     - 0.0000
+     - 0.0000
+     - 0.0000
+     - 0.0001
+   * - hold error, 127 to 128
+     - at most 0.05
+     - 0.0000
+     - 0.0000
+     - 0.0000
+     - 0.0000
+     - 0.0001
+
+The transfer deck was run once by ``make transfer`` on the sources of commit 6ecf191, whose unit and transfer deck are those of commit b73ef6e, at tt.
+Its 256 codes have a worst DNL of 0.024 LSB, at code 236, and differ from the DNL of the same run's line currents by at most 0.0016 LSB, at code 235, against the bound of 0.05 LSB.
+
+Findings
+========
+
+The clock path on the schematic is 0.78 ns at ss_hot_low, within the sizing target of 1.0 ns.
+The schematic has no wire capacitance, and the sizing model, which puts 25 fF on each clock wire and 30 fF on each pair's gates, gives 0.90 ns at the same corner.
+
+The pairs cross where both switches conduct at every CI corner, the NMOS pairs at 0.59 to 0.64 of their swing and the PMOS pairs at 0.10 to 0.47.
+The PMOS crossing comes closest to half at sf_cold_low, where the slow PMOS of the output stage lifts the rising gate late.
+The common node still swings 32 to 71 mV on the segment 4 pair, beyond the project's 50 mV at ss_hot_low and sf_cold_low, and 63 to 83 mV on the bit 1 pair at every corner.
+While the gates cross, the tail follows the gate that is further on, so it moves by about the crossing's distance from the on rail, less the drop of V_GS at half the current.
+Meeting 50 mV needs a drive whose on-going gate reaches its rail before the other gate leaves it, which this output stage does not give.
+Both misses are rows of signoff/pending.
+
+The unit's DNL from its line currents stays within 0.09 LSB at every level of OUT and every corner.
+It is largest at sf_cold_low, where a PMOS cell carries about 2.5% less than an NMOS cell and the steps between the PMOS and the NMOS bits show it.
+The mean cell current is 594 to 595 nA against the reference of 606.5 nA, since a cell has 0.35 V across it while the reference diode has its gate voltage.
+
+The logic of one unit with its cells off draws 10 to 27 uA over a quiet clock period and 40 to 75 uA over the period of the carry 127 to 128, when six lines and the decoder switch.
+The carry period misses the budget of 50 uA per unit at fs_hot_high and ff_cold_high.
+The budget is an average over the ramp, which toggles about two lines per clock, and the sizing model's average at fs_hot_high is 45 uA per unit (doc/sizing.rst).
+The miss is a row of signoff/pending until the generator's supply bench measures the average.
+
+The glitch of the carry 127 to 128 into the load network is 2.3 to 13.2 pV s, the most at ss_hot_low.
+A line that turns on pulls its tail down by about 30 mV and recharges it over several ns.
+In a run of the setup deck at ss_hot_low with the current into a held OUT written out, the carry 31 to 32 came within 1 LSB of its final current 5 ns after the edge and within 0.02 LSB after 10 ns.
+That run had an earlier PMOS output stage, which does not drive the segment lines.
+The generator's settle bench will show what this costs against the settling row with the load's own time constant.
+
+At the stated setup and hold the captured share of each step is within 0.0014 of 1 and 0.0002 of 0, so the unit takes the new code at the setup limit and keeps the old one at the hold limit.

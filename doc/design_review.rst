@@ -27,7 +27,7 @@ Every other test is marked as to come with its part, which is one of *hand sizin
      - serious
      - With full-swing PMOS switches a dumped PMOS cell drain rests one V_SG above VSS (0.30 V at fs 85 C to 0.74 V at sf -20 C) and must be charged up to OUT (1.05 to 1.16 V) when its bit turns on. At unit code 15 to 16 near the top of the ramp this draws 5.6 fC from the 2 pF load, an undershoot of 4.5 to 7.4 LSB that takes 6.3 to 7.4 ns to come within 0.25 LSB.
      - The PMOS switches swing between VSWP and VDD, so both switches of a pair stay saturated. The top headroom becomes 0.40 V and V_TH moves to 0.714 VDD. The rerun peaks at 0.1 to 0.3 LSB and settles in 2.8 ns.
-     - The *cell bench (benches/slice.sp, this release's first step)* prints the common-node swing of slice_p with OUT near the top. It reads 63 to 65 mV with the sized cells and mid-swing crossing drives, against the project's target of 50 mV (doc/cell_bench.rst). The hand sizing keeps both PMOS switches saturated at the top of the ramp at every corner and crossing, ``test_r11_both_polarities_saturated_at_both_ends``. The unit bench's dac_unit_path deck (doc/dac_unit.rst) drives the pairs with the flip-flop's own output stage on the schematic. Its gates cross at 0.59 to 0.64 of the swing from VSS on the segment 4 pair and at 0.10 to 0.47 of the swing from VSWP on the bit 1 pair, so both switches conduct at the crossing at every CI corner. The common node still swings 34 to 74 mV on the segment pair and 70 to 114 mV on the bit 1 pair, which misses the project's 50 mV and is listed in signoff/pending. The carry staircase from code 1016 through the reset to code 16 at fs_hot_high is to come with *whole generator with carry, static, noise, supply benches*.
+     - The *cell bench (benches/slice.sp, this release's first step)* prints the common-node swing of slice_p with OUT near the top. It reads 63 to 65 mV with the sized cells and mid-swing crossing drives, against the project's target of 50 mV (doc/cell_bench.rst). The hand sizing keeps both PMOS switches saturated at the top of the ramp at every corner and crossing, ``test_r11_both_polarities_saturated_at_both_ends``. The unit bench's dac_unit_path deck (doc/dac_unit.rst) drives the pairs with the flip-flop's own output stage on the schematic. Its gates cross at 0.59 to 0.64 of the swing from VSS on the segment 4 pair and at 0.10 to 0.47 of the swing from VSWP on the bit 1 pair, so both switches conduct at the crossing at every CI corner. The common node still swings 32 to 71 mV on the segment pair and 63 to 83 mV on the bit 1 pair, which misses the project's 50 mV and is listed in signoff/pending. The carry staircase from code 1016 through the reset to code 16 at fs_hot_high is to come with *whole generator with carry, static, noise, supply benches*.
    * - R2
      - serious
      - A step held alone for 20 ns misses the residue of earlier steps (4.72 ns alone against 5.07 ns inside the 200 MHz ramp at ss_hot_low). In it the major carry settles early (0.34 to 2.85 ns) while bit-0 steps do not, and a short between two phase outputs goes unseen when the step measured belongs to another unit.

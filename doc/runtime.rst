@@ -314,3 +314,15 @@ Sixty minutes on 2 cores give at most 120 single-thread minutes, and only if the
 With ngspice's default solver and a 10 ps step the benches need about 750 single-thread minutes, more than six times the budget, and the static bench alone needs 470 because of the reordering at every analysis. With KLU and a 10 ps step they need about 170 minutes, still over the budget. With KLU and a largest step of 100 ps they need about 53 minutes, about 27 minutes on 2 cores, which leaves about 66 single-thread minutes for DRC, LVS, extraction and the checks. The longest single run is then a carry run of 2.5 minutes, against 16.5 minutes with KLU at 10 ps.
 
 The estimate therefore says that the CI benches fit only if they set ``.options klu`` and a largest step near 100 ps. Whether 100 ps is fine enough for the settling figure at 0.25 LSB is not shown by the stand-in and must be checked on the carry bench against a run at 10 ps. The iterations per ns of the stand-in at 100 ps are a lower bound for the staircase, whose clock edges and flip-flops add time points. The design review measured 44 iterations per ns on its own netlist of 3,060 devices. The estimate should be replaced by CI's own times once the benches exist.
+
+CI with the DAC unit bench
+--------------------------
+
+``.ci/run`` on a clean clone of commit b73ef6e, pinned to two cores of this machine with ``taskset -c 0,1`` and an empty HOME, exited 0 after 47 minutes 47 seconds, with 72 minutes of CPU time.
+The tests took 16 minutes 17 seconds, most of it the rerun of the sizing, and the spec group of signoff took 1,882 seconds.
+The spec group holds the cell bench and four decks of the DAC unit at the five CI corners, each on one thread, and signoff ran two decks at a time.
+The unit's 256-code transfer took 32 minutes on one core by itself, so CI leaves it out and ``make transfer`` runs it.
+
+The unit's decks hold about 700 transistors, close to the stand-in of 250 cells, and took 0.2 to 0.4 s per simulated ns with Sparse 1.3 and a 10 or 20 ps step, the transfer 0.37 s.
+KLU did not help them, as doc/dac_unit.rst says, so the stand-in's finding about KLU holds for its own netlist and not for the unit's decks.
+The 13 minutes left under the hour are less than the generator's benches will need, so their budget has to come from shorter decks or from fewer runs of the unit bench.
