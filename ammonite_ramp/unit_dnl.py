@@ -22,16 +22,15 @@ class UnitError(ValueError):
     pass
 
 
-def read(path):
-    """The OUT currents of the bench in the order of the levels and codes, from the lines it printed."""
+def printed(path, pattern, count):
+    """Values of the lines NAME<index> = value that a bench printed, for indices 0 to count - 1 in order."""
     try:
         text = open(path).read()
     except OSError as error:
-        raise UnitError(f"cannot read the currents: {error}") from error
-    expected = len(CODES) * len(LEVELS)
+        raise UnitError(f"cannot read {path}: {error}") from error
     found = {}
     for number, line in enumerate(text.splitlines(), 1):
-        match = CURRENT.match(line.strip())
+        match = pattern.match(line.strip())
         if not match:
             continue
         index = int(match.group(1))
@@ -39,13 +38,17 @@ def read(path):
             value = float(match.group(2))
         except ValueError:
             raise UnitError(f"{path}, line {number}: {line!r} holds no number") from None
-        if index >= expected or index in found:
-            raise UnitError(f"{path}, line {number}: current {index} is out of place or given twice")
+        if index >= count or index in found:
+            raise UnitError(f"{path}, line {number}: value {index} is out of place or given twice")
         found[index] = value
-    if len(found) != expected:
-        missing = sorted(set(range(expected)) - set(found))
-        raise UnitError(f"{path} lacks the currents {missing}")
-    return [found[index] for index in range(expected)]
+    if len(found) != count:
+        raise UnitError(f"{path} lacks the values {sorted(set(range(count)) - set(found))}")
+    return [found[index] for index in range(count)]
+
+
+def read(path):
+    """The OUT currents of the line-current bench in the order of the levels and codes."""
+    return printed(path, CURRENT, len(CODES) * len(LEVELS))
 
 
 def line_currents(pulled):
@@ -135,24 +138,29 @@ def transfer(currents):
 
 
 def read_transfer(path):
-    """The currents at codes 0 to 255 from the lines code_current0 to code_current255 that the bench printed."""
+    """The currents at codes 0 to 255 of the transfer bench."""
+    return printed(path, TRANSFER, 256)
+
+
+def main(argv=None):
+    """Post script of a bench: prints the figures of the lines or transfer bench from run.log in $SIGNOFF_DIR."""
+    import os
+    import sys
+
+    argv = sys.argv[1:] if argv is None else argv
+    benches = {"lines": lambda path: figures(read(path)), "transfer": lambda path: transfer(read_transfer(path))}
+    if len(argv) != 1 or argv[0] not in benches:
+        print(f"unit_dnl: name one bench of {', '.join(benches)}", file=sys.stderr)
+        return 2
     try:
-        text = open(path).read()
-    except OSError as error:
-        raise UnitError(f"cannot read the transfer: {error}") from error
-    found = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        match = TRANSFER.match(line.strip())
-        if not match:
-            continue
-        index = int(match.group(1))
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise UnitError(f"{path}, line {number}: {line!r} holds no number") from None
-        if index > 255 or index in found:
-            raise UnitError(f"{path}, line {number}: code {index} is out of place or given twice")
-        found[index] = value
-    if len(found) != 256:
-        raise UnitError(f"{path} lacks the codes {sorted(set(range(256)) - set(found))}")
-    return [found[index] for index in range(256)]
+        found = benches[argv[0]](os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log"))
+    except UnitError as error:
+        print(f"unit_dnl: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

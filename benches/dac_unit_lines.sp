@@ -51,7 +51,7 @@ vbottom bottom 0 {ramp_top-span}
 set num_threads=1
 tran 20p 537n
 
-* current into OUT over 1.5 ns near the end of each level of each code, read by benches/dac_unit_lines.py
+* current into OUT over 1.5 ns near the end of each level of each code, read by python3 -m ammonite_ramp.unit_dnl lines
 let code = 0
 while code < 13
   let level = 0

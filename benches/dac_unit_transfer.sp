@@ -70,7 +70,7 @@ vout out 0 {ramp_top-span/2}
 set num_threads=1
 tran 20p 5125n
 
-* current into OUT over 12 to 19 ns after each edge, read by benches/dac_unit_transfer.py
+* current into OUT over 12 to 19 ns after each edge, read by python3 -m ammonite_ramp.unit_dnl transfer
 let code = 0
 while code < 256
   let start = 5n + code * 20n + 12n

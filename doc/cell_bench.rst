@@ -117,7 +117,7 @@ The cells have the sizes of the sizing table (doc/sizing.rst): unit_n W 1.5 um, 
 Findings
 ========
 
-The sized cells meet the unit current, the output impedance and the slice_n targets, and miss two targets of slice_p, which are listed in signoff/pending.
+The sized cells meet the unit current, the output impedance and the slice_n targets, and miss two targets of slice_p, which stand as stretch rows of signoff/ramp.toml, which signoff prints on every run. The locked pending list takes no new rows, so they are not in signoff/pending.
 
 The output impedance of slice_n at the bottom of the ramp is 0.621 Gohm at ss_hot_low, against the 0.6 Gohm that the bow of the INL budget assumes (design review R8).
 The first sizes, unit_n W 1 um, L 12 um with a switch of W 2 um, L 0.35 um, gave 0.394 Gohm there.

@@ -27,7 +27,7 @@ Every other test is marked as to come with its part, which is one of *hand sizin
      - serious
      - With full-swing PMOS switches a dumped PMOS cell drain rests one V_SG above VSS (0.30 V at fs 85 C to 0.74 V at sf -20 C) and must be charged up to OUT (1.05 to 1.16 V) when its bit turns on. At unit code 15 to 16 near the top of the ramp this draws 5.6 fC from the 2 pF load, an undershoot of 4.5 to 7.4 LSB that takes 6.3 to 7.4 ns to come within 0.25 LSB.
      - The PMOS switches swing between VSWP and VDD, so both switches of a pair stay saturated. The top headroom becomes 0.40 V and V_TH moves to 0.714 VDD. The rerun peaks at 0.1 to 0.3 LSB and settles in 2.8 ns.
-     - The *cell bench (benches/slice.sp, this release's first step)* prints the common-node swing of slice_p with OUT near the top. It reads 63 to 65 mV with the sized cells and mid-swing crossing drives, against the project's target of 50 mV (doc/cell_bench.rst). The hand sizing keeps both PMOS switches saturated at the top of the ramp at every corner and crossing, ``test_r11_both_polarities_saturated_at_both_ends``. The unit bench's dac_unit_path deck (doc/dac_unit.rst) drives the pairs with the flip-flop's own output stage on the schematic. Its gates cross at 0.59 to 0.64 of the swing from VSS on the segment 4 pair and at 0.10 to 0.47 of the swing from VSWP on the bit 1 pair, so both switches conduct at the crossing at every CI corner. The common node still swings 32 to 71 mV on the segment pair and 63 to 83 mV on the bit 1 pair, which misses the project's 50 mV and is listed in signoff/pending. The carry staircase from code 1016 through the reset to code 16 at fs_hot_high is to come with *whole generator with carry, static, noise, supply benches*.
+     - The *cell bench (benches/slice.sp, this release's first step)* prints the common-node swing of slice_p with OUT near the top. It reads 63 to 65 mV with the sized cells and mid-swing crossing drives, against the project's target of 50 mV (doc/cell_bench.rst). The hand sizing keeps both PMOS switches saturated at the top of the ramp at every corner and crossing, ``test_r11_both_polarities_saturated_at_both_ends``. The unit bench's dac_unit_path deck (doc/dac_unit.rst) drives the pairs with the flip-flop's own output stage on the schematic. Its gates cross at 0.59 to 0.64 of the swing from VSS on the segment 4 pair and at 0.10 to 0.47 of the swing from VSWP on the bit 1 pair, so both switches conduct at the crossing at every CI corner. The common node still swings 32 to 71 mV on the segment pair and 63 to 83 mV on the bit 1 pair, which misses the project's 50 mV and stands as a stretch row that signoff prints. The carry staircase from code 1016 through the reset to code 16 at fs_hot_high is to come with *whole generator with carry, static, noise, supply benches*.
    * - R2
      - serious
      - A step held alone for 20 ns misses the residue of earlier steps (4.72 ns alone against 5.07 ns inside the 200 MHz ramp at ss_hot_low). In it the major carry settles early (0.34 to 2.85 ns) while bit-0 steps do not, and a short between two phase outputs goes unseen when the step measured belongs to another unit.
@@ -42,7 +42,7 @@ Every other test is marked as to come with its part, which is one of *hand sizin
      - serious
      - In the fs section pfet_01v8_lvt at L 0.35 um leaks 1 uA per device at 85 C and 1.575 V. The 76 flip-flops, their clock wires and the gate leakage take 0.77 mA where the plan allowed 80 uA, which makes 1.61 mA in all against a limit of 1.5 mA.
      - Seven segments of 32 replace fifteen of 16, so a unit has 12 flip-flops instead of 19. The logic uses L of at least 0.5 um and minimum width off the clock path, within 200 uA at fs_hot_high taken from the kit's leakage. The estimate becomes about 1.35 mA at fs_hot_high.
-     - The supply and logic current rows of doc/sizing.rst, over the CI corners and the crossings, ``test_r4_supply_current`` and ``test_r4_logic_current_at_fs_hot_high``. The unit bench measures one unit's logic with its cells off at fs_hot_high: 27 uA over a quiet clock period and 75 uA over the period of the carry 127 to 128, which misses the budget of 50 uA per unit for that period and is listed in signoff/pending (doc/dac_unit.rst). The supply bench over 20 ns frames at the top and the bottom of the ramp, to come with *whole generator with carry, static, noise, supply benches*. The crossing with the resistors low at 1.575 V on the generator, to come with *corners, crossings and mc runs*.
+     - The supply and logic current rows of doc/sizing.rst, over the CI corners and the crossings, ``test_r4_supply_current`` and ``test_r4_logic_current_at_fs_hot_high``. The unit bench measures one unit's logic with its cells off at fs_hot_high: 27 uA over a quiet clock period and 75 uA over the period of the carry 127 to 128, which misses the budget of 50 uA per unit for that period and stands as a stretch row that signoff prints (doc/dac_unit.rst). The supply bench over 20 ns frames at the top and the bottom of the ramp, to come with *whole generator with carry, static, noise, supply benches*. The crossing with the resistors low at 1.575 V on the generator, to come with *corners, crossings and mc runs*.
    * - R5
      - serious
      - A flat netlist of 3,060 devices takes 13 s to load, 28 ms per Newton iteration and 44 iterations per simulated ns at reltol 1e-4. The planned runs then need about 100 single-thread minutes (140 at reltol 1e-5) for 3,000 devices, while CI has 60 minutes on 2 cores and the design is nearer 5,000 devices.

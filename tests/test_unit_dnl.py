@@ -137,3 +137,20 @@ def test_transfer_log_reads_back(tmp_path):
     currents = transfer_currents(CELLS)
     (tmp_path / "run.log").write_text("\n".join(f"code_current{code} = {value:.6e}" for code, value in enumerate(currents)))
     assert unit_dnl.read_transfer(tmp_path / "run.log") == pytest.approx(currents, rel=1e-6)
+
+
+def test_post_script_prints_the_figures(tmp_path, monkeypatch, capsys):
+    (tmp_path / "run.log").write_text(printed(CELLS))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert unit_dnl.main(["lines"]) == 0
+    assert "dnl_middle_lsb = " in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("argv", [[], ["nokit"], ["lines", "transfer"]])
+def test_post_script_without_a_known_bench_fails(argv):
+    assert unit_dnl.main(argv) == 2
+
+
+def test_post_script_on_a_missing_log_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert unit_dnl.main(["transfer"]) == 1
