@@ -85,9 +85,9 @@ SIZES = {
     },
 }
 
-# devices that carry the capture edge from the pin to the switch gates, which may use L below 0.5 um
 # off the clock path, these must be wider than the minimum to overpower the master's keeper
 DRIVERS = {"decoder": {"drive_p"}}
+# devices that carry the capture edge from the pin to the switch gates, which may use L below 0.5 um
 CLOCK_PATH = {
     "clock_buffer": {"first_n", "first_p", "second_n", "second_p"},
     "master": {"first_n", "first_p", "second_n", "second_p"},
@@ -236,17 +236,11 @@ def devices(sizes=None):
     return found
 
 
-def diffusion(w, nf):
-    """Drain and source areas and perimeters of a device of nf fingers, as the kit's xschem symbols write them."""
-    finger = w / nf
-    drains, sources = (nf + 1) // 2, (nf + 2) // 2
-    return {"ad": drains * finger * DIFFUSION, "as": sources * finger * DIFFUSION,
-            "pd": 2 * drains * (finger + DIFFUSION), "ps": 2 * sources * (finger + DIFFUSION)}
-
-
-def transistor(name, nodes, model, w, l, nf=1, m=1):
-    shares = " ".join(f"{key}={value:.4g}" for key, value in diffusion(w, nf).items())
-    return f"X{name} {nodes} {model} W={w:.4g} L={l:.4g} nf={nf} {shares}" + (f" m={m}" if m != 1 else "")
+def transistor(name, nodes, model, w, l, m=1):
+    area = w * DIFFUSION
+    perimeter = 2 * (w + DIFFUSION)
+    return (f"X{name} {nodes} {model} W={w:.4g} L={l:.4g} nf=1 "
+            f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}" + (f" m={m}" if m != 1 else ""))
 
 
 def named(rows):
