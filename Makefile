@@ -2,11 +2,11 @@ PYTHON ?= python3
 MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CELLS = unit_n unit_p steer_n steer_p slice_n slice_p
 # drawn as schematics only, so far
-SCHEMATICS = clock_buffer flop_n flop_p decoder dac_unit
+SCHEMATICS = clock_buffer flop_n flop_p decoder dac_unit ota_reference buffer_vswn ota_vswp bias
 XSCHEM_NETLIST = xschem -n -s -q -x --rcfile xschem/xschemrc \
 	--tcl 'set top_is_subckt 1; set lvs_netlist 1; set undo_type memory'
 
-.PHONY: all install sizing schematics stimulus timing netlists layouts pictures signoff transfer test runtime clean
+.PHONY: all install sizing schematics stimulus timing netlists layouts pictures signoff transfer corners test runtime clean
 
 all: netlists layouts
 
@@ -21,9 +21,10 @@ sizing:
 schematics:
 	$(PYTHON) -m ammonite_ramp.schematic xschem
 
-# rewrites the d_source files of the dac_unit benches, committed
+# rewrites the d_source files of the dac_unit benches and the rail load of the bias benches, committed
 stimulus:
 	$(PYTHON) -m ammonite_ramp.stimulus benches
+	$(PYTHON) -m ammonite_ramp.bias load benches
 
 # searches the unit's setup and hold at the CI corners, about 11 minutes on 8 cores, and fails unless the
 # limits stated in ammonite_ramp/timing.py cover them
@@ -61,6 +62,13 @@ signoff: netlists layouts
 # the 256-code transfer of the DAC unit at tt, about 32 minutes of one core, which CI leaves out
 transfer: netlists
 	signoff sim signoff/ramp.toml dac_unit_transfer --corner tt -D extra=transfer
+
+# the bias benches at every other corner of the specification's range and at the crossings, about 4 minutes on
+# 8 cores, which CI leaves out
+BIAS_BENCHES = bias_dc bias_start bias_rail
+corners: netlists
+	signoff sim signoff/ramp.toml $(BIAS_BENCHES) -D corners=full --out build/corners/full
+	signoff sim signoff/ramp.toml $(BIAS_BENCHES) -D corners=crossings --out build/corners/crossings
 
 test:
 	$(PYTHON) -m pytest -q

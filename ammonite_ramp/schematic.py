@@ -1,4 +1,4 @@
-"""xschem schematics and symbols of the DAC unit and its logic, written from the sizes of the sizing table.
+"""xschem schematics and symbols of the DAC unit, its logic and the bias block, written from the sizing table.
 
 Run as python3 -m ammonite_ramp.schematic xschem to rewrite them.
 """
@@ -8,7 +8,7 @@ import re
 import sys
 from pathlib import Path
 
-from ammonite_ramp import logic, sizing
+from ammonite_ramp import bias, logic, sizing
 
 HEADER = "v {xschem version=3.4.7 file_version=1.2}"
 NOTE = "Written by python3 -m ammonite_ramp.schematic from the sizing table. Rerun it rather than editing this file."
@@ -28,8 +28,12 @@ PORT_NAMES = {"pin": "CK", "clock": "CLK", "clock_bar": "CLK_B", "vdd": "VDD", "
               "vswp": "VSWP", "d": "D", "q": "Q", "q_bar": "Q_B", "b5": "B5", "b6": "B6", "b7": "B7",
               **{f"t{index}": f"T{index}" for index in range(1, 8)}}
 OUTPUTS = {"clock_buffer": {"CLK", "CLK_B"}, "flop_n": {"Q", "Q_B"}, "flop_p": {"Q", "Q_B"},
-           "decoder": {f"T{index}" for index in range(1, 8)}, "dac_unit": set()}
+           "decoder": {f"T{index}" for index in range(1, 8)}, "dac_unit": set(),
+           "ota_reference": {"OUT"}, "buffer_vswn": {"OUT"}, "ota_vswp": {"OUT"}, "bias": {"VBN", "VBP"}}
 SUPPLIES = {"VDD", "VSS", "VSWN", "VSWP", "OUT"}
+RESISTOR_SYMBOL = "sky130_fd_pr/res_high_po.sym"
+# plus, minus and body of the kit's resistor symbol, with the direction in which each wire leaves
+RESISTOR_PINS = ((0, -30, 0, -1), (0, 30, 0, 1), (-20, 0, -1, 0))
 UNIT_PORTS = ("VDD", "VSS", "VBN", "VBP", "VSWN", "VSWP", "CK", "D[7:0]", "OUT")
 
 
@@ -59,6 +63,16 @@ def transistor(name, device, nodes, x, y, multiplier=1):
              "spiceprefix=X",
              "}"]
     for (dx, dy, ux, uy), net in zip(KIT_PINS[device.kind], nodes):
+        lines += wired(net, x + dx, y + dy, ux, uy)
+    return lines
+
+
+def resistor(name, size, nodes, x, y):
+    """A kit res_high_po of width and length size, with a wire and a label on its plus, minus and body."""
+    w, l = size
+    lines = [f"C {{{RESISTOR_SYMBOL}}} {x} {y} 0 0 {{name=R{name}", f"W={w:g}", f"L={l:g}", "model=res_high_po",
+             "spiceprefix=X", "mult=1", "}"]
+    for (dx, dy, ux, uy), net in zip(RESISTOR_PINS, nodes):
         lines += wired(net, x + dx, y + dy, ux, uy)
     return lines
 
@@ -201,6 +215,41 @@ def unit_schematic(folder, entries=None):
     return "\n".join(lines) + "\n"
 
 
+def amplifier_schematic(cell, sizes=None):
+    """The schematic of one amplifier of the bias block from the rows of ammonite_ramp.bias."""
+    ports, parts = bias.amplifier(cell, sizes)
+    lines = [HEADER, "G {}", "K {}", "V {}", "S {}", "E {}", text(-200, -120, NOTE)]
+    lines += ports_block(cell, [port.upper() for port in ports])
+    for index, part in enumerate(parts):
+        x, y = (index % COLUMNS) * SPACING, (index // COLUMNS) * SPACING + 100
+        nets = [node.upper() if node in ports else node for node in part.nodes]
+        lines += transistor(part.name, part.model, nets, x, y, part.count)
+    return "\n".join(lines) + "\n"
+
+
+def bias_schematic(folder, table=None):
+    """The bias block from the sizing table: reference loop, diodes, filter and the two rail buffers."""
+    ports = [port.lower() for port in bias.PORTS]
+    lines = [HEADER, "G {}", "K {}", "V {}", "S {}", "E {}", text(-200, -120, NOTE)]
+    lines += ports_block("bias", list(bias.PORTS))
+    for index, part in enumerate(bias.block(table)):
+        x, y = (index % COLUMNS) * SPACING * 2, (index // COLUMNS) * SPACING + 100
+        nets = [node.upper() if node in ports else node for node in part.nodes]
+        if part.kind == "fet":
+            lines += transistor(part.name, part.model, nets, x, y, part.count)
+        elif part.kind == "resistor":
+            lines += resistor(part.name, part.model, nets, x, y)
+        elif part.kind == "ota":
+            symbol_ports = bias.AMPLIFIERS[part.model][1].split()
+            lines += instance(f"{part.model}.sym", f"x{part.name}",
+                              {port.upper(): net for port, net in zip(symbol_ports, nets)}, x, y, folder)
+        else:
+            pins = {"unit_n": ("D", "VBN", "VSS"), "unit_p": ("D", "VBP", "VDD")}[part.model]
+            name = f"x{part.name}[{part.count - 1}:0]" if part.count > 1 else f"x{part.name}"
+            lines += instance(f"{part.model}.sym", name, dict(zip(pins, nets)), x, y, folder)
+    return "\n".join(lines) + "\n"
+
+
 def views(folder):
     """Every generated file by name, the symbols first, since the unit reads its instances' pins."""
     folder = Path(folder)
@@ -209,6 +258,10 @@ def views(folder):
         found[f"{cell}.sym"] = symbol(cell, [PORT_NAMES[port] for port in ports.split()])
         found[f"{cell}.sch"] = logic_schematic(cell)
     found["dac_unit.sym"] = symbol("dac_unit", list(UNIT_PORTS))
+    for cell, (_, ports) in bias.AMPLIFIERS.items():
+        found[f"{cell}.sym"] = symbol(cell, [port.upper() for port in ports.split()])
+        found[f"{cell}.sch"] = amplifier_schematic(cell)
+    found["bias.sym"] = symbol("bias", list(bias.PORTS))
     return found
 
 
@@ -217,9 +270,9 @@ def write(folder):
     found = views(folder)
     for name, text in found.items():
         (folder / name).write_text(text)
-    unit = unit_schematic(folder)
-    (folder / "dac_unit.sch").write_text(unit)
-    return sorted(found) + ["dac_unit.sch"]
+    (folder / "dac_unit.sch").write_text(unit_schematic(folder))
+    (folder / "bias.sch").write_text(bias_schematic(folder))
+    return sorted(found) + ["dac_unit.sch", "bias.sch"]
 
 
 def main(argv=None):

@@ -38,7 +38,8 @@ LOAD_CAPACITANCE = 2e-12
 OUT_PARASITICS = 0.6e-12
 STEP_PERIOD = 5e-9
 SETTLE_FRACTION = 0.25
-CELL_DRAIN_N = 0.35
+# the bias block holds the NMOS cell's drain at a tap of R_REF, 34 of its 46 units: VREF 34 / 46
+CELL_DRAIN_N = 0.3696
 CELL_DRAIN_P = 0.27
 ZOUT_MINIMUM = 0.6e9
 ZOUT_CORNER = "ss_hot_low"
@@ -67,7 +68,7 @@ NMOS_SWITCH_CANDIDATES = [(w, l) for w in (1.0, 2.0, 4.0) for l in (0.35, 0.5, 0
 PMOS_CELL_CANDIDATES = [(8.0, 2.0), (12.0, 3.0), (16.0, 4.0), (20.0, 5.0)]
 SIGMA_P_MAXIMUM = 0.025
 PMOS_SWITCH_CANDIDATES = [(w, 0.35) for w in (1.0, 2.0, 4.0)]
-FILTER_CANDIDATES = [(r, c) for c in (20e-12, 40e-12, 80e-12) for r in (200e3, 500e3, 1e6)]
+FILTER_CANDIDATES = [(r, c) for c in (20e-12, 25e-12, 30e-12, 40e-12, 80e-12) for r in (200e3, 500e3, 1e6)]
 # input noise of the bias block's amplifier, as the thermal noise of this resistance: about 29 nV/rtHz
 OTA_NOISE_RESISTANCE = 50e3
 
@@ -447,12 +448,12 @@ def ramp_at(load_sizes, name, vdd, tables_n, tables_p, current_n, current_p, sig
 
 def compute(folder):
     """Every size and budget of the generator, from the kit's models."""
-    from . import characterise, logic, noise, transfer
+    from . import bias, characterise, logic, noise, transfer
 
     job = context(folder)
     every = {**job.corners, **job.crossings}
     results = {"corners": list(job.corners), "crossings": list(job.crossings), "limits": job.limits,
-               "logic_devices": logic.SIZES}
+               "logic_devices": logic.SIZES, "bias_devices": bias.SIZES}
 
     # load and reference
     load_sizes = size_load(job)
@@ -523,13 +524,13 @@ def compute(folder):
     results["clock"] = clock
     results["logic"] = currents
 
-    # bias filter, the smallest that holds the bias share
-    gain = {name: (2 * 124 + 2 * 128) * ops_n[name]["gm_cell_s"] for name in job.corners}
+    # bias filter, the smallest that holds the bias share at every corner and crossing
+    gain = {name: (2 * 124 + 2 * 128) * ops_n[name]["gm_cell_s"] for name in every}
     capacitance = LOAD_CAPACITANCE + OUT_PARASITICS
     filters = []
     for resistance, filter_capacitance in FILTER_CANDIDATES:
         shares = {}
-        for name, corner in job.corners.items():
+        for name, corner in every.items():
             frequency, density, _ = characterise.bias_noise(
                 cell_n, cell_p, REFERENCE_CELLS, (RESISTOR_WIDTH, load_sizes["resistor_l"]),
                 load_sizes["reference_units"], VREF, resistance, filter_capacitance, OTA_NOISE_RESISTANCE, corner,

@@ -38,9 +38,10 @@ def table_text(results):
     for name in ("unit_n", "unit_p", "switch_n", "switch_p"):
         device = cells[name]
         lines += _section(f"devices.{name}", {"kind": device.kind, "w": device.w, "l": device.l})
-    for block, table in results["logic_devices"].items():
-        for name, size in table.items():
-            lines += _section(f"logic.{block}.{name}", size)
+    for group in ("logic", "bias"):
+        for block, table in results[f"{group}_devices"].items():
+            for name, size in table.items():
+                lines += _section(f"{group}.{block}.{name}", size)
     lines += _section("load", {
         "unit_current": load["unit_current"], "span_v": load["span"], "resistor_model": "sky130_fd_pr__res_high_po",
         "resistor_w": load["resistor_w"], "resistor_l": load["resistor_l"], "unit_resistance_ohm": load["r_unit_tt"],
@@ -237,7 +238,7 @@ def report_text(results):
               f"the VBN filter, with the amplifier's input noise taken as the thermal noise of "
               f"{sizing.OTA_NOISE_RESISTANCE / 1e3:g} kohm in series with VREF, which is the allowance that the bias "
               "block must hold. The filter is the first of the candidates, smallest capacitance first, whose bias "
-              f"share is at most {sizing.BIAS_NOISE_MAXIMUM * 1e6:g} uV at every corner: "
+              f"share is at most {sizing.BIAS_NOISE_MAXIMUM * 1e6:g} uV at every corner and crossing: "
               f"{chosen['resistance'] / 1e3:g} kohm of res_high_po (W {chosen['resistor_w']:g} um, "
               f"L {chosen['resistor_l']:g} um) and {chosen['capacitance'] * 1e12:g} pF.\n",
               list_table("Output noise at code 510 in uV", ["Corner", "Load", "NMOS cells", "PMOS cells", "Bias",

@@ -2,7 +2,7 @@ dac_unit transfer: all 256 codes clocked in by a counter at 50 MHz, OUT held at 
 
 .param vdd=1.5
 .param unit_current=606.5n
-.param cell_n=0.35
+.param cell_n=0.3696
 .param cell_p=0.27
 .param span=0.495
 .param ramp_top={0.714*vdd+0.006}

@@ -9,7 +9,7 @@ The table below keeps one row per finding with the case that fails, the change m
 Headroom at ss, 85 C and 1.425 V, mismatch and area were checked in the same review and needed no change.
 
 A covering test is named with the part of the build order that brings it.
-The *cell bench (benches/slice.sp, this release's first step)*, the *stand-in timing (doc/runtime.rst)*, the *hand sizing (doc/sizing.rst)* and the *unit bench (doc/dac_unit.rst)* exist now.
+The *cell bench (benches/slice.sp, this release's first step)*, the *stand-in timing (doc/runtime.rst)*, the *hand sizing (doc/sizing.rst)*, the *unit bench (doc/dac_unit.rst)* and the *bias benches (doc/bias.rst)* exist now.
 The hand sizing's tests are in ``tests/test_sizing_run.py``, which reruns the whole sizing and checks each budget, and ``tests/test_sizing.py``, which checks its parts against hand calculations and second runs.
 The cell bench prints the unit current, the output impedance at several output levels (slice_n down to 0.53 V), the off-side leakage fraction, and the common-node swing when the pair switches with OUT near the top of the ramp.
 Every other test is marked as to come with its part, which is one of *hand sizing and sizing report*, *schematic benches*, *primitives and placement check*, *whole generator with carry, static, noise, supply benches*, and *corners, crossings and mc runs*.
@@ -52,12 +52,12 @@ Every other test is marked as to come with its part, which is one of *hand sizin
      - serious
      - The switch gates draw about 0.7 uA on average while ramping and about 1 pC when the ramp resets from 1020 to 0, while a replica carries 0.49 uA. With 20 pF on the rail VSWN sags 50 to 200 mV during a ramp and needs about 2 us to recover after a reset, which takes the NMOS cells out of saturation at ss 85 C.
      - VSWN and VSWP are set by replicas and driven by buffers of some tens of uA, with decoupling sized for the reset burst.
-     - The bench of the buffers at every corner, to come with *schematic benches*. The carry staircase, which starts with a reset, to come with *whole generator with carry, static, noise, supply benches*.
+     - The *bias benches (doc/bias.rst)*. bias_rail loads the rails with the switch gates' charge of four units through a ramp, the reset from 1020 to 0 and the next ramp's start, at the CI corners and, by ``make corners``, at every corner and crossing. The unit's schematic draws about six times the plan's charge (4.3 uA over a ramp, 2.5 pC at the reset), and with the 22 uA symmetrical buffer and 40 pF the rail misses both targets: the NMOS cell at the bottom of the ramp falls to about 0.30 V at the reset (drain_n_min_v, against 0.35 V), and the error at the end of a step reaches 1.3 to 3.0 LSB at the segment carries near the top of the ramp (rail_out_lsb, against 0.1 LSB). Both are stretch rows that signoff prints. The carry staircase, which starts with a reset, is to come with *whole generator with carry, static, noise, supply benches*.
    * - R7
      - moderate
      - An NMOS pass device at 20 uA with its source at VREF = 0.5 V needs 1.05 to 1.19 V on its gate, and a five-transistor OTA with a PMOS input pair reaches only 0.91 to 0.97 V, so at fs_hot_high the loop saturates and the span collapses. A folded cascode has no margin at fs, -20 C and 1.425 V.
      - A PMOS pass device feeds R_REF and is the master of the PMOS mirrors. It is regulated by a folded-cascode OTA with a PMOS input pair, whose gate range is 0.56 to 1.12 V.
-     - The bias bench at every corner and supply, including fs at -20 C and 1.425 V, holding I_REF within 1%, to come with *schematic benches*.
+     - The *bias benches (doc/bias.rst)*. bias_dc holds I_REF within 1% of VREF / R_REF (iref_error_pct) and the loop's phase margin at 60 degrees or more (pm_deg) at the CI corners and, by ``make corners``, at every corner of the range, fs at -20 C and 1.425 V among them, and at the crossings. bias_start ramps the supply from 0 V and holds I_REF within 1% of its final value 20 us later (start_error_pct).
    * - R8
      - moderate
      - The plan's INL budget carried 0.12 LSB of bow where its own formula gives 0.35 LSB at 0.5 Gohm. A cell with a W 2 um, L 0.35 um cascode switch bows 0.48 LSB at ss_hot_low and fs_hot_high and 0.73 LSB at the resistors-low crossing at 85 C, where mismatch samples reach 1.27 LSB, and a two-point conductance model reads 0.40 LSB for a bow of 0.48 LSB.
@@ -67,7 +67,7 @@ Every other test is marked as to come with its part, which is one of *hand sizin
      - moderate
      - The kit gives each on-cell with its switch 1.1 to 1.2e-25 A²/Hz, 2.8 times 4kT(2/3)gm, so 504 on-cells give 89 to 98 uV over the output pole. The load's kT/C and a 40 uV flicker allowance bring this to about 119 uV against the 120 uV limit before the OTA, R_REF and mirrors are counted, and they reach OUT with a current gain of 12 below the filter corner.
      - The noise budget uses the kit's per-cell noise and includes the OUT parasitics. The bias chain is held to 30 uV. The noise of the load network is checked by hand against kT/C and 4kTR.
-     - The noise rows of doc/sizing.rst with the kit's per-cell noise and the bias chain, ``test_r9_noise_and_its_bias_share`` and ``test_r9_cell_noise_is_the_kits_not_the_textbooks``. The integration is checked against kT/C and 4kTR by hand on the load alone, ``test_load_noise_against_kt_over_c`` and ``test_load_noise_in_the_band_by_hand``. The noise bench at fs_hot_high, to come with *whole generator with carry, static, noise, supply benches*.
+     - The noise rows of doc/sizing.rst with the kit's per-cell noise and the bias chain, ``test_r9_noise_and_its_bias_share`` and ``test_r9_cell_noise_is_the_kits_not_the_textbooks``. The integration is checked against kT/C and 4kTR by hand on the load alone, ``test_load_noise_against_kt_over_c`` and ``test_load_noise_in_the_band_by_hand``. The bias share is the bias_dc deck's noise_uv, the noise of VBN through the on-cells' gm to OUT, at the CI corners and by ``make corners`` at every corner and crossing, compared once with the filter's kT/C and the amplifier's noise by hand in ``test_noise_of_the_chain_against_the_filter_by_hand`` (doc/bias.rst). The noise bench at fs_hot_high, to come with *whole generator with carry, static, noise, supply benches*.
    * - R10
      - minor
      - R_TH C was given as 2.4 ns without saying that it counted 0.4 pF of parasitics, and 1.39 x 2.4 + 0.4 was written as 3.4 ns where it is 3.7 ns. The INL row added up to more than its limit, and the PMOS cell sigma is 1.56% (1.86% at sf cold) rather than 1.3%.

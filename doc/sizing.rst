@@ -18,45 +18,45 @@ Each budget is its worst over the corners named in its own section. The limits o
      - Bound
      - Margin
    * - span
-     - 0.4847 V at ff_cold_high
+     - 0.4855 V at ff_cold_high
      - at least 0.45 V
      - +8%
    * - INL at the 99.9th percentile
-     - 0.6323 LSB at sf_cold_low
+     - 0.6406 LSB at sf_cold_low
      - at most 0.8 LSB
-     - +21%
+     - +20%
    * - DNL at the 99.9th percentile
-     - 0.4187 LSB at sf_cold_low
+     - 0.4238 LSB at sf_cold_low
      - at most 0.5 LSB
-     - +16%
+     - +15%
    * - settling
      - 4.556 ns at sf_hot_low_rchigh
      - at most 5 ns
      - +9%
    * - clock path
-     - 0.897 ns at ss_hot_low
+     - 0.9008 ns at ss_hot_low
      - at most 1 ns
      - +10%
    * - noise at code 510
-     - 101.5 uV at fs_hot_high
+     - 100.3 uV at fs_hot_high
      - at most 120 uV
-     - +15%
+     - +16%
    * - bias share of the noise
-     - 29.39 uV at ff_cold_high
+     - 28.5 uV at ff_cold_high
      - at most 30 uV
-     - +2%
+     - +5%
    * - supply current
      - 1.431 mA at fs_cold_high_rclow
      - at most 1.5 mA
      - +5%
    * - logic current
-     - 180.1 uA at fs_hot_high
+     - 180.2 uA at fs_hot_high
      - at most 200 uA
      - +10%
    * - NMOS output impedance at the bottom
-     - 0.6471 Gohm at ss_hot_low
+     - 0.6589 Gohm at ss_hot_low
      - at least 0.6 Gohm
-     - +8%
+     - +10%
    * - CI run time of the benches
      - 57.22 single-thread minutes at the stand-in's costs
      - at most 120 single-thread minutes
@@ -156,7 +156,7 @@ The load divider and the reference resistor are strings of one unit res_high_po 
 Unit cells and switches
 =======================
 
-The NMOS cell is the smallest of the candidates that, with the smallest switch that gives it 0.6 Gohm at the bottom of the ramp at ss_hot_low (design review R8), stays saturated at every corner and crossing and meets the INL target in the behavioural Monte Carlo. The PMOS cell keeps the W/L of 4 of design review R11, which sets its headroom, and is the smallest scaling of it whose sigma(I)/I is at most 2.5% at every corner, since its three cells enter every segment carry. The NMOS cell drain is held at 0.35 V and the PMOS cell drain 0.27 V below VDD by the replicas that set VSWN and VSWP. sigma(I)/I is gm/Id times the kit's threshold matching constant over the square root of the area.
+The NMOS cell is the smallest of the candidates that, with the smallest switch that gives it 0.6 Gohm at the bottom of the ramp at ss_hot_low (design review R8), stays saturated at every corner and crossing and meets the INL target in the behavioural Monte Carlo. The PMOS cell keeps the W/L of 4 of design review R11, which sets its headroom, and is the smallest scaling of it whose sigma(I)/I is at most 2.5% at every corner, since its three cells enter every segment carry. The NMOS cell drain is held at 0.3696 V and the PMOS cell drain 0.27 V below VDD by the replicas that set VSWN and VSWP. sigma(I)/I is gm/Id times the kit's threshold matching constant over the square root of the area.
 
 .. list-table:: Chosen sizes
    :header-rows: 1
@@ -191,34 +191,35 @@ The NMOS cell is the smallest of the candidates that, with the smallest switch t
      - PMOS gm/Id (1/V)
      - PMOS sigma(I)/I
    * - tt
-     - 7.90
+     - 7.92
      - 0.88%
      - 14.32
      - 1.95%
    * - ss_hot_low
-     - 6.90
+     - 6.93
      - 0.77%
      - 13.38
      - 1.82%
    * - ff_cold_high
-     - 9.06
+     - 9.07
      - 1.01%
      - 15.51
      - 2.11%
    * - sf_cold_low
-     - 8.91
+     - 8.92
      - 0.99%
      - 16.47
      - 2.24%
    * - fs_hot_high
-     - 7.03
-     - 0.78%
+     - 7.06
+     - 0.79%
      - 12.62
      - 1.72%
 
 Smaller NMOS cells that reached the impedance were tried first and refused:
 
-- W 1.5 um, L 12 um with a switch of W 1 um, L 0.35 um: INL 0.778 LSB and DNL 0.507 LSB at the 99.9th percentile.
+- W 1 um, L 12 um with a switch of W 2 um, L 0.5 um: INL 0.768 LSB and DNL 0.506 LSB at the 99.9th percentile.
+- W 1.5 um, L 12 um with a switch of W 1 um, L 0.35 um: INL 0.786 LSB and DNL 0.513 LSB at the 99.9th percentile.
 
 Headroom and switch rails
 =========================
@@ -240,121 +241,121 @@ Each cell is steered to OUT with OUT on a source at the bottom of the ramp (NMOS
      - PMOS switch margin (V)
      - PMOS Z (Gohm)
    * - tt
-     - 0.928
-     - 0.341
-     - 0.134
-     - 0.170
-     - 1.218
+     - 0.951
+     - 0.360
+     - 0.154
+     - 0.150
+     - 1.288
      - 0.892
      - 0.212
      - 0.124
      - 0.095
      - 0.058
    * - ss_hot_low
-     - 0.922
-     - 0.340
-     - 0.098
-     - 0.102
-     - 0.647
+     - 0.945
+     - 0.360
+     - 0.117
+     - 0.082
+     - 0.659
      - 0.803
      - 0.213
      - 0.118
      - 0.056
      - 0.046
    * - ff_cold_high
-     - 0.929
-     - 0.341
-     - 0.164
-     - 0.235
-     - 1.552
+     - 0.952
+     - 0.360
+     - 0.184
+     - 0.215
+     - 1.620
      - 0.998
      - 0.212
      - 0.130
      - 0.128
      - 0.067
    * - sf_cold_low
-     - 0.921
-     - 0.341
-     - 0.161
-     - 0.126
-     - 1.072
+     - 0.943
+     - 0.360
+     - 0.180
+     - 0.107
+     - 1.026
      - 0.554
      - 0.214
      - 0.144
      - 0.096
      - 0.066
    * - fs_hot_high
-     - 0.930
-     - 0.341
-     - 0.103
-     - 0.211
-     - 1.116
+     - 0.953
+     - 0.360
+     - 0.122
+     - 0.192
+     - 1.293
      - 1.251
      - 0.211
      - 0.101
      - 0.086
      - 0.046
    * - ss_cold_low
-     - 0.993
-     - 0.340
-     - 0.158
-     - 0.125
-     - 1.058
+     - 1.016
+     - 0.360
+     - 0.177
+     - 0.106
+     - 1.015
      - 0.606
      - 0.216
      - 0.143
      - 0.086
      - 0.066
    * - ff_hot_low
-     - 0.859
-     - 0.341
-     - 0.107
-     - 0.106
-     - 0.718
+     - 0.881
+     - 0.360
+     - 0.126
+     - 0.086
+     - 0.726
      - 1.040
      - 0.209
      - 0.104
      - 0.053
      - 0.037
    * - ss_cold_low_rclow
-     - 1.000
-     - 0.341
-     - 0.144
-     - 0.122
-     - 0.854
+     - 1.023
+     - 0.360
+     - 0.163
+     - 0.103
+     - 0.831
      - 0.596
      - 0.216
      - 0.138
      - 0.079
      - 0.053
    * - ff_hot_low_rchigh
-     - 0.852
-     - 0.340
-     - 0.120
-     - 0.108
-     - 0.922
+     - 0.875
+     - 0.360
+     - 0.139
+     - 0.089
+     - 0.913
      - 1.050
      - 0.210
      - 0.110
      - 0.059
      - 0.046
    * - sf_hot_low_rchigh
-     - 0.842
-     - 0.341
-     - 0.116
-     - 0.106
-     - 0.889
+     - 0.865
+     - 0.360
+     - 0.136
+     - 0.087
+     - 0.882
      - 0.762
      - 0.212
      - 0.124
      - 0.073
      - 0.059
    * - fs_cold_high_rclow
-     - 1.008
-     - 0.341
-     - 0.148
-     - 0.231
-     - 1.278
+     - 1.031
+     - 0.360
+     - 0.167
+     - 0.212
+     - 1.365
      - 1.043
      - 0.213
      - 0.121
@@ -375,32 +376,32 @@ The ramp is built by ``ammonite_ramp.transfer`` from the cell-and-switch I(V) ta
      - Largest DNL (LSB)
      - PMOS to NMOS current
    * - tt
-     - 0.4850
-     - 0.146
-     - 0.038
-     - 0.9923
+     - 0.4859
+     - 0.149
+     - 0.043
+     - 0.9905
    * - ss_hot_low
-     - 0.4848
-     - 0.166
-     - 0.032
-     - 0.9946
+     - 0.4859
+     - 0.163
+     - 0.039
+     - 0.9925
    * - ff_cold_high
-     - 0.4847
-     - 0.137
-     - 0.037
-     - 0.9920
+     - 0.4855
+     - 0.143
+     - 0.042
+     - 0.9904
    * - sf_cold_low
-     - 0.4848
-     - 0.242
-     - 0.085
-     - 0.9758
+     - 0.4856
+     - 0.248
+     - 0.090
+     - 0.9742
    * - fs_hot_high
-     - 0.4850
-     - 0.201
-     - 0.051
-     - 1.0132
+     - 0.4860
+     - 0.172
+     - 0.044
+     - 1.0110
 
-The Monte Carlo draws every unit cell of 10,000 dies (seed 20260) with the worst sigma(I)/I of each polarity over the corners (1.01% NMOS at ff_cold_high, 2.24% PMOS at sf_cold_low) and applies the I(V) tables and the PMOS to NMOS current ratio (0.9758) of the corner with the largest bow, sf_cold_low.
+The Monte Carlo draws every unit cell of 10,000 dies (seed 20260) with the worst sigma(I)/I of each polarity over the corners (1.01% NMOS at ff_cold_high, 2.24% PMOS at sf_cold_low) and applies the I(V) tables and the PMOS to NMOS current ratio (0.9742) of the corner with the largest bow, sf_cold_low.
 
 .. list-table:: Behavioural Monte Carlo
    :header-rows: 1
@@ -409,11 +410,11 @@ The Monte Carlo draws every unit cell of 10,000 dies (seed 20260) with the worst
      - Median
      - 99.9th percentile
    * - largest DNL (LSB)
-     - 0.228
-     - 0.419
+     - 0.233
+     - 0.424
    * - largest best-fit INL (LSB)
-     - 0.368
-     - 0.632
+     - 0.377
+     - 0.641
    * - largest sigma of one step's DNL (LSB)
      - 0.088
      - 
@@ -431,48 +432,48 @@ The clock path and the logic current come from ``ammonite_ramp.logic``, which dr
      - Logic current (uA)
      - Leakage (uA)
    * - tt
-     - 0.663
-     - 103.8
+     - 0.666
+     - 103.9
      - 0.2
    * - ss_hot_low
-     - 0.897
-     - 99.1
+     - 0.901
+     - 99.2
      - 0.4
    * - ff_cold_high
-     - 0.499
-     - 109.8
+     - 0.501
+     - 109.9
      - 0.1
    * - sf_cold_low
      - 0.962
-     - 94.1
+     - 94.2
      - 0.0
    * - fs_hot_high
-     - 0.677
-     - 180.1
+     - 0.680
+     - 180.2
      - 55.4
    * - ss_cold_low
      - 0.971
-     - 94.7
+     - 94.8
      - 0.0
    * - ff_hot_low
-     - 0.704
-     - 129.9
+     - 0.707
+     - 130.0
      - 22.0
    * - ss_cold_low_rclow
      - 0.977
-     - 94.8
+     - 95.0
      - 0.0
    * - ff_hot_low_rchigh
-     - 0.703
-     - 129.8
+     - 0.706
+     - 129.9
      - 22.0
    * - sf_hot_low_rchigh
      - 0.863
-     - 98.0
+     - 98.1
      - 0.2
    * - fs_cold_high_rclow
-     - 0.560
-     - 111.8
+     - 0.562
+     - 111.9
      - 0.7
 
 Noise at code 510
@@ -480,7 +481,7 @@ Noise at code 510
 
 At code 510 each unit is at code 127 or 128, so 504 NMOS and 6 PMOS cells are steered to OUT. Each on-cell's drain current noise comes from the kit's .noise of one cell with its switch, with its bias and rail from noiseless sources. The cells' own noise adds in power. The bias chain reaches all on-cells at once through VBN, so its share is the noise at VBN times the sum of their gm. The load is the thermal noise of R_TOP and R_BOT. Every density is integrated over R_TH parallel with 2.6 pF (the 2 pF load and 0.6 pF of OUT parasitics) from 1 kHz to 1 GHz.
 
-The bias share comes from a .noise run of the reference resistor, a PMOS master and its copy of 32 PMOS unit cells each, the NMOS diode of 32 unit cells and the VBN filter, with the amplifier's input noise taken as the thermal noise of 50 kohm in series with VREF, which is the allowance that the bias block must hold. The filter is the first of the candidates, smallest capacitance first, whose bias share is at most 30 uV at every corner: 500 kohm of res_high_po (W 0.35 um, L 501.57 um) and 20 pF.
+The bias share comes from a .noise run of the reference resistor, a PMOS master and its copy of 32 PMOS unit cells each, the NMOS diode of 32 unit cells and the VBN filter, with the amplifier's input noise taken as the thermal noise of 50 kohm in series with VREF, which is the allowance that the bias block must hold. The filter is the first of the candidates, smallest capacitance first, whose bias share is at most 30 uV at every corner and crossing: 1000 kohm of res_high_po (W 0.35 um, L 1004.12 um) and 20 pF.
 
 .. list-table:: Output noise at code 510 in uV
    :header-rows: 1
@@ -495,44 +496,44 @@ The bias share comes from a .noise run of the reference resistor, a PMOS master 
      - Cell density over 4kT(2/3)gm
    * - tt
      - 38.9
-     - 80.8
+     - 79.9
      - 6.5
-     - 28.1
-     - 94.2
-     - 1.39e-25
-     - 2.63
+     - 27.2
+     - 93.2
+     - 1.4e-25
+     - 2.64
    * - ss_hot_low
      - 42.6
-     - 87.7
+     - 86.5
      - 7.0
-     - 27.0
-     - 101.4
-     - 1.45e-25
-     - 2.69
+     - 26.1
+     - 100.1
+     - 1.47e-25
+     - 2.71
    * - ff_cold_high
      - 35.8
-     - 75.7
+     - 75.2
      - 6.2
-     - 29.4
-     - 89.0
-     - 1.34e-25
-     - 2.58
+     - 28.5
+     - 88.3
+     - 1.35e-25
+     - 2.59
    * - sf_cold_low
      - 35.7
-     - 75.4
+     - 74.9
      - 6.2
-     - 28.9
-     - 88.6
-     - 1.32e-25
-     - 2.58
+     - 28.1
+     - 87.8
+     - 1.33e-25
+     - 2.59
    * - fs_hot_high
      - 42.6
-     - 87.7
+     - 86.6
      - 7.0
-     - 27.4
-     - 101.5
-     - 1.48e-25
-     - 2.70
+     - 26.5
+     - 100.3
+     - 1.5e-25
+     - 2.72
 
 Settling in the staircase
 =========================
@@ -550,18 +551,18 @@ Each step of the 200 MHz staircase must come within 0.25 LSB of its level 5 ns a
    * - tt
      - 800.1
      - 2.080
-     - 0.663
-     - 3.744
+     - 0.666
+     - 3.747
    * - ss_hot_low
      - 818.3
      - 2.128
-     - 0.897
-     - 4.060
+     - 0.901
+     - 4.064
    * - ff_cold_high
      - 789.7
      - 2.053
-     - 0.499
-     - 3.533
+     - 0.501
+     - 3.535
    * - sf_cold_low
      - 786.7
      - 2.045
@@ -570,8 +571,8 @@ Each step of the 200 MHz staircase must come within 0.25 LSB of its level 5 ns a
    * - fs_hot_high
      - 821.5
      - 2.136
-     - 0.677
-     - 3.854
+     - 0.680
+     - 3.857
    * - ss_cold_low
      - 783.7
      - 2.038
@@ -580,8 +581,8 @@ Each step of the 200 MHz staircase must come within 0.25 LSB of its level 5 ns a
    * - ff_hot_low
      - 824.6
      - 2.144
-     - 0.704
-     - 3.895
+     - 0.707
+     - 3.898
    * - ss_cold_low_rclow
      - 671.7
      - 1.746
@@ -590,8 +591,8 @@ Each step of the 200 MHz staircase must come within 0.25 LSB of its level 5 ns a
    * - ff_hot_low_rchigh
      - 936.6
      - 2.435
-     - 0.703
-     - 4.413
+     - 0.706
+     - 4.416
    * - sf_hot_low_rchigh
      - 933.0
      - 2.426
@@ -600,8 +601,8 @@ Each step of the 200 MHz staircase must come within 0.25 LSB of its level 5 ns a
    * - fs_cold_high_rclow
      - 674.2
      - 1.753
-     - 0.560
-     - 3.095
+     - 0.562
+     - 3.097
 
 Supply current
 ==============
@@ -658,13 +659,13 @@ Every cell draws its current from VDD whether it is steered to OUT or dumped, so
      - 355
      - 98
      - 130
-     - 1.182
+     - 1.183
    * - ss_cold_low_rclow
      - 737
      - 435
      - 106
      - 95
-     - 1.373
+     - 1.374
    * - ff_hot_low_rchigh
      - 528
      - 312
