@@ -43,7 +43,7 @@ Operation
 An NMOS switch is on with its gate at VSWN and off with its gate at VSS. A PMOS switch is on at VSWP and off at VDD.
 Both levels are chosen so that the on-switch stays saturated and works as a cascode, and the common node does not move when the pair switches.
 NMOS dumps go to VDD and PMOS dumps to VSS.
-In the cell bench, VBN and VBP come from diode-connected unit cells fed with the table's unit current of 606.5 nA, and VSWN and VSWP from replicas of a unit cell and its switch that hold the NMOS cell drain at 0.35 V and the PMOS cell drain at 0.27 V below VDD, the table's drain targets.
+In the cell bench, VBN and VBP come from diode-connected unit cells fed with the table's unit current of 606.5 nA, and VSWN and VSWP from replicas of a unit cell and its switch that hold the NMOS cell drain at 0.3696 V and the PMOS cell drain at 0.27 V below VDD, the table's drain targets.
 The buffered generators of these levels come with the bias.
 
 Layout

@@ -126,7 +126,7 @@ The dac_unit_setup bench then drives the schematic with D changing exactly at th
      - 1 CK period
      - every corner
 
-The figures above are those that ``make timing`` printed on the sources of commit 6ecf191, whose logic is this release's.
+The figures above are those that ``make timing`` printed on the sources of commit 6ecf191, whose logic is this release's, with the NMOS cell's drain at 0.35 V. The search has not been run since the target moved to 0.3696 V, and the setup deck at the stated limits still passes (Results).
 The setup is set by the decoder's lines, which pass two gates before their flip-flops, and is the same on both transitions searched.
 A negative hold means that D may change slightly before the edge and still not be taken.
 The search covers the CI corners only, and the crossings of the sizing report were not searched.
@@ -173,7 +173,7 @@ The transfer deck takes about 32 minutes of one core, so CI leaves it out, and `
 Results
 =======
 
-The figures below come from the signoff run of commit b73ef6e on a clean clone, in ``.ci/run`` on two cores, at the five CI corners.
+The figures below come from the signoff run of commit 3e54774 on a clean clone, in ``.ci/run`` on two cores, at the five CI corners. That commit moved the NMOS cell's drain target, at which the benches hold VSWN, from 0.35 V to 0.3696 V (doc/bias.rst).
 The unit is its schematic, but for its unit cells, which are the extracted layouts of unit_n and unit_p, since signoff supplies the library's cells ahead of the copies in the unit's netlist.
 Crossings are shares of each pair's swing from its low rail, and setup and hold errors are shares of the step.
 
@@ -189,36 +189,36 @@ Crossings are shares of each pair's swing from its low rail, and setup and hold 
      - fs_hot_high
    * - clock path, rising codes (ns)
      - at most 1.0
-     - 0.582
-     - 0.781
-     - 0.441
-     - 0.628
-     - 0.598
+     - 0.584
+     - 0.784
+     - 0.442
+     - 0.630
+     - 0.600
    * - clock path, falling codes (ns)
      - at most 1.0
-     - 0.551
-     - 0.739
-     - 0.419
-     - 0.593
-     - 0.575
+     - 0.553
+     - 0.742
+     - 0.421
+     - 0.594
+     - 0.577
    * - skew of 12 lines (ps)
      - printed
-     - 143
-     - 194
-     - 109
      - 144
-     - 182
+     - 196
+     - 110
+     - 146
+     - 184
    * - skew at 127 to 128 (ps)
      - printed
-     - 170
-     - 229
-     - 128
-     - 170
-     - 206
+     - 172
+     - 232
+     - 129
+     - 172
+     - 208
    * - crossing, segment 4 pair
      - above 0.5
      - 0.61
-     - 0.60
+     - 0.59
      - 0.62
      - 0.59
      - 0.64
@@ -231,11 +231,11 @@ Crossings are shares of each pair's swing from its low rail, and setup and hold 
      - 0.10
    * - common-node swing, segment 4 (mV)
      - at most 50
-     - 46.9
-     - 50.5
-     - 39.4
-     - 70.8
-     - 32.2
+     - 56.5
+     - 59.6
+     - 47.9
+     - 82.0
+     - 39.7
    * - common-node swing, bit 1 (mV)
      - at most 50
      - 63.7
@@ -245,52 +245,52 @@ Crossings are shares of each pair's swing from its low rail, and setup and hold 
      - 69.2
    * - mean cell current, bottom (nA)
      - printed
-     - 594.4
-     - 594.1
-     - 593.9
-     - 594.0
-     - 594.1
+     - 595.4
+     - 595.4
+     - 594.9
+     - 595.0
+     - 595.4
    * - mean cell current, middle (nA)
      - printed
-     - 594.5
-     - 594.2
-     - 594.1
-     - 594.2
-     - 594.2
+     - 595.5
+     - 595.6
+     - 595.0
+     - 595.2
+     - 595.5
    * - mean cell current, top (nA)
      - printed
-     - 594.6
-     - 594.4
-     - 594.1
-     - 594.3
-     - 594.3
+     - 595.6
+     - 595.7
+     - 595.1
+     - 595.3
+     - 595.6
    * - unit DNL, bottom (LSB)
      - at most 0.5
-     - 0.014
-     - 0.011
+     - 0.019
+     - 0.013
+     - 0.020
+     - 0.070
      - 0.016
-     - 0.065
-     - 0.024
    * - unit DNL, middle (LSB)
      - at most 0.5
+     - 0.029
      - 0.024
-     - 0.017
-     - 0.025
-     - 0.074
-     - 0.003
+     - 0.030
+     - 0.079
+     - 0.005
    * - unit DNL, top (LSB)
      - at most 0.5
-     - 0.038
-     - 0.033
-     - 0.038
-     - 0.087
-     - 0.036
+     - 0.044
+     - 0.040
+     - 0.043
+     - 0.091
+     - 0.042
    * - logic current, carry period (uA)
      - at most 50
-     - 47.7
-     - 45.3
+     - 47.8
+     - 45.4
      - 51.0
-     - 40.4
+     - 40.5
      - 75.0
    * - logic current, quiet period (uA)
      - at most 50
@@ -301,25 +301,25 @@ Crossings are shares of each pair's swing from its low rail, and setup and hold 
      - 27.3
    * - glitch at 127 to 128 (pV s)
      - printed
-     - 6.34
-     - 13.20
-     - 2.28
-     - 12.13
-     - 4.63
+     - 6.32
+     - 12.56
+     - 2.46
+     - 11.50
+     - 4.79
    * - setup error, 31 to 32
      - at most 0.05
      - 0.0000
-     - 0.0013
      - 0.0000
-     - 0.0004
+     - 0.0000
+     - 0.0000
      - 0.0001
    * - setup error, 127 to 128
      - at most 0.05
      - 0.0000
-     - 0.0013
      - 0.0000
-     - 0.0004
      - 0.0000
+     - 0.0000
+     - 0.0001
    * - hold error, 31 to 32
      - at most 0.05
      - 0.0000
@@ -335,7 +335,7 @@ Crossings are shares of each pair's swing from its low rail, and setup and hold 
      - 0.0000
      - 0.0001
 
-The transfer deck was run once by ``make transfer`` on the sources of commit 6ecf191, whose unit and transfer deck are those of commit b73ef6e, at tt.
+The transfer deck was run once by ``make transfer`` on the sources of commit 6ecf191, with the NMOS cell's drain at 0.35 V, at tt, and has not been run since the target moved.
 Its 256 codes have a worst DNL of 0.024 LSB, at code 236, and differ from the DNL of the same run's line currents by at most 0.0016 LSB, at code 235, against the bound of 0.05 LSB.
 
 Findings
@@ -346,24 +346,24 @@ The schematic has no wire capacitance, and the sizing model, which puts 25 fF on
 
 The pairs cross where both switches conduct at every CI corner, the NMOS pairs at 0.59 to 0.64 of their swing and the PMOS pairs at 0.10 to 0.47.
 The PMOS crossing comes closest to half at sf_cold_low, where the slow PMOS of the output stage lifts the rising gate late.
-The common node still swings 32 to 71 mV on the segment 4 pair, beyond the project's 50 mV at ss_hot_low and sf_cold_low, and 63 to 83 mV on the bit 1 pair at every corner.
+The common node still swings 40 to 82 mV on the segment 4 pair, beyond the project's 50 mV at tt, ss_hot_low and sf_cold_low, and 63 to 83 mV on the bit 1 pair at every corner. With the cell's drain at 0.35 V the segment pair swung 32 to 71 mV.
 While the gates cross, the tail follows the gate that is further on, so it moves by about the crossing's distance from the on rail, less the drop of V_GS at half the current.
 Meeting 50 mV needs a drive whose on-going gate reaches its rail before the other gate leaves it, which this output stage does not give.
 Both misses stand as stretch rows of signoff/ramp.toml, which signoff prints on every run. The locked pending list takes no new rows, so they are not in signoff/pending.
 
-The unit's DNL from its line currents stays within 0.09 LSB at every level of OUT and every corner.
+The unit's DNL from its line currents stays within 0.092 LSB at every level of OUT and every corner.
 It is largest at sf_cold_low, where a PMOS cell carries about 2.5% less than an NMOS cell and the steps between the PMOS and the NMOS bits show it.
-The mean cell current is 594 to 595 nA against the reference of 606.5 nA, since a cell has 0.35 V across it while the reference diode has its gate voltage.
+The mean cell current is 595 to 596 nA against the reference of 606.5 nA, since a cell has 0.3696 V across it while the bench's reference diode has its gate voltage. The bias block puts its own diode behind a switch for this reason (doc/bias.rst).
 
 The logic of one unit with its cells off draws 10 to 27 uA over a quiet clock period and 40 to 75 uA over the period of the carry 127 to 128, when six lines and the decoder switch.
 The carry period misses the budget of 50 uA per unit at fs_hot_high and ff_cold_high.
 The budget is an average over the ramp, which toggles about two lines per clock, and the sizing model's average at fs_hot_high is 45 uA per unit (doc/sizing.rst).
 The miss stands as a stretch row of signoff/ramp.toml, which signoff prints on every run, until the generator's supply bench measures the average. The locked pending list takes no new rows, so it is not in signoff/pending.
 
-The glitch of the carry 127 to 128 into the load network is 2.3 to 13.2 pV s, the most at ss_hot_low.
+The glitch of the carry 127 to 128 into the load network is 2.5 to 12.6 pV s, the most at ss_hot_low.
 A line that turns on pulls its tail down by about 30 mV and recharges it over several ns.
 In a copy of the setup deck run by hand at ss_hot_low with the current into a held OUT written out, the carry 31 to 32 was about 1 LSB short of its final current 5 ns after the edge, 0.26 LSB short after 7 ns and 0.03 LSB after 10 ns.
 That run had the trapezoidal rule and an earlier PMOS output stage, which does not drive the segment lines.
 The generator's settle bench will show what this costs against the settling row with the load's own time constant.
 
-At the stated setup and hold the captured share of each step is within 0.0014 of 1 and 0.0002 of 0, so the unit takes the new code at the setup limit and keeps the old one at the hold limit.
+At the stated setup and hold the captured share of each step is within 0.0001 of 1 and 0.0002 of 0, so the unit takes the new code at the setup limit and keeps the old one at the hold limit.

@@ -27,7 +27,7 @@ Every other test is marked as to come with its part, which is one of *hand sizin
      - serious
      - With full-swing PMOS switches a dumped PMOS cell drain rests one V_SG above VSS (0.30 V at fs 85 C to 0.74 V at sf -20 C) and must be charged up to OUT (1.05 to 1.16 V) when its bit turns on. At unit code 15 to 16 near the top of the ramp this draws 5.6 fC from the 2 pF load, an undershoot of 4.5 to 7.4 LSB that takes 6.3 to 7.4 ns to come within 0.25 LSB.
      - The PMOS switches swing between VSWP and VDD, so both switches of a pair stay saturated. The top headroom becomes 0.40 V and V_TH moves to 0.714 VDD. The rerun peaks at 0.1 to 0.3 LSB and settles in 2.8 ns.
-     - The *cell bench (benches/slice.sp, this release's first step)* prints the common-node swing of slice_p with OUT near the top. It reads 63 to 65 mV with the sized cells and mid-swing crossing drives, against the project's target of 50 mV (doc/cell_bench.rst). The hand sizing keeps both PMOS switches saturated at the top of the ramp at every corner and crossing, ``test_r11_both_polarities_saturated_at_both_ends``. The unit bench's dac_unit_path deck (doc/dac_unit.rst) drives the pairs with the flip-flop's own output stage on the schematic. Its gates cross at 0.59 to 0.64 of the swing from VSS on the segment 4 pair and at 0.10 to 0.47 of the swing from VSWP on the bit 1 pair, so both switches conduct at the crossing at every CI corner. The common node still swings 32 to 71 mV on the segment pair and 63 to 83 mV on the bit 1 pair, which misses the project's 50 mV and stands as a stretch row that signoff prints. The carry staircase from code 1016 through the reset to code 16 at fs_hot_high is to come with *whole generator with carry, static, noise, supply benches*.
+     - The *cell bench (benches/slice.sp, this release's first step)* prints the common-node swing of slice_p with OUT near the top. It reads 63 to 65 mV with the sized cells and mid-swing crossing drives, against the project's target of 50 mV (doc/cell_bench.rst). The hand sizing keeps both PMOS switches saturated at the top of the ramp at every corner and crossing, ``test_r11_both_polarities_saturated_at_both_ends``. The unit bench's dac_unit_path deck (doc/dac_unit.rst) drives the pairs with the flip-flop's own output stage on the schematic. Its gates cross at 0.59 to 0.64 of the swing from VSS on the segment 4 pair and at 0.10 to 0.47 of the swing from VSWP on the bit 1 pair, so both switches conduct at the crossing at every CI corner. The common node still swings 40 to 82 mV on the segment pair and 63 to 83 mV on the bit 1 pair, which misses the project's 50 mV and stands as a stretch row that signoff prints. The carry staircase from code 1016 through the reset to code 16 at fs_hot_high is to come with *whole generator with carry, static, noise, supply benches*.
    * - R2
      - serious
      - A step held alone for 20 ns misses the residue of earlier steps (4.72 ns alone against 5.07 ns inside the 200 MHz ramp at ss_hot_low). In it the major carry settles early (0.34 to 2.85 ns) while bit-0 steps do not, and a short between two phase outputs goes unseen when the step measured belongs to another unit.
@@ -52,7 +52,7 @@ Every other test is marked as to come with its part, which is one of *hand sizin
      - serious
      - The switch gates draw about 0.7 uA on average while ramping and about 1 pC when the ramp resets from 1020 to 0, while a replica carries 0.49 uA. With 20 pF on the rail VSWN sags 50 to 200 mV during a ramp and needs about 2 us to recover after a reset, which takes the NMOS cells out of saturation at ss 85 C.
      - VSWN and VSWP are set by replicas and driven by buffers of some tens of uA, with decoupling sized for the reset burst.
-     - The *bias benches (doc/bias.rst)*. bias_rail loads the rails with the switch gates' charge of four units through a ramp, the reset from 1020 to 0 and the next ramp's start, at the CI corners and, by ``make corners``, at every corner and crossing. The unit's schematic draws about six times the plan's charge (4.3 uA over a ramp, 2.5 pC at the reset), and with the 22 uA symmetrical buffer and 40 pF the rail misses both targets: the NMOS cell at the bottom of the ramp falls to about 0.30 V at the reset (drain_n_min_v, against 0.35 V), and the error at the end of a step reaches 1.3 to 3.0 LSB at the segment carries near the top of the ramp (rail_out_lsb, against 0.1 LSB). Both are stretch rows that signoff prints. The carry staircase, which starts with a reset, is to come with *whole generator with carry, static, noise, supply benches*.
+     - The *bias benches (doc/bias.rst)*. bias_rail loads the rails with the switch gates' charge of four units through a ramp, the reset from 1020 to 0 and the next ramp's start, at the CI corners and, by ``make corners``, at every corner and crossing. The unit's schematic draws about six times the plan's charge (4.3 uA over a ramp, 2.5 pC at the reset), and with the 22 uA symmetrical buffer and 40 pF the rail misses both targets. The NMOS cell at the bottom of the ramp falls to about 0.30 V at the reset (drain_n_min_v, against 0.35 V), and the error at the end of a step reaches 1.3 to 3.3 LSB at the segment carries near the top of the ramp (rail_out_lsb, against 0.1 LSB). Both are stretch rows that signoff prints. The carry staircase, which starts with a reset, is to come with *whole generator with carry, static, noise, supply benches*.
    * - R7
      - moderate
      - An NMOS pass device at 20 uA with its source at VREF = 0.5 V needs 1.05 to 1.19 V on its gate, and a five-transistor OTA with a PMOS input pair reaches only 0.91 to 0.97 V, so at fs_hot_high the loop saturates and the span collapses. A folded cascode has no margin at fs, -20 C and 1.425 V.

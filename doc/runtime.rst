@@ -326,3 +326,13 @@ The unit's 256-code transfer took 32 minutes on one core by itself, so CI leaves
 The unit's decks hold about 700 transistors, close to the stand-in of 250 cells, and took 0.2 to 0.4 s per simulated ns with Sparse 1.3 and a 10 or 20 ps step, the transfer 0.37 s.
 KLU did not help them, as doc/dac_unit.rst says, so the stand-in's finding about KLU holds for its own netlist and not for the unit's decks.
 The 13 minutes left under the hour are less than the generator's benches will need, so their budget has to come from shorter decks or from fewer runs of the unit bench.
+
+CI with the bias benches
+------------------------
+
+``.ci/run`` on a clean clone of commit 3e54774, pinned to two cores with ``taskset -c 0,1`` and an empty HOME, exited 0 after 42 minutes 9 seconds.
+The tests took 15 minutes 47 seconds and the spec group of signoff 1,574 seconds.
+The three bias decks add 15 runs, of which bias_rail takes about 37 s on one core and the other two about 4 s each, so about 4 single-thread minutes, close to the sizing report's 3.4 minutes for the bias and buffer benches.
+The spec group took less time than in the run of commit b73ef6e, although it holds more decks, so the time of a run on this shared machine varies by some minutes.
+``make corners`` runs the same decks at the 31 corners of the full set and the 11 of the crossings outside CI, which took about 8 minutes on six cores of this machine while CI ran on the other two.
+

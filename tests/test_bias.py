@@ -1,37 +1,21 @@
 import math
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
+from conftest import xschem_netlists
 
-from ammonite_ramp import bias, netlist, noise, sizing, spice, transfer
+from ammonite_ramp import bias, noise, sizing, spice, transfer
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
-NETLIST_OPTIONS = "set top_is_subckt 1; set lvs_netlist 1; set undo_type memory"
 CELLS = ["ota_reference", "buffer_vswn", "ota_vswp", "bias"]
 
 
 @pytest.fixture(scope="module")
 def netlists(tmp_path_factory):
-    if shutil.which("xschem") is None:
-        pytest.fail("xschem is not installed")
-    folder = tmp_path_factory.mktemp("netlist")
-    environment = dict(os.environ, HOME=str(tmp_path_factory.mktemp("home")))
-    found = {}
-    for cell in CELLS:
-        command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", "xschem/xschemrc", "--tcl", NETLIST_OPTIONS,
-                   "-l", str(folder / f"{cell}.log"), "-o", str(folder), "-N", f"{cell}.spice", f"xschem/{cell}.sch"]
-        result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=120)
-        log = (folder / f"{cell}.log").read_text() if (folder / f"{cell}.log").exists() else ""
-        if result.returncode != 0 or "Error" in log:
-            pytest.fail(f"xschem failed on {cell} with exit code {result.returncode}:\n{log}{result.stderr}")
-        found[cell] = netlist.read(folder / f"{cell}.spice")
-    return found
+    return xschem_netlists(tmp_path_factory, CELLS)
 
 
 def expected(cell):

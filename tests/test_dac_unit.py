@@ -1,37 +1,19 @@
-import os
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+from conftest import xschem_netlists
 
-from ammonite_ramp import logic, netlist, schematic, sizing
+from ammonite_ramp import logic, schematic, sizing
 
 ROOT = Path(__file__).resolve().parent.parent
-NETLIST_OPTIONS = "set top_is_subckt 1; set lvs_netlist 1; set undo_type memory"
 CELLS = ["clock_buffer", "flop_n", "flop_p", "decoder", "dac_unit"]
 UNIT_PORTS = ["VDD", "VSS", "VBN", "VBP", "VSWN", "VSWP", "CK"] + [f"D[{bit}]" for bit in range(7, -1, -1)] + ["OUT"]
 
 
 @pytest.fixture(scope="module")
 def netlists(tmp_path_factory):
-    if shutil.which("xschem") is None:
-        pytest.fail("xschem is not installed")
-    for variable in ("PDK_ROOT", "PDK"):
-        if not os.environ.get(variable):
-            pytest.fail(f"{variable} is not set, so xschem cannot find the kit's symbols")
-    folder = tmp_path_factory.mktemp("netlist")
-    environment = dict(os.environ, HOME=str(tmp_path_factory.mktemp("home")))
-    found = {}
-    for cell in CELLS:
-        command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", "xschem/xschemrc", "--tcl", NETLIST_OPTIONS,
-                   "-l", str(folder / f"{cell}.log"), "-o", str(folder), "-N", f"{cell}.spice", f"xschem/{cell}.sch"]
-        result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=120)
-        log = (folder / f"{cell}.log").read_text() if (folder / f"{cell}.log").exists() else ""
-        if result.returncode != 0 or "Error" in log:
-            pytest.fail(f"xschem failed on {cell} with exit code {result.returncode}:\n{log}{result.stderr}")
-        found[cell] = netlist.read(folder / f"{cell}.spice")
-    return found
+    return xschem_netlists(tmp_path_factory, CELLS)
 
 
 def test_committed_views_are_fresh(tmp_path):

@@ -1,16 +1,13 @@
-import os
 import pathlib
-import shutil
-import subprocess
 
 import pytest
+from conftest import xschem_netlists
 
 from ammonite_ramp import netlist, sizing
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 CELLS = list(sizing.SCHEMATIC_DEVICES)
-NETLIST_OPTIONS = "set top_is_subckt 1; set lvs_netlist 1; set undo_type memory"
 
 PORTS = {
     "unit_n": ["D", "VBN", "VSS"],
@@ -38,29 +35,9 @@ CONNECTIONS = {
 }
 
 
-def netlist_command(cell, folder):
-    return ["xschem", "-n", "-s", "-q", "-x", "--rcfile", "xschem/xschemrc", "--tcl", NETLIST_OPTIONS,
-            "-l", str(folder / f"{cell}.log"), "-o", str(folder), "-N", f"{cell}.spice", f"xschem/{cell}.sch"]
-
-
 @pytest.fixture(scope="module")
 def netlists(tmp_path_factory):
-    if shutil.which("xschem") is None:
-        pytest.fail("xschem is not installed")
-    for variable in ("PDK_ROOT", "PDK"):
-        if not os.environ.get(variable):
-            pytest.fail(f"{variable} is not set, so xschem cannot find the kit's symbols")
-    folder = tmp_path_factory.mktemp("netlist")
-    home = tmp_path_factory.mktemp("home")
-    environment = dict(os.environ, HOME=str(home))
-    for cell in CELLS:
-        result = subprocess.run(netlist_command(cell, folder), cwd=ROOT, env=environment,
-                                capture_output=True, text=True, timeout=120)
-        if result.returncode != 0:
-            log = folder / f"{cell}.log"
-            pytest.fail(f"xschem failed on {cell} with exit code {result.returncode}:\n"
-                        f"{log.read_text() if log.exists() else ''}{result.stdout}{result.stderr}")
-    return {cell: netlist.read(folder / f"{cell}.spice") for cell in CELLS}
+    return xschem_netlists(tmp_path_factory, CELLS)
 
 
 # every definition of a cell, its own netlist's and the copies inside the slices
