@@ -2,11 +2,11 @@ PYTHON ?= python3
 MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CELLS = unit_n unit_p steer_n steer_p slice_n slice_p
 # drawn as schematics only, so far
-SCHEMATICS = clock_buffer flop_n flop_p decoder dac_unit ota_reference buffer_vswn ota_vswp bias
+SCHEMATICS = clock_buffer flop_n flop_p decoder dac_unit ota_reference buffer_vswn ota_vswp bias ramp_gen
 XSCHEM_NETLIST = xschem -n -s -q -x --rcfile xschem/xschemrc \
 	--tcl 'set top_is_subckt 1; set lvs_netlist 1; set undo_type memory'
 
-.PHONY: all install sizing schematics stimulus timing netlists layouts pictures signoff transfer corners test runtime clean
+.PHONY: all install sizing schematics stimulus timing netlists layouts pictures signoff transfer crosscheck unit corners test runtime clean
 
 all: netlists layouts
 
@@ -62,6 +62,15 @@ signoff: netlists layouts
 # the 256-code transfer of the DAC unit at tt, about 32 minutes of one core, which CI leaves out
 transfer: netlists
 	signoff sim signoff/ramp.toml dac_unit_transfer --corner tt -D extra=transfer
+
+# the DAC unit's own benches at the five CI corners, which CI leaves out for its run time
+unit: netlists
+	signoff sim signoff/ramp.toml dac_unit_lines dac_unit_path dac_unit_step dac_unit_setup -D extra=unit --out build/unit
+
+# the transient of the whole generator through codes 0 to 24 and 500 to 520 against the static bench's levels
+# at tt, which CI leaves out
+crosscheck: netlists
+	signoff sim signoff/ramp.toml crosscheck --corner tt --schematic -D extra=crosscheck
 
 # the bias benches at every other corner of the specification's range and at the crossings, about 4 minutes on
 # 8 cores, which CI leaves out

@@ -1,4 +1,4 @@
-"""xschem schematics and symbols of the DAC unit, its logic and the bias block, written from the sizing table.
+"""xschem schematics and symbols of the generator, its DAC unit, logic and bias block, written from the sizing table.
 
 Run as python3 -m ammonite_ramp.schematic xschem to rewrite them.
 """
@@ -29,12 +29,14 @@ PORT_NAMES = {"pin": "CK", "clock": "CLK", "clock_bar": "CLK_B", "vdd": "VDD", "
               **{f"t{index}": f"T{index}" for index in range(1, 8)}}
 OUTPUTS = {"clock_buffer": {"CLK", "CLK_B"}, "flop_n": {"Q", "Q_B"}, "flop_p": {"Q", "Q_B"},
            "decoder": {f"T{index}" for index in range(1, 8)}, "dac_unit": set(),
-           "ota_reference": {"OUT"}, "buffer_vswn": {"OUT"}, "ota_vswp": {"OUT"}, "bias": {"VBN", "VBP"}}
+           "ota_reference": {"OUT"}, "buffer_vswn": {"OUT"}, "ota_vswp": {"OUT"}, "bias": {"VBN", "VBP"},
+           "ramp_gen": {"OUT"}}
 SUPPLIES = {"VDD", "VSS", "VSWN", "VSWP", "OUT"}
 RESISTOR_SYMBOL = "sky130_fd_pr/res_high_po.sym"
 # plus, minus and body of the kit's resistor symbol, with the direction in which each wire leaves
 RESISTOR_PINS = ((0, -30, 0, -1), (0, 30, 0, 1), (-20, 0, -1, 0))
 UNIT_PORTS = ("VDD", "VSS", "VBN", "VBP", "VSWN", "VSWP", "CK", "D[7:0]", "OUT")
+GENERATOR_PORTS = ("VDD", "VSS", "VREF", "CK0", "CK1", "CK2", "CK3", "D0[7:0]", "D1[7:0]", "D2[7:0]", "D3[7:0]", "OUT")
 
 
 class SchematicError(ValueError):
@@ -250,6 +252,29 @@ def bias_schematic(folder, table=None):
     return "\n".join(lines) + "\n"
 
 
+def generator_schematic(folder, table=None):
+    """ramp_gen: the four DAC units on their own clocks and codes, the bias block and the load divider."""
+    table = sizing.load() if table is None else table
+    load = table["load"]
+    unit = (load["resistor_w"], load["resistor_l"])
+    lines = [HEADER, "G {}", "K {}", "V {}", "S {}", "E {}", text(-200, -120, NOTE)]
+    lines += ports_block("ramp_gen", GENERATOR_PORTS)
+    rails = {"VDD": "VDD", "VSS": "VSS", "VBN": "vbn", "VBP": "vbp", "VSWN": "vswn", "VSWP": "vswp"}
+    lines += instance("bias.sym", "xbias", {**rails, "VREF": "VREF"}, 200, 0, folder)
+    for index in range(4):
+        lines += instance("dac_unit.sym", f"xunit{index}", {**rails, "CK": f"CK{index}", "D[7:0]": f"D{index}[7:0]",
+                                                           "OUT": "OUT"}, 200 + 400 * index, 400, folder)
+
+    # the load divider in whole units of the reference resistor, R_TOP from VDD and R_BOT to VSS
+    for name, top, bottom, units in (("top", "VDD", "OUT", load["top_units"]),
+                                     ("bottom", "OUT", "VSS", load["bottom_units"])):
+        nodes = [top] + [f"{name}{index}" for index in range(1, units)] + [bottom]
+        for index, (high, low) in enumerate(zip(nodes, nodes[1:])):
+            lines += resistor(f"{name}_{index}", unit, [high, low, "VSS"], 200 + 200 * index,
+                              800 + 200 * (name == "bottom"))
+    return "\n".join(lines) + "\n"
+
+
 def views(folder):
     """Every generated file by name, the symbols first, since the unit reads its instances' pins."""
     folder = Path(folder)
@@ -262,6 +287,7 @@ def views(folder):
         found[f"{cell}.sym"] = symbol(cell, [port.upper() for port in ports.split()])
         found[f"{cell}.sch"] = amplifier_schematic(cell)
     found["bias.sym"] = symbol("bias", list(bias.PORTS))
+    found["ramp_gen.sym"] = symbol("ramp_gen", list(GENERATOR_PORTS))
     return found
 
 
@@ -272,7 +298,8 @@ def write(folder):
         (folder / name).write_text(text)
     (folder / "dac_unit.sch").write_text(unit_schematic(folder))
     (folder / "bias.sch").write_text(bias_schematic(folder))
-    return sorted(found) + ["dac_unit.sch", "bias.sch"]
+    (folder / "ramp_gen.sch").write_text(generator_schematic(folder))
+    return sorted(found) + ["dac_unit.sch", "bias.sch", "ramp_gen.sch"]
 
 
 def main(argv=None):

@@ -109,16 +109,18 @@ def library():
     return path
 
 
-def run(deck, folder, names):
+def run(deck, folder, names, timeout=600):
     """Run a deck in folder and return {name: value} for each name, failing on an error or a missing figure."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT + "set num_threads=1\n")
     (folder / "run.sp").write_text(deck)
     try:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=timeout)
     except FileNotFoundError as error:
         raise SpiceError("ngspice is not installed") from error
+    except subprocess.TimeoutExpired as error:
+        raise SpiceError(f"ngspice ran longer than {timeout} s in {folder}") from error
     text = done.stdout + done.stderr
     (folder / "run.out").write_text(text)
     if done.returncode or (errors := ERROR.findall(text)) and any("warning" not in line.lower() for line in errors):

@@ -178,6 +178,51 @@ def levels(line_currents, shape_p, shape_n, v_th, r_th, iterations=ITERATIONS):
                         f"the last one still moved a level by {change:.3g} V")
 
 
+def levels_by_line(line_currents, voltages, v_th, r_th, iterations=ITERATIONS):
+    """Output voltages of the 1021 codes from each line's current measured at several levels of OUT.
+
+    line_currents has shape (4, 12, points) in amperes, magnitudes whose polarity comes from LINES, read with OUT at
+    the rising voltages. Each line's current is interpolated in OUT on its own, and the levels are the fixed point
+    of OUT = V_TH + R_TH (pushed - pulled), with the interleaving of PUSH and PULL. A level outside the measured
+    voltages is refused rather than extrapolated.
+    """
+    currents = floats(line_currents, "the line currents")
+    points = floats(voltages, "the voltages of the line currents")
+    if currents.ndim != 3 or currents.shape[:2] != (UNITS, len(LINES)) or currents.shape[2] != len(points):
+        raise TransferError(f"the line currents must have shape ({UNITS}, {len(LINES)}, {len(points)}), "
+                            f"not {currents.shape}")
+    if len(points) < 2 or np.any(np.diff(points) <= 0):
+        raise TransferError("the line currents need two or more rising voltages of OUT")
+    if np.any(currents < 0):
+        raise TransferError("the line currents must not be negative, the polarity comes from LINES")
+    v_th = number(v_th, "V_TH")
+    r_th = number(r_th, "R_TH")
+    if r_th <= 0:
+        raise TransferError(f"R_TH must be positive, not {r_th!r}")
+    iterations = count(iterations, "the iteration bound")
+    flat = currents.reshape(UNITS * len(LINES), len(points))
+    signed = flat * np.where(np.tile(PMOS, UNITS), 1.0, -1.0)[:, np.newaxis]
+    weights = PUSH + PULL
+
+    def sum_at(levels):
+        if levels.min() < points[0] - TOLERANCE or levels.max() > points[-1] + TOLERANCE:
+            raise TransferError(f"OUT reaches {levels.min():.6f} to {levels.max():.6f} V, outside the line currents "
+                                f"read from {points[0]:.6f} to {points[-1]:.6f} V")
+        each = np.array([np.interp(levels, points, row) for row in signed])
+        return np.sum(each * weights, axis=0)
+
+    levels = np.full(LAST_CODE + 1, (points[0] + points[-1]) / 2)
+    for _ in range(iterations):
+        following = v_th + r_th * sum_at(np.clip(levels, points[0], points[-1]))
+        change = np.max(np.abs(following - levels))
+        levels = following
+        if change <= TOLERANCE:
+            sum_at(levels)
+            return levels
+    raise TransferError(f"the levels did not settle to {TOLERANCE:g} V in {iterations} iterations, "
+                        f"the last one still moved a level by {change:.3g} V")
+
+
 def ramp(levels):
     values = floats(levels, "the levels")
     if values.ndim not in (1, 2) or values.shape[-1] < 2 or values.size == 0:

@@ -425,6 +425,9 @@ Findings
 The reference loop meets its targets at every corner of the range and at the crossings, fs at -20 C and 1.425 V among them.
 I_REF stays within 0.11% of VREF / R_REF, the phase margin is 74.7 degrees or more, and I_REF is within 0.0001% of its operating point 20 us after the supply starts to ramp.
 The operating point begun with no current in the block reaches the same point, so the loop has no second state at 0.
+The VBP diode and the VSWP loop have another equilibrium, with VBP near 0 V and VSWP near VDD, where the PMOS diode's switch is off and its replica asks for a rail that keeps it off.
+An operating point of the whole generator with .nodeset on its latches alone found it (doc/ramp_gen.rst), and a transient from there left it within 2 us, so it is not a state that the block rests in, but an operating point can stop on it.
+The generator's benches hold the latches with .ic or with sources through the operating point, which finds the normal state, and check OUT against a transient where the state matters.
 The noise at OUT holds the bias share of 30 uV with 1.3 uV to spare at the worst crossing, and the supply current holds the sizing report's budget with 2.8 uA to spare at fs_cold_high_rclow, where the generator's resistor and the high supply raise the amplifiers' currents by about 17%.
 
 VBN settles with the filter's time constant of about 21 us, and 60 us after the supply starts it is still 11 to 28 mV short, which is 9 to 22% of the cell current.

@@ -5,7 +5,7 @@ DAC unit
 The DAC unit turns an 8-bit code on D[7:0] into a current at OUT, one of the four units of the ramp generator.
 It captures D on the rising edge of CK, decodes bits 5 to 7 into seven thermometer segments, and steers 255 unit cells between OUT and a dump through one switch pair per line.
 Its schematic and symbol, and those of its logic cells, are written by ``python3 -m ammonite_ramp.schematic xschem`` (``make schematics``) from the sizing table and the logic rows of ``ammonite_ramp.logic``, so that the sizing model of the logic and the schematic are the same circuit.
-The unit has no layout yet, and signoff runs its benches on the schematic.
+The unit has no layout yet, and signoff runs its benches on the schematic through ``make unit``, which CI leaves out since the generator's benches (doc/ramp_gen.rst) need its time.
 
 Design
 ======
@@ -169,6 +169,7 @@ A line's current is the difference of the currents into OUT's source at two code
 The tests check it against a DNL worked by hand for one planted NMOS line and one planted PMOS line.
 
 The transfer deck takes about 32 minutes of one core, so CI leaves it out, and ``make transfer`` runs it through the extra configuration ``signoff/ramp.extra-transfer.toml``.
+The other four decks ran in CI until the generator's benches came, and now run through ``make unit`` and the extra configuration ``signoff/ramp.extra-unit.toml``, at the five CI corners.
 
 Results
 =======
@@ -349,7 +350,7 @@ The PMOS crossing comes closest to half at sf_cold_low, where the slow PMOS of t
 The common node still swings 40 to 82 mV on the segment 4 pair, beyond the project's 50 mV at tt, ss_hot_low and sf_cold_low, and 63 to 83 mV on the bit 1 pair at every corner. With the cell's drain at 0.35 V the segment pair swung 32 to 71 mV.
 While the gates cross, the tail follows the gate that is further on, so it moves by about the crossing's distance from the on rail, less the drop of V_GS at half the current.
 Meeting 50 mV needs a drive whose on-going gate reaches its rail before the other gate leaves it, which this output stage does not give.
-Both misses stand as stretch rows of signoff/ramp.toml, which signoff prints on every run. The locked pending list takes no new rows, so they are not in signoff/pending.
+Both misses stand as stretch rows of signoff/ramp.extra-unit.toml, which ``make unit`` prints. The locked pending list takes no new rows, so they are not in signoff/pending.
 
 The unit's DNL from its line currents stays within 0.092 LSB at every level of OUT and every corner.
 It is largest at sf_cold_low, where a PMOS cell carries about 2.5% less than an NMOS cell and the steps between the PMOS and the NMOS bits show it.
@@ -358,7 +359,7 @@ The mean cell current is 595 to 596 nA against the reference of 606.5 nA, since 
 The logic of one unit with its cells off draws 10 to 27 uA over a quiet clock period and 40 to 75 uA over the period of the carry 127 to 128, when six lines and the decoder switch.
 The carry period misses the budget of 50 uA per unit at fs_hot_high and ff_cold_high.
 The budget is an average over the ramp, which toggles about two lines per clock, and the sizing model's average at fs_hot_high is 45 uA per unit (doc/sizing.rst).
-The miss stands as a stretch row of signoff/ramp.toml, which signoff prints on every run, until the generator's supply bench measures the average. The locked pending list takes no new rows, so it is not in signoff/pending.
+The miss stands as a stretch row of signoff/ramp.extra-unit.toml, which ``make unit`` prints, until the generator's supply bench measures the average. The locked pending list takes no new rows, so it is not in signoff/pending.
 
 The glitch of the carry 127 to 128 into the load network is 2.5 to 12.6 pV s, the most at ss_hot_low.
 A line that turns on pulls its tail down by about 30 mV and recharges it over several ns.

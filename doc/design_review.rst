@@ -9,7 +9,8 @@ The table below keeps one row per finding with the case that fails, the change m
 Headroom at ss, 85 C and 1.425 V, mismatch and area were checked in the same review and needed no change.
 
 A covering test is named with the part of the build order that brings it.
-The *cell bench (benches/slice.sp, this release's first step)*, the *stand-in timing (doc/runtime.rst)*, the *hand sizing (doc/sizing.rst)*, the *unit bench (doc/dac_unit.rst)* and the *bias benches (doc/bias.rst)* exist now.
+The *cell bench (benches/slice.sp, this release's first step)*, the *stand-in timing (doc/runtime.rst)*, the *hand sizing (doc/sizing.rst)*, the *unit bench (doc/dac_unit.rst)*, the *bias benches (doc/bias.rst)* and the generator's *static and noise benches (doc/ramp_gen.rst)* exist now.
+The unit bench runs through ``make unit`` and no longer in CI, which the generator's benches need.
 The hand sizing's tests are in ``tests/test_sizing_run.py``, which reruns the whole sizing and checks each budget, and ``tests/test_sizing.py``, which checks its parts against hand calculations and second runs.
 The cell bench prints the unit current, the output impedance at several output levels (slice_n down to 0.53 V), the off-side leakage fraction, and the common-node swing when the pair switches with OUT near the top of the ramp.
 Every other test is marked as to come with its part, which is one of *hand sizing and sizing report*, *schematic benches*, *primitives and placement check*, *whole generator with carry, static, noise, supply benches*, and *corners, crossings and mc runs*.
@@ -62,12 +63,12 @@ Every other test is marked as to come with its part, which is one of *hand sizin
      - moderate
      - The plan's INL budget carried 0.12 LSB of bow where its own formula gives 0.35 LSB at 0.5 Gohm. A cell with a W 2 um, L 0.35 um cascode switch bows 0.48 LSB at ss_hot_low and fs_hot_high and 0.73 LSB at the resistors-low crossing at 85 C, where mismatch samples reach 1.27 LSB, and a two-point conductance model reads 0.40 LSB for a bow of 0.48 LSB.
      - The cell must reach 0.6 Gohm at the bottom of the ramp at ss_hot_low with at least 0.35 V across it. The bow is part of the INL budget, the behavioural Monte Carlo uses the cell-and-switch I(V) table, and the static bench measures the current of each line at several levels of OUT.
-     - The *cell bench (benches/slice.sp, this release's first step)* prints the output impedance of slice_n at several output levels down to 0.53 V (doc/cell_bench.rst). The hand sizing chooses the NMOS cell and switch for 0.6 Gohm at the bottom at ss_hot_low and feeds the I(V) tables into the behavioural Monte Carlo, ``test_r8_output_impedance_at_the_bottom``, ``test_r8_inl_yield_with_the_bow`` and ``test_impedance_just_short_of_the_target_refuses_the_cell``. The static bench is to come with *whole generator with carry, static, noise, supply benches*.
+     - The *cell bench (benches/slice.sp, this release's first step)* prints the output impedance of slice_n at several output levels down to 0.53 V (doc/cell_bench.rst). The hand sizing chooses the NMOS cell and switch for 0.6 Gohm at the bottom at ss_hot_low and feeds the I(V) tables into the behavioural Monte Carlo, ``test_r8_output_impedance_at_the_bottom``, ``test_r8_inl_yield_with_the_bow`` and ``test_impedance_just_short_of_the_target_refuses_the_cell``. The static bench of ramp_gen (doc/ramp_gen.rst) measures the current of each of its 48 lines at three levels of OUT on the generator's schematic, so that the cells' output impedance at the bottom of the ramp enters DNL, INL and span as measured, at the five CI corners and in 20 mismatch samples.
    * - R9
      - moderate
      - The kit gives each on-cell with its switch 1.1 to 1.2e-25 A²/Hz, 2.8 times 4kT(2/3)gm, so 504 on-cells give 89 to 98 uV over the output pole. The load's kT/C and a 40 uV flicker allowance bring this to about 119 uV against the 120 uV limit before the OTA, R_REF and mirrors are counted, and they reach OUT with a current gain of 12 below the filter corner.
      - The noise budget uses the kit's per-cell noise and includes the OUT parasitics. The bias chain is held to 30 uV. The noise of the load network is checked by hand against kT/C and 4kTR.
-     - The noise rows of doc/sizing.rst with the kit's per-cell noise and the bias chain, ``test_r9_noise_and_its_bias_share`` and ``test_r9_cell_noise_is_the_kits_not_the_textbooks``. The integration is checked against kT/C and 4kTR by hand on the load alone, ``test_load_noise_against_kt_over_c`` and ``test_load_noise_in_the_band_by_hand``. The bias share is the bias_dc deck's noise_uv, the noise of VBN through the on-cells' gm to OUT, at the CI corners and by ``make corners`` at every corner and crossing, compared once with the filter's kT/C and the amplifier's noise by hand in ``test_noise_of_the_chain_against_the_filter_by_hand`` (doc/bias.rst). The noise bench at fs_hot_high, to come with *whole generator with carry, static, noise, supply benches*.
+     - The noise rows of doc/sizing.rst with the kit's per-cell noise and the bias chain, ``test_r9_noise_and_its_bias_share`` and ``test_r9_cell_noise_is_the_kits_not_the_textbooks``. The integration is checked against kT/C and 4kTR by hand on the load alone, ``test_load_noise_against_kt_over_c`` and ``test_load_noise_in_the_band_by_hand``. The bias share is the bias_dc deck's noise_uv, the noise of VBN through the on-cells' gm to OUT, at the CI corners and by ``make corners`` at every corner and crossing, compared once with the filter's kT/C and the amplifier's noise by hand in ``test_noise_of_the_chain_against_the_filter_by_hand`` (doc/bias.rst). The noise bench of ramp_gen (doc/ramp_gen.rst) integrates the whole generator's output noise at code 510 at the five CI corners, and the load network alone is compared with kT/C by hand in ``test_load_network_noise_against_kt_over_c_by_hand``.
    * - R10
      - minor
      - R_TH C was given as 2.4 ns without saying that it counted 0.4 pF of parasitics, and 1.39 x 2.4 + 0.4 was written as 3.4 ns where it is 3.7 ns. The INL row added up to more than its limit, and the PMOS cell sigma is 1.56% (1.86% at sf cold) rather than 1.3%.
@@ -86,7 +87,7 @@ A second review read the plan again and found three more cases, without simulati
 Each case sets a rule for the part it concerns, and the status column tracks it.
 The third case was rerun for this release as an RC deck of the load network with ideal current steps (doc/studies/reset_residue.sp, R_TH 820 ohm, 2.6 pF, 1 ns from clock to current).
 It gives 4.0 LSB of residue at the deadline of code 1 and 0.23 LSB at code 2, so the case holds for the plan.
-The DAC unit now states its setup and hold, 2.0 ns and 0.5 ns against the rising edge of CK, and its dac_unit_setup bench drives the schematic with D changing exactly at those limits on the carries 31 to 32 and 127 to 128 (doc/dac_unit.rst). The generator's ports and its carry bench, and the noise bench of the first case, are not built yet.
+The DAC unit now states its setup and hold, 2.0 ns and 0.5 ns against the rising edge of CK, and its dac_unit_setup bench drives the schematic with D changing exactly at those limits on the carries 31 to 32 and 127 to 128 (doc/dac_unit.rst). The generator states the same limits, the latency and the hold at code 0 at its ports (doc/ramp_gen.rst), and its noise and psrr benches follow the rule of the first case. The carry bench is not built yet.
 
 .. list-table:: Cases of the second review
    :header-rows: 1
@@ -96,11 +97,11 @@ The DAC unit now states its setup and hold, 2.0 ns and 0.5 ns against the rising
      - Status
      - Rule
    * - The noise bench never loads code 510. ngspice .noise solves its own operating point and with static clocks the DC state of the flip-flops does not follow D, so the noise row can be read at another code (about 50 uV near code 0).
-     - not built yet, listed in signoff/pending
+     - built: the noise and psrr benches of doc/ramp_gen.rst
      - Code 510 is clocked in by a transient and the node voltages are passed to .noise and .ac as .nodeset, and the psrr bench follows the same rule. The bench fails unless OUT at the operating point equals the static level of code 510 within 0.25 LSB.
    * - D has no setup or hold time, and the counter changes D on the edge that captures it. At D = 31 to 32 the binary bits can be captured new and the decoded segments old, an error of about 31 LSB for 20 ns that the 1 ns default delay of the XSPICE counters hides.
-     - built for the DAC unit, listed for the generator
+     - built for the DAC unit, stated at the ports of ramp_gen, the carry bench listed
      - The counter changes D_k on the falling edge of CK_k. The ports of ramp_gen state setup and hold limits and a latency of one CK period, and the carry bench drives D at those limits.
    * - Nothing holds the ramp at code 0 after a reset. The units reset on successive clocks in four steps of 255 LSB 5 ns apart, so code 1 is judged with about 4 LSB of reset residue left (255 x exp(-9 / 2.14) x 1.11), and code 2 with 0.4 LSB.
-     - held for the plan in an RC deck, not built yet, listed
+     - held for the plan in an RC deck, stated at the ports of ramp_gen, the carry bench listed
      - The port description states a minimum hold at code 0 in CK periods. The carry bench uses exactly that hold and scores every step from code 1 onward.

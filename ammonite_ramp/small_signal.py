@@ -1,0 +1,222 @@
+"""Noise and supply rejection of ramp_gen at a code that a transient has clocked in.
+
+Run by signoff as python3 -m ammonite_ramp.small_signal noise (or psrr) in place of a deck. A first run holds
+every phase's code on D, holds the slaves at code 0 through the operating point with .ic, clocks the code in with
+one rising edge of each clock and writes every node voltage once the bias has settled. A second run passes those voltages to the operating point as .nodeset, and fails unless OUT
+there lies within OP_TOLERANCE of the transient's OUT, so that the analysis sees the code and not another state
+of the latches (second review, case 1).
+"""
+
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+from ammonite_ramp import noise, spice, static, transfer
+
+CODE = 510
+VREF = 0.5
+LOAD = 2e-12
+# OUT's LSB for the tolerance, the plan's span over the 1020 steps
+LSB = 0.495 / transfer.LAST_CODE
+OP_TOLERANCE = 0.25
+FIRST_EDGE = 5e-9
+# Loading code 510 at once dips VSWN by about 25 mV and VBN by 0.7 mV, and OUT comes within 0.1 LSB of where it
+# rests only some microseconds later, so the transient runs for END and keeps its last KEEP.
+END = 20e-6
+KEEP = 1e-6
+LONGEST_STEP = 1e-6
+NOISE_BAND = noise.BAND
+PSRR_BAND = (1e3, 100e6)
+POINTS_PER_DECADE = 10
+LINE_NAMES = static.line_names()
+
+
+class SmallSignalError(RuntimeError):
+    pass
+
+
+def unit_codes(code=CODE):
+    """The code of each unit at a total code, as the interleaving sets them."""
+    return [int(transfer.unit_code(code, unit)) for unit in range(transfer.UNITS)]
+
+
+def generator(vdd_node="vdd"):
+    """The instance of ramp_gen with its ports on the bench's nets."""
+    data = " ".join(f"d{unit}_{bit}" for unit in range(transfer.UNITS) for bit in reversed(range(transfer.BITS)))
+    return f"xdut {vdd_node} 0 vref ck0 ck1 ck2 ck3 {data} out ramp_gen"
+
+
+def data_sources(code, vdd):
+    lines = []
+    for unit, value in enumerate(unit_codes(code)):
+        for bit in range(transfer.BITS):
+            level = vdd if value >> bit & 1 else "0"
+            lines.append(f"vd{unit}_{bit} d{unit}_{bit} 0 {level}")
+    return lines
+
+
+def slaves_at_zero():
+    """.ic lines that hold every slave latch at code 0 through the operating point and free it after.
+
+    .ic rather than .nodeset, since an operating point from .nodeset on the latches alone found the bias block in a
+    state with VBP near 0 V and VSWP near VDD, which a transient leaves within 2 us.
+    """
+    nodes = []
+    for unit in range(transfer.UNITS):
+        for name in LINE_NAMES:
+            node = f"xdut.xunit{unit}.x{name}"
+            nodes += [f"v({node}.set)=0", f"v({node}.set_bar)={{vdd}}"]
+    return [".ic " + " ".join(nodes[index:index + 8]) for index in range(0, len(nodes), 8)]
+
+
+def load_deck(header, netlist, code=CODE):
+    """The transient that clocks the code in and writes the last nanosecond of every node."""
+    clocks = [f"vck{phase} ck{phase} 0 pwl(0 0 {FIRST_EDGE:g} 0 {FIRST_EDGE + 100e-12:g} {{vdd}})"
+              for phase in range(transfer.UNITS)]
+    lines = [f"ramp_gen clocked to code {code}", f".include {header}", f".include {netlist}",
+             "vdd vdd 0 {vdd}", f"vref vref 0 {VREF:g}", *clocks, *data_sources(code, "{vdd}"),
+             generator(), f"cload out 0 {LOAD:g}", *slaves_at_zero(),
+             ".options klu method=gear",
+             ".control", "set num_threads=1", "set filetype=ascii",
+             f"tran 1n {END:g} {END - KEEP:g} {LONGEST_STEP:g}", "write load.raw", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_raw(path):
+    """The node voltages at the last point of an ASCII raw file, refused when it is missing or garbled."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise SmallSignalError(f"cannot read {path}: {error}") from error
+    match = re.search(r"^No\. Variables:\s*(\d+)\s*$.*?^No\. Points:\s*(\d+)\s*$.*?^Variables:\s*$(.*?)^Values:\s*$(.*)",
+                      text, re.M | re.S)
+    if not match:
+        raise SmallSignalError(f"{path} is not an ASCII raw file")
+    count, points = int(match[1]), int(match[2])
+    variables = [line.split() for line in match[3].strip().split("\n")]
+    if len(variables) != count or any(len(words) < 3 for words in variables):
+        raise SmallSignalError(f"{path} lists {len(variables)} variables, not {count}")
+    values = match[4].split()
+    if points < 1 or len(values) != points * (count + 1):
+        raise SmallSignalError(f"{path} holds {len(values)} values, not {points} points of {count}")
+    last = values[-count:]
+    try:
+        numbers = [float(value.rstrip(",")) for value in last]
+    except ValueError as error:
+        raise SmallSignalError(f"{path} holds a value that is not a number: {error}") from error
+    found = {}
+    for (_, name, kind, *_), value in zip(variables, numbers):
+        if kind == "voltage" and "#" not in name and name != "time":
+            found[name.removeprefix("v(").removesuffix(")")] = value
+    if "out" not in found:
+        raise SmallSignalError(f"{path} holds no voltage of OUT")
+    return found
+
+
+def nodeset(voltages):
+    """.nodeset lines of every node voltage but the sources' own nodes."""
+    fixed = {"vdd", "vref", "out", "0"} | {f"ck{phase}" for phase in range(transfer.UNITS)}
+    entries = [f"v({name})={value:.9g}" for name, value in sorted(voltages.items())
+               if name not in fixed and not re.fullmatch(r"d\d_\d", name)]
+    return [".nodeset " + " ".join(entries[index:index + 8]) for index in range(0, len(entries), 8)]
+
+
+def analysis_deck(header, netlist, voltages, kind, code=CODE):
+    """The operating point at the code with the transient's voltages as .nodeset, and the noise or the AC run."""
+    clocks = [f"vck{phase} ck{phase} 0 {{vdd}}" for phase in range(transfer.UNITS)]
+    supply = "vdd vdd 0 {vdd} ac 1"
+    decades = POINTS_PER_DECADE
+    if kind == "noise":
+        low, high = NOISE_BAND
+        analysis = [f"noise v(out) vdd dec {decades} {low:g} {high:g}", "setplot previous",
+                    "wrdata noise.txt onoise_spectrum"]
+    else:
+        low, high = PSRR_BAND
+        analysis = [f"ac dec {decades} {low:g} {high:g}", "wrdata psrr.txt vm(out)"]
+    lines = [f"ramp_gen at code {code}, {kind}", f".include {header}", f".include {netlist}",
+             supply, f"vref vref 0 {VREF:g}", *clocks, *data_sources(code, "{vdd}"), generator(),
+             f"cload out 0 {LOAD:g}", *nodeset(voltages),
+             ".control", "set num_threads=1", "op", "print v(out)", "let out_op = v(out)",
+             "echo out_op_v = $&out_op", *analysis, "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_table(path, columns):
+    """Frequency and values of a wrdata table, refused when missing, garbled or out of order."""
+    try:
+        rows = [[float(word) for word in line.split()] for line in Path(path).read_text().split("\n") if line.strip()]
+    except (OSError, ValueError) as error:
+        raise SmallSignalError(f"cannot read {path}: {error}") from error
+    if len(rows) < 2 or any(len(row) != columns for row in rows):
+        raise SmallSignalError(f"{path} does not hold rows of {columns} numbers")
+    frequency = [row[0] for row in rows]
+    if any(later <= earlier for earlier, later in zip(frequency, frequency[1:])):
+        raise SmallSignalError(f"the frequencies of {path} do not rise")
+    return frequency, [row[1] for row in rows]
+
+
+def integrated_noise(frequency, density):
+    """RMS noise over the band from an output spectrum in V/sqrt(Hz)."""
+    points = noise.grid(NOISE_BAND)
+    squared = noise.on_grid(frequency, [value ** 2 for value in density], points)
+    return math.sqrt(noise.integrate(points, squared))
+
+
+def worst_rejection(frequency, magnitude):
+    """The least rejection in dB over the band and the frequency where it lies."""
+    inside = [(value, f) for f, value in zip(frequency, magnitude) if PSRR_BAND[0] * (1 - 1e-9) <= f <= PSRR_BAND[1] * (1 + 1e-9)]
+    if len(inside) < 2:
+        raise SmallSignalError("the AC run does not cover the band of the supply rejection")
+    gain, where = max(inside)
+    if not gain > 0:
+        raise SmallSignalError("OUT shows no response to the supply")
+    return -20 * math.log10(gain), where
+
+
+def check_operating_point(out_op, out_transient):
+    """OUT at the operating point against the transient's, in LSB, refused beyond OP_TOLERANCE."""
+    error = (out_op - out_transient) / LSB
+    if not abs(error) <= OP_TOLERANCE:
+        raise SmallSignalError(f"OUT at the operating point is {out_op:.6f} V, {error:+.3f} LSB from the "
+                               f"transient's {out_transient:.6f} V at code {CODE}, so the analysis would not see "
+                               f"the code")
+    return error
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m ammonite_ramp.small_signal", description=__doc__.splitlines()[0])
+    parser.add_argument("kind", choices=("noise", "psrr"))
+    arguments = parser.parse_args(argv)
+    try:
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    except KeyError as error:
+        print(f"small_signal: {error} is not set, so there is no netlist to run", file=sys.stderr)
+        return 2
+    try:
+        spice.run(load_deck(header, netlist), folder / "load", [])
+        voltages = read_raw(folder / "load" / "load.raw")
+        found = spice.run(analysis_deck(header, netlist, voltages, arguments.kind), folder / arguments.kind,
+                          ["out_op_v"])
+        error = check_operating_point(found["out_op_v"], voltages["out"])
+        if arguments.kind == "noise":
+            frequency, density = read_table(folder / "noise" / "noise.txt", 2)
+            figures = {"vn_uv": integrated_noise(frequency, density) * 1e6}
+        else:
+            frequency, magnitude = read_table(folder / "psrr" / "psrr.txt", 2)
+            rejection, where = worst_rejection(frequency, magnitude)
+            figures = {"psrr_db": rejection, "psrr_worst_hz": where}
+    except (SmallSignalError, spice.SpiceError, noise.NoiseError) as failure:
+        print(f"small_signal: {failure}", file=sys.stderr)
+        return 1
+    figures.update({"out_v": voltages["out"], "op_error_lsb": error})
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,279 @@
+====================
+Ramp generator
+====================
+
+ramp_gen is the shared ramp of a column-parallel single-slope ADC.
+Four 8-bit DAC units on quarter-phase clocks step one common output OUT down by one LSB every 5 ns, 1020 steps from code 0 to code 1020, which the ADC reads as 10 bits at 200 MHz.
+Its schematic and symbol are written by ``python3 -m ammonite_ramp.schematic xschem`` (``make schematics``) from the sizing table, with those of the DAC unit (doc/dac_unit.rst) and the bias block (doc/bias.rst).
+The generator has no layout yet, and signoff holds each of its rows on the schematic, as the items ROW/schematic.
+
+Design
+======
+
+.. list-table:: Parts of ramp_gen
+   :header-rows: 1
+
+   * - Instance
+     - Part
+     - Connection
+   * - xunit0 to xunit3
+     - dac_unit
+     - CK_k and D_k[7:0] of its phase, OUT, and the biases and rails of xbias
+   * - xbias
+     - bias
+     - VREF, and VBN, VBP, VSWN and VSWP to the four units
+   * - R_TOP
+     - 2 load units of res_high_po in series, W 2.85 um, L 3.66 um
+     - VDD to OUT
+   * - R_BOT
+     - 5 load units in series
+     - OUT to VSS
+
+The load divider sets the Thevenin source of OUT at 5/7 of VDD and its resistance R_TH at 10/7 of a load unit, 800 ohm at tt.
+R_REF of the bias block is 46 units of the same resistor, so the span, I_REF times R_TH times the cell ratio, is a ratio of resistor units and of unit cells (design review R7).
+The rails VSWN and VSWP are decoupled inside the bias block with 40 pF and 4.5 pF.
+ramp_gen adds no supply decoupling, since VDD and VSS come from the chip's supply grid.
+
+At code 0 every unit steers its three PMOS cells into OUT and dumps its 252 NMOS cells into VDD, which puts OUT 12 cell currents above the Thevenin source, about 1.077 V at tt.
+Each step turns one more NMOS cell to OUT or one PMOS cell away from it, so that OUT falls by I_LSB times R_TH, about 0.48 mV, to about 0.587 V at code 1020.
+
+The step into total code n is made by unit n mod 4, on the rising edge of its clock CK_k, so that unit k holds the code (n + (4 - k) mod 4) div 4 and the four codes add up to n.
+Each CK_k runs at 50 MHz, a quarter period after the one before.
+
+Ports
+=====
+
+.. list-table:: Ports of ramp_gen
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - VDD
+     - supply
+     - 1.425 V to 1.575 V
+   * - VSS
+     - supply
+     - ground
+   * - VREF
+     - input
+     - 0.5 V from the chip's bandgap, copied across R_REF by the bias block
+   * - CK0 to CK3
+     - input
+     - clock of each unit, 50 MHz, each a quarter period after the one before
+   * - D0[7:0] to D3[7:0]
+     - input
+     - code of each unit, captured on the rising edge of its CK_k
+   * - OUT
+     - output
+     - the ramp, about 1.077 V at code 0 to 0.587 V at code 1020 at tt, into the column comparators and 2 pF of wiring
+
+.. list-table:: Timing of D_k against the rising edge of CK_k
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Note
+   * - setup
+     - 2.0 ns
+     - stated limit of the DAC unit (doc/dac_unit.rst)
+   * - hold
+     - 0.5 ns
+     - stated limit of the DAC unit
+   * - change of D_k
+     - on the falling edge of CK_k
+     - second review, case 2
+   * - latency
+     - 1 CK period
+     - the code captured on an edge drives OUT from that edge on
+   * - hold at code 0 after a reset
+     - 16 steps, 4 periods of each CK_k
+     - second review, case 3, as the bias_rail bench of doc/bias.rst runs it
+
+A reset takes the four units from code 255 to 0 on four successive edges.
+The ramp's first step after the reset comes only after the four units have held code 0 for 4 periods of their clocks, 80 ns, and the settling row scores every step from code 1 on (second review, case 3).
+
+Static bench
+============
+
+The static bench (``benches/static.sp``, written by ``python3 -m ammonite_ramp.static deck``) finds the current of each of the 48 lines, 12 lines in each of the 4 units, into OUT on the netlist that signoff hands it, with the run's mismatch.
+It holds OUT with a voltage source and runs one transient through 50 states: every line off, each line alone, and every line off again.
+Each state forces the set and set_bar nodes of every slave latch with B sources in its first nanosecond, like a clock edge, and holds OUT at three levels, 0.02 V above the top of the ramp, 0.02 V below its bottom and midway.
+A line's current is the source's current in its state less the mean of the two states with every line off, at the same level, and the two all-off states give the load divider's Thevenin source and resistance.
+The post step, ``python3 -m ammonite_ramp.static``, builds the 1021 levels of OUT from those currents with the behavioural transfer of the sizing report, interpolating each line's current in OUT, and prints static.dnl_lsb, static.inl_lsb and static.span_v.
+DNL is the largest step error and INL the largest deviation from the least-squares line, both in LSB of that line's slope, and the span is the difference of the first and last levels.
+The post fails when the table is missing, short or garbled, when OUT is not at the same levels in every state, or when a line carries current of the other polarity, which means that the states are out of order.
+
+The states are a transient because an operating point of ramp_gen needs gmin stepping, and a DC sweep needed it again at every point.
+OUT's source has a corner at every read, so that the simulator computes a point there, and the run uses Gear integration, since the trapezoidal rule rang by about 8 uA, point to point, in the current of the OUT source.
+A state that switched the latches over 100 ns rather than 1 ns drew crowbar current from the rails through the flip-flops' output stages and pulled VSWN down by 90 mV.
+With the fast edge VSWN dips by about 2 mV and is back within 0.1 mV at the first read, 400 ns later.
+The line currents are straight in OUT within 1.5 nA of a 19.3 uA segment, so three levels are ample.
+At tt the line currents of the bench's step sizes agree within 1.4 nA with a run at a largest step of 10 ns, and the figures within 0.0001 LSB of DNL and 0.004 LSB of INL.
+ngspice's bypass option cut the run time by a third but moved the line currents by 13 nA, and is not used.
+
+Results
+-------
+
+The figures below are those of ``make signoff`` on the sources of commit COMMIT on this machine, which CI reran on a clean clone (doc/runtime.rst).
+They are on the schematic of ramp_gen, whose unit cells are the extracted layouts of unit_n and unit_p, since signoff supplies the library's cells ahead of the copies in the netlist.
+
+.. list-table:: Static figures at the CI corners
+   :header-rows: 1
+
+   * - Corner
+     - DNL (LSB)
+     - at code
+     - INL (LSB)
+     - at code
+     - Span (V)
+     - R_TH (ohm)
+   * - tt
+     - 0.018
+     - 1008
+     - 0.118
+     - 1008
+     - 0.4920
+     - 800.1
+   * - ss_hot_low
+     - 0.020
+     - 1008
+     - 0.171
+     - 1008
+     - 0.4918
+     - 818.3
+   * - ff_cold_high
+     - 0.018
+     - 1008
+     - 0.106
+     - 1008
+     - 0.4922
+     - 789.7
+   * - sf_cold_low
+     - 0.017
+     - 13
+     - 0.113
+     - 12
+     - 0.4917
+     - 786.7
+   * - fs_hot_high
+     - 0.111
+     - 13
+     - 0.287
+     - 12
+     - 0.4917
+     - 821.4
+   * - limit
+     - 0.5
+     -
+     - 1.0
+     -
+     - 0.45 or more
+     -
+
+In the 20 fixed-seed mismatch samples at tt, DNL is 0.132 to 0.215 LSB, 0.171 on average with a standard deviation of 0.028, and INL is 0.224 to 0.474 LSB, 0.310 on average with a standard deviation of 0.077.
+The span of the samples is 0.481 to 0.489 V.
+
+Without mismatch DNL and INL are largest at code 1008, the last step of the ramp's bottom segment carries, where OUT is lowest and the NMOS cells' output impedance falls, and at fs_hot_high at codes 12 and 13, where a PMOS cell carries 1.021 of an NMOS cell's current (doc/bias.rst).
+The span is 0.6% short of the plan's 0.495 V, the 0.6% of cell current that the copy of the pass device loses to its higher drain voltage (doc/bias.rst).
+The two faults of the static rows raise DNL to 1.11 LSB at code 896 (msb_double_w) and DNL to 5.0 LSB, INL to 2.6 LSB and the span to 0.371 V (tail_open) at tt, in runs of the patched copies by ``signoff sim``.
+
+.. image:: pictures/ramp_gen_linearity.svg
+
+The picture is written by ``python3 -m ammonite_ramp.plots`` from the table of the run that it names.
+
+Noise and supply rejection
+==========================
+
+The noise bench runs ``python3 -m ammonite_ramp.small_signal noise`` in place of a deck (second review, case 1).
+A first ngspice run holds code 510 on D, holds every slave latch at code 0 through the operating point with .ic and frees it, clocks the code in with one rising edge of each CK_k, and runs for 20 us, so that the rails and VBN recover from loading most of the cells at once.
+It writes every node voltage at the end, and a second run passes them to the operating point as .nodeset.
+The bench fails unless OUT at that operating point lies within 0.25 LSB of the first run's OUT.
+The .noise analysis then integrates the output noise from 1 kHz to 1 GHz with the 2 pF load on OUT.
+The psrr bench does the same with an AC run from VDD to OUT, and prints the least rejection from 1 kHz to 100 MHz and its frequency.
+The load divider passes 5/7 of VDD to OUT, so the rejection at low frequencies is 2.9 dB by construction, and the column comparators must take their reference from the same supply.
+
+An operating point from .nodeset on the latches alone found the bias block with VBP near 0 V and VSWP near VDD, an equilibrium that a transient leaves within 2 us.
+Holding the latches with .ic gives the normal operating point, and the check of OUT against the transient guards against the other.
+
+.. list-table:: Noise from 1 kHz to 1 GHz at code 510 on the schematic, against the sizing report
+   :header-rows: 1
+
+   * - Corner
+     - Noise bench (uV)
+     - Sizing report (uV)
+     - OUT at code 510 (V)
+     - Operating point against the transient (LSB)
+   * - tt
+     - 103.3
+     - 93.2
+     - 0.8312
+     - -0.16
+   * - ss_hot_low
+     - 115.0
+     - 100.1
+     - 0.7777
+     - -0.18
+   * - ff_cold_high
+     - 94.1
+     - 88.3
+     - 0.8847
+     - -0.15
+   * - sf_cold_low
+     - 96.5
+     - 87.8
+     - 0.7778
+     - -0.15
+   * - fs_hot_high
+     - 111.1
+     - 100.3
+     - 0.8849
+     - -0.19
+   * - limit
+     - 120
+     -
+     -
+     - 0.25 at most
+
+The noise bench reads 6 to 15% above the sizing report, which adds the kit's noise of one cell with its switch for each on-cell, the load and the bias chain, and leaves out the logic, the rail buffers and the switches' gate noise through the rails.
+The margin to the limit is 5 uV at ss_hot_low.
+The operating point sits 0.15 to 0.19 LSB below the transient's OUT, since VBN still settles with the filter's time constant 20 us after the load, and the check holds.
+
+The psrr bench at tt reads 2.93 dB at 1 kHz, the least rejection of the band, against 2.92 dB by hand from the divider's 5/7. The gain falls to 0.47 at 100 MHz, near the pole of R_TH and the 2 pF load.
+
+The noise of the load network alone, the kit's R_TOP and R_BOT with 2.6 pF, is 38.90 uV from 1 kHz to 1 GHz at tt in ngspice, against 38.92 uV by hand from 4kT R_TH over the pole, which is 0.975 of kT/C over the band (``test_load_network_noise_against_kt_over_c_by_hand``).
+
+Cross-check of the static levels
+================================
+
+``make crosscheck`` runs the crosscheck bench at tt, ``python3 -m ammonite_ramp.crosscheck run`` in place of a deck.
+It runs the static deck and a transient of the whole generator on the same netlist.
+The transient is clocked by XSPICE d_source stimulus on the four phases through codes 0 to 24, jumps to code 500 on one edge of every clock, and steps through codes 501 to 520.
+Each code is held for 400 ns and the jump for 5 us, and OUT is read 2 ns before the next edge.
+It prints the largest difference between the transient's OUT and the static bench's level of the same code, in LSB of the behavioural ramp.
+
+FIGURES_CROSSCHECK
+
+Faults
+======
+
+.. list-table:: Faults of the generator's schematic
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Must fail
+   * - msb_double_w
+     - tests/faults/msb_double_w.patch: unit 0 is drawn from a copy of the unit in which one of the 32 cells of segment 7 has W 3 um
+     - spec dnl/schematic
+   * - tail_open_inl
+     - tests/faults/tail_open.patch: unit 3 is drawn from a copy of the unit whose NMOS cells have their source strap, and with it their bodies, on a net of their own
+     - spec inl/schematic
+   * - tail_open_span
+     - the same patch
+     - spec span/schematic
+
+Each patch changes the schematic generator in signoff's copy of the project, whose build, ``make schematics netlists``, draws the faulty unit as a copy of the unit's schematic, so that the other three units stay as they are.
+``tests/test_faults.py`` applies each patch to a copy and checks that the faulty unit differs from the unit in those cells alone.
+
+FIGURES_FAULTS

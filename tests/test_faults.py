@@ -1,0 +1,58 @@
+import difflib
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def planted(tmp_path, patch):
+    """The schematics that the patched generator writes in a copy of the project."""
+    for folder in ("ammonite_ramp", "xschem"):
+        shutil.copytree(ROOT / folder, tmp_path / folder)
+    done = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / patch)], cwd=tmp_path,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    done = subprocess.run([sys.executable, "-m", "ammonite_ramp.schematic", "xschem"], cwd=tmp_path,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    return tmp_path / "xschem"
+
+
+def changed(before, after):
+    lines = difflib.unified_diff(before.read_text().splitlines(), after.read_text().splitlines(), n=0, lineterm="")
+    return [line for line in lines if line[:1] in "+-" and line[:3] not in ("+++", "---")]
+
+
+@pytest.mark.parametrize("patch", ["msb_double_w.patch", "tail_open.patch"])
+def test_patch_says_it_is_a_deliberate_test_bug(patch):
+    assert "deliberate test bug" in (ROOT / "tests" / "faults" / patch).read_text().splitlines()[0]
+
+
+def test_msb_double_w_changes_one_cell_of_unit_0(tmp_path):
+    folder = planted(tmp_path, "msb_double_w.patch")
+    found = changed(ROOT / "xschem" / "dac_unit.sch", folder / "dac_unit_double.sch")
+    assert "-C {unit_n.sym} 1100 3700 0 0 {name=xsegment7_cell[31:0]}" in found
+    assert "+C {unit_n.sym} 1100 3700 0 0 {name=xsegment7_cell[30:0]}" in found
+    assert "+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 3700 0 0 {name=Msegment7_double" in found
+    assert "+W=3" in found and "+L=16" in found
+    assert not [line for line in found if line.startswith("-")][2:]
+    generator = (folder / "ramp_gen.sch").read_text()
+    assert "{dac_unit_double.sym} 200 400 0 0 {name=xunit0}" in generator
+    assert generator.count("{dac_unit.sym}") == 3
+
+
+def test_tail_open_moves_the_nmos_cells_of_unit_3(tmp_path):
+    folder = planted(tmp_path, "tail_open.patch")
+    found = changed(ROOT / "xschem" / "dac_unit.sch", folder / "dac_unit_open.sch")
+    removed = [line for line in found if line.startswith("-")]
+    added = [line for line in found if line.startswith("+")]
+    assert len(removed) == len(added) == 10
+    assert all("lab=VSS}" in line and "name=l_vss_1100_" in line for line in removed)
+    assert all(line.endswith("lab=strap_open}") for line in added)
+    generator = (folder / "ramp_gen.sch").read_text()
+    assert "{name=xunit3}" in generator and "{dac_unit_open.sym} 1400 400 0 0 {name=xunit3}" in generator
+    assert generator.count("{dac_unit.sym}") == 3
