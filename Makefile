@@ -6,7 +6,7 @@ SCHEMATICS = clock_buffer flop_n flop_p decoder dac_unit ota_reference buffer_vs
 XSCHEM_NETLIST = xschem -n -s -q -x --rcfile xschem/xschemrc \
 	--tcl 'set top_is_subckt 1; set lvs_netlist 1; set undo_type memory'
 
-.PHONY: all install sizing schematics stimulus timing netlists layouts pictures signoff transfer crosscheck unit corners test runtime clean
+.PHONY: all install sizing schematics stimulus timing netlists layouts pictures signoff transfer crosscheck unit mc corners test runtime clean
 
 all: netlists layouts
 
@@ -66,6 +66,11 @@ transfer: netlists
 # the DAC unit's own benches at the five CI corners, which CI leaves out for its run time
 unit: netlists
 	signoff sim signoff/ramp.toml dac_unit_lines dac_unit_path dac_unit_step dac_unit_setup -D extra=unit --out build/unit
+
+# the static bench of the generator over 300 fixed-seed mismatch samples at tt, about 6 hours of one core, which
+# CI leaves out; CI runs 20
+mc: netlists
+	signoff sim signoff/ramp.toml static --corner tt --samples 300 --schematic --out build/mc
 
 # the transient of the whole generator through codes 0 to 24 and 500 to 520 against the static bench's levels
 # at tt, which CI leaves out

@@ -28,7 +28,7 @@ HOLD = 400e-9
 JUMP = 5e-6
 # OUT is read this long before the next edge
 BEFORE = 2e-9
-# The transient takes about 12 minutes of one core, since ngspice lowers trtol to 1 for the XSPICE stimulus, and is
+# The transient took about 20 minutes of one core at tt, since ngspice lowers trtol to 1 for the XSPICE stimulus, and is
 # given up after this many seconds.
 TRANSIENT_TIMEOUT = 3600
 

@@ -59,14 +59,15 @@ def pwl(points):
 def forced(unit, line):
     """Breakpoints of a flip-flop's slave state over the run: 1 where its set node is at VDD, else 0.
 
-    A PMOS line is on when its set node is low, an NMOS line when it is high.
+    A PMOS line is on when its set node is low, an NMOS line when it is high. The last point closes the run, since
+    a B source's pwl carries its last slope on past its last point.
     """
     pmos = transfer.LINES[line].polarity == "pmos"
     values = [int(state == (unit, line)) != pmos for state in states()]
     points = [(0, int(values[0]))]
     for index, value in enumerate(values[1:], 1):
         points += [(index, int(values[index - 1])), (index + STATE_CHANGE, int(value))]
-    return points
+    return points + [(len(values), int(values[-1]))]
 
 
 def holds(state):

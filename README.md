@@ -13,7 +13,7 @@ Both commands do all the set-up on a fresh machine and are run from the project'
 | main job: build every netlist and layout, then sign off | `make install signoff` |
 | tests | `make install test` |
 
-`make install` installs the Python packages with pip (NumPy, and pytest and the KLayout module for the tests). The other targets are `sizing` (rewrites the sizing table and report, both committed, in 15 single-thread minutes, about 3 minutes on 8 cores), `schematics` (rewrites the generated schematics and symbols of the generator, the DAC unit, its logic and the bias block, committed), `stimulus` (rewrites the d_source files of the unit's benches and the rail load of the bias benches, committed), `timing` (searches the unit's setup and hold and checks the stated limits), `transfer` (the unit's 256-code transfer at tt, which CI leaves out for its run time), `unit` (the unit's own benches at the five CI corners, which CI leaves out for its run time), `crosscheck` (a transient of the whole generator against the static bench's levels at tt, which CI leaves out), `corners` (the bias benches at every other corner of the specification's range and at the crossings, which CI leaves out), `netlists` (xschem to `build/netlist/`), `layouts` (Magic to `build/mag/` and `build/gds/`) and `runtime` (the timed stand-in of doc/runtime.rst). Built files go to `build/` and are never committed. The tests rerun the sizing and fail when the committed table or report differs from the fresh run.
+`make install` installs the Python packages with pip (NumPy, and pytest and the KLayout module for the tests). The other targets are `sizing` (rewrites the sizing table and report, both committed, in 15 single-thread minutes, about 3 minutes on 8 cores), `schematics` (rewrites the generated schematics and symbols of the generator, the DAC unit, its logic and the bias block, committed), `stimulus` (rewrites the d_source files of the unit's benches and the rail load of the bias benches, committed), `timing` (searches the unit's setup and hold and checks the stated limits), `transfer` (the unit's 256-code transfer at tt, which CI leaves out for its run time), `unit` (the unit's own benches at the five CI corners, which CI leaves out for its run time), `crosscheck` (a transient of the whole generator against the static bench's levels at tt, which CI leaves out), `mc` (the generator's static bench over 300 mismatch samples, where CI runs 20), `corners` (the bias benches at every other corner of the specification's range and at the crossings, which CI leaves out), `netlists` (xschem to `build/netlist/`), `layouts` (Magic to `build/mag/` and `build/gds/`) and `runtime` (the timed stand-in of doc/runtime.rst). Built files go to `build/` and are never committed. The tests rerun the sizing and fail when the committed table or report differs from the fresh run.
 
 ## Tools
 
