@@ -44,8 +44,10 @@ vout out 0 {ramp_top-0.2475}
 + v(xdut.xsegment2.set)=0 v(xdut.xsegment2.set_bar)={vdd} v(xdut.xsegment3.set)=0 v(xdut.xsegment3.set_bar)={vdd} v(xdut.xsegment4.set)=0 v(xdut.xsegment4.set_bar)={vdd}
 + v(xdut.xsegment5.set)=0 v(xdut.xsegment5.set_bar)={vdd} v(xdut.xsegment6.set)=0 v(xdut.xsegment6.set_bar)={vdd} v(xdut.xsegment7.set)=0 v(xdut.xsegment7.set_bar)={vdd}
 
-* Gear integration, since the trapezoidal rule stalled on a flip-flop's edge at tt in one run
-.option method=gear
+* Gear integration, since the trapezoidal rule stalled on a flip-flop's edge at tt in one run, and a shunt of
+* 1 Tohm on every node, since with Gear alone ngspice 45 stopped at the clock edge of 125 ns at tt with a time step
+* too small
+.option method=gear rshunt=1e12
 
 .control
 set num_threads=1

@@ -170,6 +170,7 @@ The tests check it against a DNL worked by hand for one planted NMOS line and on
 
 The transfer deck takes about 32 minutes of one core, so CI leaves it out, and ``make transfer`` runs it through the extra configuration ``signoff/ramp.extra-transfer.toml``.
 The other four decks ran in CI until the generator's benches came, and now run through ``make unit`` and the extra configuration ``signoff/ramp.extra-unit.toml``, at the five CI corners.
+On this machine the setup deck stopped at the clock edge of 125 ns at tt with a time step too small, where the CI run of commit 3e54774 had passed, and it now sets rshunt to 1 Tohm. Run through that configuration at the five CI corners, it then gives setup and hold errors of at most 0.00012 of the step.
 
 Results
 =======

@@ -63,12 +63,12 @@ Every other test is marked as to come with its part, which is one of *hand sizin
      - moderate
      - The plan's INL budget carried 0.12 LSB of bow where its own formula gives 0.35 LSB at 0.5 Gohm. A cell with a W 2 um, L 0.35 um cascode switch bows 0.48 LSB at ss_hot_low and fs_hot_high and 0.73 LSB at the resistors-low crossing at 85 C, where mismatch samples reach 1.27 LSB, and a two-point conductance model reads 0.40 LSB for a bow of 0.48 LSB.
      - The cell must reach 0.6 Gohm at the bottom of the ramp at ss_hot_low with at least 0.35 V across it. The bow is part of the INL budget, the behavioural Monte Carlo uses the cell-and-switch I(V) table, and the static bench measures the current of each line at several levels of OUT.
-     - The *cell bench (benches/slice.sp, this release's first step)* prints the output impedance of slice_n at several output levels down to 0.53 V (doc/cell_bench.rst). The hand sizing chooses the NMOS cell and switch for 0.6 Gohm at the bottom at ss_hot_low and feeds the I(V) tables into the behavioural Monte Carlo, ``test_r8_output_impedance_at_the_bottom``, ``test_r8_inl_yield_with_the_bow`` and ``test_impedance_just_short_of_the_target_refuses_the_cell``. The static bench of ramp_gen (doc/ramp_gen.rst) measures the current of each of its 48 lines at three levels of OUT on the generator's schematic, so that the cells' output impedance at the bottom of the ramp enters DNL, INL and span as measured, at the five CI corners and in 20 mismatch samples.
+     - The *cell bench (benches/slice.sp, this release's first step)* prints the output impedance of slice_n at several output levels down to 0.53 V (doc/cell_bench.rst). The hand sizing chooses the NMOS cell and switch for 0.6 Gohm at the bottom at ss_hot_low and feeds the I(V) tables into the behavioural Monte Carlo, ``test_r8_output_impedance_at_the_bottom``, ``test_r8_inl_yield_with_the_bow`` and ``test_impedance_just_short_of_the_target_refuses_the_cell``. The static bench of ramp_gen (doc/ramp_gen.rst) measures the current of each of its 48 lines at three levels of OUT on the generator's schematic, so that the cells' output impedance at the bottom of the ramp enters DNL, INL and span as measured, at the five CI corners and in 20 mismatch samples. INL is largest at code 1008 at the bottom of the ramp, 0.17 LSB at ss_hot_low without mismatch.
    * - R9
      - moderate
      - The kit gives each on-cell with its switch 1.1 to 1.2e-25 A²/Hz, 2.8 times 4kT(2/3)gm, so 504 on-cells give 89 to 98 uV over the output pole. The load's kT/C and a 40 uV flicker allowance bring this to about 119 uV against the 120 uV limit before the OTA, R_REF and mirrors are counted, and they reach OUT with a current gain of 12 below the filter corner.
      - The noise budget uses the kit's per-cell noise and includes the OUT parasitics. The bias chain is held to 30 uV. The noise of the load network is checked by hand against kT/C and 4kTR.
-     - The noise rows of doc/sizing.rst with the kit's per-cell noise and the bias chain, ``test_r9_noise_and_its_bias_share`` and ``test_r9_cell_noise_is_the_kits_not_the_textbooks``. The integration is checked against kT/C and 4kTR by hand on the load alone, ``test_load_noise_against_kt_over_c`` and ``test_load_noise_in_the_band_by_hand``. The bias share is the bias_dc deck's noise_uv, the noise of VBN through the on-cells' gm to OUT, at the CI corners and by ``make corners`` at every corner and crossing, compared once with the filter's kT/C and the amplifier's noise by hand in ``test_noise_of_the_chain_against_the_filter_by_hand`` (doc/bias.rst). The noise bench of ramp_gen (doc/ramp_gen.rst) integrates the whole generator's output noise at code 510 at the five CI corners, and the load network alone is compared with kT/C by hand in ``test_load_network_noise_against_kt_over_c_by_hand``.
+     - The noise rows of doc/sizing.rst with the kit's per-cell noise and the bias chain, ``test_r9_noise_and_its_bias_share`` and ``test_r9_cell_noise_is_the_kits_not_the_textbooks``. The integration is checked against kT/C and 4kTR by hand on the load alone, ``test_load_noise_against_kt_over_c`` and ``test_load_noise_in_the_band_by_hand``. The bias share is the bias_dc deck's noise_uv, the noise of VBN through the on-cells' gm to OUT, at the CI corners and by ``make corners`` at every corner and crossing, compared once with the filter's kT/C and the amplifier's noise by hand in ``test_noise_of_the_chain_against_the_filter_by_hand`` (doc/bias.rst). The noise bench of ramp_gen (doc/ramp_gen.rst) integrates the whole generator's output noise at code 510 at the five CI corners, 94 to 115 uV against 120 uV, which is 6 to 15% above the sizing report's sum of its parts. The load network alone is compared with kT/C by hand in ``test_load_network_noise_against_kt_over_c_by_hand``.
    * - R10
      - minor
      - R_TH C was given as 2.4 ns without saying that it counted 0.4 pF of parasitics, and 1.39 x 2.4 + 0.4 was written as 3.4 ns where it is 3.7 ns. The INL row added up to more than its limit, and the PMOS cell sigma is 1.56% (1.86% at sf cold) rather than 1.3%.

@@ -1,6 +1,6 @@
-====================
+==============
 Ramp generator
-====================
+==============
 
 ramp_gen is the shared ramp of a column-parallel single-slope ADC.
 Four 8-bit DAC units on quarter-phase clocks step one common output OUT down by one LSB every 5 ns, 1020 steps from code 0 to code 1020, which the ADC reads as 10 bits at 200 MHz.
@@ -102,20 +102,24 @@ Each state forces the set and set_bar nodes of every slave latch with B sources 
 A line's current is the source's current in its state less the mean of the two states with every line off, at the same level, and the two all-off states give the load divider's Thevenin source and resistance.
 The post step, ``python3 -m ammonite_ramp.static``, builds the 1021 levels of OUT from those currents with the behavioural transfer of the sizing report, interpolating each line's current in OUT, and prints static.dnl_lsb, static.inl_lsb and static.span_v.
 DNL is the largest step error and INL the largest deviation from the least-squares line, both in LSB of that line's slope, and the span is the difference of the first and last levels.
-The post fails when the table is missing, short or garbled, when OUT is not at the same levels in every state, or when a line carries current of the other polarity, which means that the states are out of order.
+The DNL and INL code is checked against a ramp of eight levels worked by hand, with a planted step of +0.6 LSB and one of -0.6 LSB at different codes, in both orders (``tests/test_static.py``).
+The post fails when the table is missing, short or garbled, when OUT is not at the same levels in every state, or when a line carries current of the other polarity beyond a tenth of its own nominal current, which a state out of order would show.
 
-The states are a transient because an operating point of ramp_gen needs gmin stepping, and a DC sweep needed it again at every point.
+The states are a transient because an operating point of ramp_gen needs gmin stepping, and a DC sweep of OUT failed at its second point even after gmin and source stepping.
 OUT's source has a corner at every read, so that the simulator computes a point there, and the run uses Gear integration, since the trapezoidal rule rang by about 8 uA, point to point, in the current of the OUT source.
 A state that switched the latches over 100 ns rather than 1 ns drew crowbar current from the rails through the flip-flops' output stages and pulled VSWN down by 90 mV.
 With the fast edge VSWN dips by about 2 mV and is back within 0.1 mV at the first read, 400 ns later.
 The line currents are straight in OUT within 1.5 nA of a 19.3 uA segment, so three levels are ample.
 At tt the line currents of the bench's step sizes agree within 1.4 nA with a run at a largest step of 10 ns, and the figures within 0.0001 LSB of DNL and 0.004 LSB of INL.
 ngspice's bypass option cut the run time by a third but moved the line currents by 13 nA, and is not used.
+Each B source's pwl ends with a flat point at the end of the run, since ngspice carried the last edge's slope on past the last point, and the last state then took half of the run's Newton iterations.
+A run takes about 80 s of one core at tt, 7 s to read and expand the netlist, 5 s for the operating point and 67 s for the transient of 2,430 time points.
 
 Results
 -------
 
-The figures below are those of ``make signoff`` on the sources of commit COMMIT on this machine, which CI reran on a clean clone (doc/runtime.rst).
+The figures below are those of the CI run of commit 65776dd on a clean clone, on two cores of this machine (doc/runtime.rst).
+A run of ``make signoff`` on the sources of commit e517324 gave the same figures within 0.0002 LSB.
 They are on the schematic of ramp_gen, whose unit cells are the extracted layouts of unit_n and unit_p, since signoff supplies the library's cells ahead of the copies in the netlist.
 
 .. list-table:: Static figures at the CI corners
@@ -178,9 +182,11 @@ Without mismatch DNL and INL are largest at code 1008, the last step of the ramp
 The span is 0.6% short of the plan's 0.495 V, the 0.6% of cell current that the copy of the pass device loses to its higher drain voltage (doc/bias.rst).
 The two faults of the static rows raise DNL to 1.11 LSB at code 896 (msb_double_w) and DNL to 5.0 LSB, INL to 2.6 LSB and the span to 0.371 V (tail_open) at tt, in runs of the patched copies by ``signoff sim``.
 
-.. image:: pictures/ramp_gen_linearity.svg
+.. image:: pictures/ramp_gen_linearity_tt.svg
 
-The picture is written by ``python3 -m ammonite_ramp.plots`` from the table of the run that it names.
+.. image:: pictures/ramp_gen_linearity_sample_1.svg
+
+The pictures are written by ``python3 -m ammonite_ramp.plots`` from the tables of the CI run, at tt without mismatch and for sample 1, the sample with the largest INL.
 
 Noise and supply rejection
 ==========================
@@ -237,6 +243,8 @@ Holding the latches with .ic gives the normal operating point, and the check of 
 
 The noise bench reads 6 to 15% above the sizing report, which adds the kit's noise of one cell with its switch for each on-cell, the load and the bias chain, and leaves out the logic, the rail buffers and the switches' gate noise through the rails.
 The margin to the limit is 5 uV at ss_hot_low.
+At tt, taking the load's 38.9 uV and the bias chain's 27.2 uV of the sizing report out of the bench's 103.3 uV in power leaves 91.7 uV for the cells, against the sizing report's 80.2 uV from the kit's per-cell noise (R9).
+If the whole excess lay in the cells, the cells' noise density in the generator would be 1.31 times the sizing report's figure per cell.
 The operating point sits 0.15 to 0.19 LSB below the transient's OUT, since VBN still settles with the filter's time constant 20 us after the load, and the check holds.
 
 The psrr bench at tt reads 2.93 dB at 1 kHz, the least rejection of the band, against 2.92 dB by hand from the divider's 5/7. The gain falls to 0.47 at 100 MHz, near the pole of R_TH and the 2 pF load.
@@ -252,7 +260,32 @@ The transient is clocked by XSPICE d_source stimulus on the four phases through 
 Each code is held for 400 ns and the jump for 5 us, and OUT is read 2 ns before the next edge.
 It prints the largest difference between the transient's OUT and the static bench's level of the same code, in LSB of the behavioural ramp.
 
-FIGURES_CROSSCHECK
+``make crosscheck`` on the sources of commit e517324 took 20 minutes of one core and printed the following at tt.
+
+.. list-table:: Transient against the static levels at tt
+   :header-rows: 1
+
+   * - Codes
+     - Transient less static level (LSB)
+   * - 0 to 24
+     - -0.000 to +0.004
+   * - 500 to 508
+     - +0.276 to +0.277
+   * - 509 to 512
+     - +0.319 to +0.326
+   * - 513 to 520
+     - +0.282 to +0.285
+
+The levels near the top of the ramp agree within 0.004 LSB.
+From code 500 on, the transient sits about 0.28 LSB above the static levels, which misses the issue's 0.1 LSB and is explained and listed rather than met.
+The jump from code 24 to 500 turns on 476 cell currents in one edge, and OUT creeps back down for tens of microseconds after it.
+A run with 60 us rather than 5 us after the jump, on the same sources with only that hold changed, left 0.197 to 0.247 LSB, so the offset shrinks with the wait.
+The operating point at code 510, which the noise bench solves with the transient's voltages as .nodeset, lies at 0.831146 V at tt, within 0.012 LSB of the static level of 0.831140 V, while the noise bench's transient 20 us after the same kind of jump still reads 0.16 LSB higher.
+The static levels therefore agree with the generator's DC state, and the offset is the slow recovery from a jump that a ramp, stepping one code at a time, never makes.
+The steps between codes 500 and 520 agree within 0.05 LSB.
+The 0.04 LSB more at codes 509 to 512 follows the carry of unit 1 from 127 to 128 at code 509, which switches six lines and dips VSWN, and fades within four codes, 1.6 us.
+The static bench reads its currents 400 ns after each line alone switches, where the rail has recovered to within 0.1 mV.
+What recovers over tens of microseconds after the jump has not been traced.
 
 Faults
 ======
@@ -276,4 +309,9 @@ Faults
 Each patch changes the schematic generator in signoff's copy of the project, whose build, ``make schematics netlists``, draws the faulty unit as a copy of the unit's schematic, so that the other three units stay as they are.
 ``tests/test_faults.py`` applies each patch to a copy and checks that the faulty unit differs from the unit in those cells alone.
 
-FIGURES_FAULTS
+In the signoff run of the sources of commit e517324 on this machine, msb_double_w raised DNL/schematic to 1.07 to 1.15 LSB at code 896 at the five CI corners, where unit 0 turns segment 7 on.
+tail_open raised DNL to 5.0 to 5.1 LSB and INL to 2.6 to 2.8 LSB and cut the span to 0.370 V at every corner.
+In that run the tail_open faults missed at ss_hot_low and sf_cold_low, because the static bench refused its table there.
+With the strap open the dead NMOS lines of unit 3 carried up to 454 nA of the other polarity at the bottom of the ramp, through the shared floating strap into the cells of the line that was on, and the bench's order check took that for states out of order.
+The check now refuses a line only when its current of the other polarity passes a tenth of the line's own nominal current, since a state out of order shows a whole line of the wrong sign.
+The post step on the same tables then gives the figures above at all five corners, and in the CI run of commit 65776dd the faults check passed all three faults at every corner.

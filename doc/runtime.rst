@@ -336,3 +336,33 @@ The three bias decks add 15 runs, of which bias_rail takes about 37 s on one cor
 The spec group took less time than in the run of commit b73ef6e, although it holds more decks, so the time of a run on this shared machine varies by some minutes.
 ``make corners`` runs the same decks at the 31 corners of the full set and the 11 of the crossings outside CI, which took about 8 minutes on six cores of this machine while CI ran on the other two.
 
+
+CI with the generator's benches
+-------------------------------
+
+``.ci/run`` on a clean clone of commit 65776dd, pinned to two cores with ``taskset -c 0,1`` and an empty HOME, exited 0 after 49 minutes 21 seconds.
+The tests took 12 minutes 27 seconds, the spec group of signoff 1,324 seconds and the faults group 883 seconds.
+The DAC unit's four decks left CI for ``make unit`` with this commit, about 28 single-thread minutes by their length at 0.2 to 0.4 s per simulated ns, since the generator's static bench now runs 25 times for the rows and 15 times for the three faults, each of which reruns its row at the five CI corners.
+
+.. list-table:: Single-thread time of the generator's benches at tt on this machine
+   :header-rows: 1
+
+   * - Bench
+     - Runs in CI
+     - Time of one run
+   * - static
+     - 25, and 15 in the faults
+     - about 80 s: 7 s to read and expand the netlist, 5 s for the operating point, 67 s for the transient
+   * - noise
+     - 5
+     - about 67 s, the 20 us transient and the .noise run
+   * - psrr
+     - 1
+     - about 67 s
+   * - crosscheck
+     - none, ``make crosscheck``
+     - about 20 minutes, with ngspice's trtol lowered to 1 by the XSPICE stimulus
+
+The static times come from ngspice's own accounting of a run on one otherwise idle core.
+Before commit 65776dd the last state of the static bench took half of its 13,729 Newton iterations, because a B source's pwl carried its last edge on past the run, and a run took 135 s. That commit closes each pwl with a flat point.
+A killed CI run of commit e517324 had reached the static runs of the spec group after its tests took 15 minutes, and its time was not measured.
