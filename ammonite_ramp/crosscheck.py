@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ammonite_ramp import spice, static, transfer
+from ammonite_ramp import small_signal, spice, static, transfer
 
 DECK = "crosscheck.sp"
 VECTOR = "crosscheck.vec"
@@ -92,13 +92,7 @@ def deck(codes=CODES):
     digital = ["ck0_d", "ck1_d", "ck2_d", "ck3_d"] + [f"d{unit}_{bit}_d" for unit in range(transfer.UNITS)
                                                        for bit in reversed(range(transfer.BITS))]
     analog = [name.removesuffix("_d") for name in digital]
-    data = " ".join(analog[4:])
-    ic = []
-    for unit in range(transfer.UNITS):
-        for name in static.line_names():
-            node = f"xdut.xunit{unit}.x{name}"
-            ic += [f"v({node}.set)=0", f"v({node}.set_bar)={{vdd}}"]
-    ic_lines = "\n".join(".ic " + " ".join(ic[index:index + 8]) for index in range(0, len(ic), 8))
+    ic_lines = "\n".join(small_signal.slaves_at_zero())
     return f"""transient of ramp_gen clocked on its four phases through codes {codes[0]} to 24 and 500 to {codes[-1]}
 * written by python3 -m ammonite_ramp.crosscheck deck; run by python3 -m ammonite_ramp.crosscheck run
 
@@ -110,7 +104,7 @@ astimulus [{" ".join(digital)}] codes
 .model codes d_source(input_file="$ROOT/benches/{VECTOR}")
 abridge [{" ".join(digital)}] [{" ".join(analog)}] volts
 .model volts dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=100p t_fall=100p)
-xdut vdd 0 vref ck0 ck1 ck2 ck3 {data} out ramp_gen
+{small_signal.generator()}
 cload out 0 2p
 
 * every slave latch is held at code 0 through the operating point and freed after

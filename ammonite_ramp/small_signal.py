@@ -2,9 +2,9 @@
 
 Run by signoff as python3 -m ammonite_ramp.small_signal noise (or psrr) in place of a deck. A first run holds
 every phase's code on D, holds the slaves at code 0 through the operating point with .ic, clocks the code in with
-one rising edge of each clock and writes every node voltage once the bias has settled. A second run passes those voltages to the operating point as .nodeset, and fails unless OUT
-there lies within OP_TOLERANCE of the transient's OUT, so that the analysis sees the code and not another state
-of the latches (second review, case 1).
+one rising edge of each clock and writes every node voltage once the bias has settled. A second run passes those
+voltages to the operating point as .nodeset, and fails unless OUT there lies within OP_TOLERANCE of the transient's
+OUT, so that the analysis sees the code and not another state of the latches (second review, case 1).
 """
 
 import argparse
@@ -14,7 +14,7 @@ import re
 import sys
 from pathlib import Path
 
-from ammonite_ramp import noise, spice, static, transfer
+from ammonite_ramp import bias, noise, spice, static, transfer
 
 CODE = 510
 VREF = 0.5
@@ -43,10 +43,10 @@ def unit_codes(code=CODE):
     return [int(transfer.unit_code(code, unit)) for unit in range(transfer.UNITS)]
 
 
-def generator(vdd_node="vdd"):
+def generator():
     """The instance of ramp_gen with its ports on the bench's nets."""
     data = " ".join(f"d{unit}_{bit}" for unit in range(transfer.UNITS) for bit in reversed(range(transfer.BITS)))
-    return f"xdut {vdd_node} 0 vref ck0 ck1 ck2 ck3 {data} out ramp_gen"
+    return f"xdut vdd 0 vref ck0 ck1 ck2 ck3 {data} out ramp_gen"
 
 
 def data_sources(code, vdd):
@@ -144,20 +144,6 @@ def analysis_deck(header, netlist, voltages, kind, code=CODE):
     return "\n".join(lines) + "\n"
 
 
-def read_table(path, columns):
-    """Frequency and values of a wrdata table, refused when missing, garbled or out of order."""
-    try:
-        rows = [[float(word) for word in line.split()] for line in Path(path).read_text().split("\n") if line.strip()]
-    except (OSError, ValueError) as error:
-        raise SmallSignalError(f"cannot read {path}: {error}") from error
-    if len(rows) < 2 or any(len(row) != columns for row in rows):
-        raise SmallSignalError(f"{path} does not hold rows of {columns} numbers")
-    frequency = [row[0] for row in rows]
-    if any(later <= earlier for earlier, later in zip(frequency, frequency[1:])):
-        raise SmallSignalError(f"the frequencies of {path} do not rise")
-    return frequency, [row[1] for row in rows]
-
-
 def integrated_noise(frequency, density):
     """RMS noise over the band from an output spectrum in V/sqrt(Hz)."""
     points = noise.grid(NOISE_BAND)
@@ -203,13 +189,13 @@ def main(argv=None):
                           ["out_op_v"])
         error = check_operating_point(found["out_op_v"], voltages["out"])
         if arguments.kind == "noise":
-            frequency, density = read_table(folder / "noise" / "noise.txt", 2)
+            frequency, (density,) = bias.table(folder / "noise" / "noise.txt", 1)
             figures = {"vn_uv": integrated_noise(frequency, density) * 1e6}
         else:
-            frequency, magnitude = read_table(folder / "psrr" / "psrr.txt", 2)
+            frequency, (magnitude,) = bias.table(folder / "psrr" / "psrr.txt", 1)
             rejection, where = worst_rejection(frequency, magnitude)
             figures = {"psrr_db": rejection, "psrr_worst_hz": where}
-    except (SmallSignalError, spice.SpiceError, noise.NoiseError) as failure:
+    except (SmallSignalError, bias.BiasError, spice.SpiceError, noise.NoiseError) as failure:
         print(f"small_signal: {failure}", file=sys.stderr)
         return 1
     figures.update({"out_v": voltages["out"], "op_error_lsb": error})

@@ -155,21 +155,28 @@ def levels(line_currents, shape_p, shape_n, v_th, r_th, iterations=ITERATIONS):
         raise TransferError("the line currents must not be negative, the polarity comes from LINES")
     table_p = shape_table(shape_p, "PMOS")
     table_n = shape_table(shape_n, "NMOS")
-    v_th = number(v_th, "V_TH")
-    r_th = number(r_th, "R_TH")
-    if r_th <= 0:
-        raise TransferError(f"R_TH must be positive, not {r_th!r}")
-    iterations = count(iterations, "the iteration bound")
 
     # currents at every level
     flat = currents.reshape(len(currents), UNITS * len(LINES))
     pushed = flat @ PUSH
     pulled = flat @ PULL
 
-    # fixed point of OUT
-    voltages = v_th + r_th * (pushed - pulled)
+    # from the levels of flat shapes
+    return fixed_point(lambda voltages: pushed * shape(table_p, voltages) - pulled * shape(table_n, voltages),
+                       lambda v_th, r_th: v_th + r_th * (pushed - pulled), v_th, r_th, iterations)
+
+
+def fixed_point(net_current, start, v_th, r_th, iterations=ITERATIONS):
+    """The levels where OUT = V_TH + R_TH net_current(OUT), iterated from start(V_TH, R_TH) until no level moves by
+    more than TOLERANCE."""
+    v_th = number(v_th, "V_TH")
+    r_th = number(r_th, "R_TH")
+    if r_th <= 0:
+        raise TransferError(f"R_TH must be positive, not {r_th!r}")
+    iterations = count(iterations, "the iteration bound")
+    voltages = start(v_th, r_th)
     for _ in range(iterations):
-        following = v_th + r_th * (pushed * shape(table_p, voltages) - pulled * shape(table_n, voltages))
+        following = v_th + r_th * net_current(voltages)
         change = np.max(np.abs(following - voltages))
         voltages = following
         if change <= TOLERANCE:
@@ -195,32 +202,22 @@ def levels_by_line(line_currents, voltages, v_th, r_th, iterations=ITERATIONS):
         raise TransferError("the line currents need two or more rising voltages of OUT")
     if np.any(currents < 0):
         raise TransferError("the line currents must not be negative, the polarity comes from LINES")
-    v_th = number(v_th, "V_TH")
-    r_th = number(r_th, "R_TH")
-    if r_th <= 0:
-        raise TransferError(f"R_TH must be positive, not {r_th!r}")
-    iterations = count(iterations, "the iteration bound")
     flat = currents.reshape(UNITS * len(LINES), len(points))
     signed = flat * np.where(np.tile(PMOS, UNITS), 1.0, -1.0)[:, np.newaxis]
     weights = PUSH + PULL
 
-    def sum_at(levels):
-        if levels.min() < points[0] - TOLERANCE or levels.max() > points[-1] + TOLERANCE:
-            raise TransferError(f"OUT reaches {levels.min():.6f} to {levels.max():.6f} V, outside the line currents "
-                                f"read from {points[0]:.6f} to {points[-1]:.6f} V")
+    def net_current(levels):
         each = np.array([np.interp(levels, points, row) for row in signed])
         return np.sum(each * weights, axis=0)
 
-    levels = np.full(LAST_CODE + 1, (points[0] + points[-1]) / 2)
-    for _ in range(iterations):
-        following = v_th + r_th * sum_at(np.clip(levels, points[0], points[-1]))
-        change = np.max(np.abs(following - levels))
-        levels = following
-        if change <= TOLERANCE:
-            sum_at(levels)
-            return levels
-    raise TransferError(f"the levels did not settle to {TOLERANCE:g} V in {iterations} iterations, "
-                        f"the last one still moved a level by {change:.3g} V")
+    # iterated within the measured voltages, and refused at the end if the levels lie outside them
+    levels = fixed_point(lambda levels: net_current(np.clip(levels, points[0], points[-1])),
+                         lambda v_th, r_th: np.full(LAST_CODE + 1, (points[0] + points[-1]) / 2), v_th, r_th,
+                         iterations)
+    if levels.min() < points[0] - TOLERANCE or levels.max() > points[-1] + TOLERANCE:
+        raise TransferError(f"OUT reaches {levels.min():.6f} to {levels.max():.6f} V, outside the line currents "
+                            f"read from {points[0]:.6f} to {points[-1]:.6f} V")
+    return levels
 
 
 def ramp(levels):

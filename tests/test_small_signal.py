@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from ammonite_ramp import noise, sizing, small_signal, spice, transfer
+from ammonite_ramp import bias, noise, sizing, small_signal, spice, transfer
 
 RAW = """Title: ramp_gen clocked to code 510
 Date: Wed Dec 23 09:00:00  2026
@@ -97,18 +97,6 @@ def test_worst_rejection_refuses_a_run_outside_the_band():
         small_signal.worst_rejection([1e9, 1e10], [0.5, 0.5])
 
 
-def test_table_refuses_falling_frequencies(tmp_path):
-    path = tmp_path / "noise.txt"
-    path.write_text("1e3 1e-8\n1e2 1e-8\n")
-    with pytest.raises(small_signal.SmallSignalError, match="do not rise"):
-        small_signal.read_table(path, 2)
-
-
-def test_table_refuses_a_missing_file(tmp_path):
-    with pytest.raises(small_signal.SmallSignalError, match="cannot read"):
-        small_signal.read_table(tmp_path / "noise.txt", 2)
-
-
 def test_integrated_white_noise_by_hand():
     frequency = np.logspace(3, 9, 61)
     density = np.full_like(frequency, 3e-9)
@@ -145,7 +133,7 @@ wrdata spectrum.txt onoise_spectrum
 .end
 """
     found = spice.run(deck, tmp_path, ["r_top_ohm", "r_bottom_ohm"])
-    frequency, density = small_signal.read_table(tmp_path / "spectrum.txt", 2)
+    frequency, (density,) = bias.table(tmp_path / "spectrum.txt", 1)
     simulated = small_signal.integrated_noise(frequency, density)
 
     r_th = found["r_top_ohm"] * found["r_bottom_ohm"] / (found["r_top_ohm"] + found["r_bottom_ohm"])
