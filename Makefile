@@ -6,7 +6,7 @@ SCHEMATICS = clock_buffer flop_n flop_p decoder dac_unit ota_reference buffer_vs
 XSCHEM_NETLIST = xschem -n -s -q -x --rcfile xschem/xschemrc \
 	--tcl 'set top_is_subckt 1; set lvs_netlist 1; set undo_type memory'
 
-.PHONY: all install sizing schematics stimulus timing netlists layouts pictures signoff transfer crosscheck unit mc corners test runtime clean
+.PHONY: all install sizing sizing-check schematics stimulus timing netlists layouts pictures signoff transfer crosscheck ramp timestep unit mc corners test runtime clean
 
 all: netlists layouts
 
@@ -16,6 +16,11 @@ install:
 # rewrites ammonite_ramp/sizing.toml and doc/sizing.rst from the kit's models, both committed
 sizing:
 	$(PYTHON) -m ammonite_ramp.sizing --folder build/sizing
+
+# reruns the sizing into build/sizing-check and fails when the committed table or report differs from the fresh
+# run or a budget does not close, to be run whenever the sizing code or its inputs change, which CI leaves out
+sizing-check:
+	$(PYTHON) -m ammonite_ramp.sizing --check build/sizing-check
 
 # rewrites the schematics and symbols of the logic and of dac_unit from the sizing table, all committed
 schematics:
@@ -76,6 +81,15 @@ mc: netlists
 # at tt, which CI leaves out
 crosscheck: netlists
 	signoff sim signoff/ramp.toml crosscheck --corner tt --schematic -D extra=crosscheck
+
+# the whole 200 MHz ramp from code 0 to 1020 at tt, about an hour of one core, which CI leaves out
+ramp: netlists
+	signoff sim signoff/ramp.toml ramp --corner tt --schematic -D extra=ramp --out build/ramp
+
+# the carry bench's bottom window at ss_hot_low at its own largest step and at 10 ps, about 15 minutes of one
+# core, which CI leaves out
+timestep: netlists
+	signoff sim signoff/ramp.toml timestep --corner ss_hot_low --schematic -D extra=timestep --out build/timestep
 
 # the bias benches at every other corner of the specification's range and at the crossings, about 4 minutes on
 # 8 cores, which CI leaves out

@@ -137,9 +137,7 @@ def levels_at_reads(path, codes=CODES):
 
 def compare(static_folder, crosscheck_folder, codes=CODES):
     """Each code's transient level against the behavioural level, in LSB of the behavioural ramp's slope."""
-    position, current, out = static.read(Path(static_folder) / static.DATA)
-    lines, voltages, v_th, r_th = static.measure(position, current, out)
-    levels = transfer.levels_by_line(lines, voltages, v_th, r_th)
+    levels, _, _ = static.levels(Path(static_folder) / static.DATA)
     lsb = abs(levels[0] - levels[-1]) / transfer.LAST_CODE
     found = levels_at_reads(Path(crosscheck_folder) / DATA, codes)
     return [(code, found[code], float(levels[code]), (found[code] - levels[code]) / lsb) for code in codes]

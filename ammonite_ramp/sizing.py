@@ -1,10 +1,13 @@
 """Hand sizing of the ramp generator, and the sizing table that schematics, layouts and benches read.
 
-Run as python3 -m ammonite_ramp.sizing to recompute the table and the sizing report from the kit's models.
+Run as python3 -m ammonite_ramp.sizing to recompute the table and the sizing report from the kit's models, or
+with --check FOLDER to rerun it into FOLDER and fail when the committed table or report differs from the fresh run
+or a budget does not close.
 """
 
 import argparse
 import dataclasses
+import difflib
 import math
 import os
 import sys
@@ -212,15 +215,23 @@ class Context:
         return self.folder.joinpath(*parts)
 
 
-def context(folder):
-    from . import spice
-
-    limits = tomllib.loads(LIMITS.read_text())
+def specification(path=LIMITS):
+    """The specification's rows by name, refused when a row that the sizing bounds is missing."""
+    try:
+        limits = tomllib.loads(Path(path).read_text())
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise SizingError(f"cannot read the specification {path}: {error}") from error
     specs = {entry["name"]: entry for entry in limits.get("spec", [])}
     for name in ("dnl", "inl", "span", "settling", "noise", "supply_current"):
         if name not in specs:
-            raise SizingError(f"{LIMITS} has no spec row {name}")
-    return Context(Path(folder), spice.corners(LIMITS), spice.corners(CROSSINGS), specs)
+            raise SizingError(f"{path} has no spec row {name}")
+    return specs
+
+
+def context(folder):
+    from . import spice
+
+    return Context(Path(folder), spice.corners(LIMITS), spice.corners(CROSSINGS), specification())
 
 
 def levels(vdd, span):
@@ -229,6 +240,16 @@ def levels(vdd, span):
     lsb = span / STEPS
     return {"top": v_th + UNITS * PMOS_CELLS * lsb, "middle": v_th - 498 * lsb,
             "bottom": v_th - UNITS * NMOS_CELLS * lsb}
+
+
+def ideal_span(top_units, bottom_units, reference_units, reference_cells, vref=VREF):
+    """The span of ideal cells, a ratio of resistor units and reference cells."""
+    units = top_units * bottom_units / (top_units + bottom_units)
+    return STEPS * vref * units / (reference_units * reference_cells)
+
+
+def lsb_current(r_unit, reference_units, reference_cells, vref=VREF):
+    return vref / (reference_units * r_unit * reference_cells)
 
 
 def size_load(job):
@@ -247,13 +268,13 @@ def size_load(job):
 
     r_th_units = TOP_UNITS * BOTTOM_UNITS / (TOP_UNITS + BOTTOM_UNITS)
     reference_units = math.floor(STEPS * VREF * r_th_units / (SPAN_TARGET * REFERENCE_CELLS))
-    span = STEPS * VREF * r_th_units / (reference_units * REFERENCE_CELLS)
+    span = ideal_span(TOP_UNITS, BOTTOM_UNITS, reference_units, REFERENCE_CELLS)
 
     every = {**job.corners, **job.crossings}
     jobs = [(corner, job.run_folder("resistor", name)) for name, corner in every.items()]
     r_unit = dict(zip(every, (characterise.resistance(RESISTOR_WIDTH, length, corner, folder)
                               for corner, folder in jobs)))
-    unit_currents = {name: VREF / (reference_units * r_unit[name] * REFERENCE_CELLS) for name in every}
+    unit_currents = {name: lsb_current(r_unit[name], reference_units, REFERENCE_CELLS) for name in every}
     return {
         "resistor_w": RESISTOR_WIDTH, "resistor_l": length, "r_unit_tt": r_unit_tt, "per_micron": per_micron,
         "top_units": TOP_UNITS, "bottom_units": BOTTOM_UNITS, "reference_units": reference_units,
@@ -266,6 +287,21 @@ def size_load(job):
 def r_thevenin(load_sizes, corner_name):
     units = load_sizes["top_units"] * load_sizes["bottom_units"] / (load_sizes["top_units"] + load_sizes["bottom_units"])
     return load_sizes["r_unit"][corner_name] * units
+
+
+def settling_at(load_sizes, corner_name, clock_path):
+    capacitance = LOAD_CAPACITANCE + OUT_PARASITICS
+    return staircase_settling(r_thevenin(load_sizes, corner_name) * capacitance, clock_path)
+
+
+def supply_parts(load_sizes, corner_name, vdd, logic_current):
+    """The VDD current of the cells, of R_BOT at the top of the ramp, of the bias and of the logic."""
+    r_unit = load_sizes["r_unit"][corner_name]
+    top = levels(vdd, load_sizes["span"])["top"]
+    return {"cells": STEPS * load_sizes["unit_currents"][corner_name],
+            "divider": top / (r_unit * load_sizes["bottom_units"]),
+            "bias": 2 * VREF / (load_sizes["reference_units"] * r_unit) + OTHER_BIAS_CURRENT,
+            "logic": logic_current}
 
 
 def _operating_all(job, pairs, corner_names, drain, load_sizes, tag):
@@ -575,16 +611,10 @@ def compute(folder):
     results["noise"] = budget
 
     # settling, supply and headroom over the corners and crossings
-    results["settling"] = {name: staircase_settling(r_thevenin(load_sizes, name) * capacitance,
-                                                    clock[name]["worst_s"]) for name in every}
+    results["settling"] = {name: settling_at(load_sizes, name, clock[name]["worst_s"]) for name in every}
     supply = {}
     for name, corner in every.items():
-        r_unit = load_sizes["r_unit"][name]
-        top = levels(corner.vdd, load_sizes["span"])["top"]
-        parts = {"cells": STEPS * load_sizes["unit_currents"][name],
-                 "divider": top / (r_unit * BOTTOM_UNITS),
-                 "bias": 2 * VREF / (load_sizes["reference_units"] * r_unit) + OTHER_BIAS_CURRENT,
-                 "logic": currents[name]["total_a"]}
+        parts = supply_parts(load_sizes, name, corner.vdd, currents[name]["total_a"])
         supply[name] = {"total": sum(parts.values()), "parts": parts}
     results["supply"] = supply
     results["runtime"] = runtime_budget()
@@ -622,13 +652,65 @@ def runtime_budget(standin=STANDIN):
     return {"minutes": minutes, "total": sum(minutes.values()), "limit": CI_SINGLE_THREAD_MINUTES}
 
 
+def differences(committed, fresh):
+    """The lines of a committed file that differ from its fresh copy, empty when they are equal."""
+    texts = []
+    for path in (committed, fresh):
+        try:
+            texts.append(Path(path).read_text().splitlines())
+        except (OSError, UnicodeDecodeError) as error:
+            raise SizingError(f"cannot read {path}: {error}") from error
+    lines = list(difflib.unified_diff(*texts, fromfile=str(committed), tofile=str(fresh), n=0, lineterm=""))
+    if not lines:
+        return []
+    return [f"{committed} differs from the fresh run:\n" + "\n".join(lines)]
+
+
+def check(folder, table=TABLE, report=REPORT):
+    """Rerun the sizing into folder, and list each difference of the committed files and each unmet budget."""
+    from . import sizing_report
+
+    folder = Path(folder)
+    results = compute(folder / "runs")
+    fresh_table, fresh_report = folder / "sizing.toml", folder / "sizing.rst"
+    sizing_report.write(results, fresh_table, fresh_report)
+    devices(load(fresh_table)["devices"])
+    problems = differences(table, fresh_table) + differences(report, fresh_report)
+
+    # both ends of the ramp
+    every = results["corners"] + results["crossings"]
+    for polarity in ("nfet", "pfet"):
+        try:
+            saturated({name: results["operating"][polarity][name] for name in every})
+        except SizingError as error:
+            problems.append(f"{polarity}: {error}")
+
+    problems += [str(budget) for budget in budgets(results) if not budget.holds]
+    return problems
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ammonite_ramp.sizing", description=__doc__)
-    parser.add_argument("--table", default=str(TABLE), help="where to write the sizing table")
-    parser.add_argument("--report", default=str(REPORT), help="where to write the sizing report")
+    parser.add_argument("--table", default=str(TABLE), help="the sizing table to write, or with --check to compare")
+    parser.add_argument("--report", default=str(REPORT), help="the sizing report to write, or with --check to compare")
     parser.add_argument("--folder", default="build/sizing", help="run folder of the ngspice runs")
+    parser.add_argument("--check", metavar="FOLDER",
+                        help="rerun into FOLDER, leaving the committed table and report as they are, and fail when "
+                             "either differs from the fresh run or a budget does not close")
     arguments = parser.parse_args(argv)
     from . import sizing_report
+
+    if arguments.check:
+        try:
+            problems = check(arguments.check, arguments.table, arguments.report)
+        except (SizingError, ValueError, RuntimeError) as error:
+            sys.exit(f"sizing: {error}")
+        for problem in problems:
+            print(problem)
+        if problems:
+            sys.exit("sizing: the committed table or report differs from the fresh run or a budget does not close")
+        print("sizing: the committed table and report equal the fresh run and every budget holds")
+        return
 
     try:
         results = compute(arguments.folder)

@@ -1,6 +1,10 @@
-"""The sizing table and the sizing report, written from the results of ammonite_ramp.sizing.compute."""
+"""The sizing table and the sizing report, written from the results of ammonite_ramp.sizing.compute and read back
+for the budgets."""
 
-from . import sizing, transfer
+import math
+from pathlib import Path
+
+from . import sizing, spice, transfer
 
 GENERATOR = "python3 -m ammonite_ramp.sizing"
 
@@ -90,7 +94,7 @@ def report_text(results):
              "``ammonite_ramp/sizing.toml``. Both are generated files and are not edited by hand. "
              "Every figure below comes from that command's own ngspice runs of single devices and small circuits "
              "with the kit's models, one thread each, or from the behavioural model of ``ammonite_ramp.transfer``. "
-             "A test reruns the command and fails when the committed table or report differs.\n",
+             "``make sizing-check`` reruns the command and fails when the committed table or report differs.\n",
              "The corners are the five sign-off corners of the specification and, where a row depends on the "
              "resistors, the six crossings of ``signoff/ramp.corners-crossings.toml``. "
              "The limits are the specification's. The targets are the plan's design targets, which the "
@@ -287,3 +291,146 @@ def report_text(results):
 def write(results, table_path, report_path):
     sizing.write_atomically(table_path, table_text(results))
     sizing.write_atomically(report_path, report_text(results))
+
+
+def list_tables(text, path="the sizing report"):
+    """Every list-table of a report by its caption, each a list of rows that map its header to the cell text."""
+    tables, rows, caption = {}, None, None
+    for number, line in enumerate(text.splitlines(), 1):
+        if line.startswith(".. list-table:: "):
+            caption = line.removeprefix(".. list-table:: ").strip()
+            if caption in tables:
+                raise sizing.SizingError(f"{path}:{number}: a second table {caption!r}")
+            rows = tables[caption] = []
+        elif rows is None or line.strip() in ("", ":header-rows: 1"):
+            continue
+        elif line.startswith("   * -"):
+            rows.append([line.removeprefix("   * -").strip()])
+        elif line.startswith("     -") and rows:
+            rows[-1].append(line.removeprefix("     -").strip())
+        elif line.startswith(" "):
+            raise sizing.SizingError(f"{path}:{number}: cannot read the line {line!r} of the table {caption!r}")
+        else:
+            rows = None
+    found = {}
+    for caption, rows in tables.items():
+        if not rows or any(len(row) != len(rows[0]) for row in rows):
+            raise sizing.SizingError(f"{path}: the table {caption!r} has no header or rows of unequal length")
+        found[caption] = [dict(zip(rows[0], row)) for row in rows[1:]]
+    return found
+
+
+def _rows(tables, caption, key, keys, path):
+    """The rows of a table by the cell of column key, which must list exactly keys in order."""
+    if caption not in tables:
+        raise sizing.SizingError(f"{path} has no table {caption!r}")
+    listed = [row.get(key) for row in tables[caption]]
+    if listed != list(keys):
+        raise sizing.SizingError(f"{path}: the table {caption!r} lists {listed}, not {list(keys)}")
+    return {row[key]: row for row in tables[caption]}
+
+
+def _figure(rows, row, column, caption, path):
+    text = rows[row].get(column)
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        value = math.nan
+    if not math.isfinite(value):
+        raise sizing.SizingError(f"{path}: the table {caption!r} gives {text!r} as {column} of {row}, not a number")
+    return value
+
+
+def _column(tables, caption, key, keys, column, path, scale=1.0):
+    rows = _rows(tables, caption, key, keys, path)
+    return {row: _figure(rows, row, column, caption, path) * scale for row in keys}
+
+
+def read(table_path=sizing.TABLE, report_path=sizing.REPORT):
+    """The results that sizing.budgets needs, from a committed table and report and without ngspice.
+
+    Settling, noise, supply current and run time are recomputed from their parts, and the figures of the kit's
+    runs are read as the report prints them. A budget within that rounding of its bound is settled only by the
+    rerun of make sizing-check.
+    """
+    table = sizing.load(table_path)
+    try:
+        tables = list_tables(Path(report_path).read_text(), report_path)
+    except (OSError, UnicodeDecodeError) as error:
+        raise sizing.SizingError(f"cannot read the sizing report {report_path}: {error}") from error
+    sign_off, crossing = spice.corners(sizing.LIMITS), spice.corners(sizing.CROSSINGS)
+    corners, crossings = list(sign_off), list(crossing)
+    every = corners + crossings
+    column = lambda caption, key, keys, name, scale=1.0: _column(tables, caption, key, keys, name, report_path, scale)
+
+    # sizes of the same run
+    cells = sizing.devices(table["devices"])
+    names = ("unit_n", "switch_n", "unit_p", "switch_p")
+    chosen = _rows(tables, "Chosen sizes", "Device", names, report_path)
+    for name in names:
+        printed = [chosen[name].get(key) for key in ("Model", "W (um)", "L (um)")]
+        if printed != [cells[name].model, f"{cells[name].w:g}", f"{cells[name].l:g}"]:
+            raise sizing.SizingError(f"{report_path} gives {name} as {printed}, which is not {cells[name]} of "
+                                     f"{table_path}: rerun python3 -m ammonite_ramp.sizing")
+
+    # load
+    try:
+        load = {key: table["load"][key] for key in ("top_units", "bottom_units", "reference_units", "reference_cells",
+                                                   "vref_v")}
+    except KeyError as error:
+        raise sizing.SizingError(f"the sizing table {table_path} has no load.{error.args[0]}") from error
+    for key, value in load.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise sizing.SizingError(f"the sizing table {table_path} gives load.{key} = {value!r}")
+    load["span"] = sizing.ideal_span(load["top_units"], load["bottom_units"], load["reference_units"],
+                                     load["reference_cells"], load["vref_v"])
+    load["r_unit"] = column("Unit resistor and unit current at each corner", "Corner", every, "R unit (ohm)")
+    load["unit_currents"] = {name: sizing.lsb_current(r_unit, load["reference_units"], load["reference_cells"],
+                                                      load["vref_v"]) for name, r_unit in load["r_unit"].items()}
+
+    # transfer
+    ramp = "Deterministic ramp at each corner"
+    bows = column(ramp, "Corner", corners, "Bow INL (LSB)")
+    figures = ["largest DNL (LSB)", "largest best-fit INL (LSB)", "largest sigma of one step's DNL (LSB)"]
+    monte_carlo = _rows(tables, "Behavioural Monte Carlo", "Figure", figures, report_path)
+    percentile = f"{sizing.YIELD_PERCENTILE}th percentile"
+    held = {"corner": sizing.worst(bows)[0],
+            "dnl": _figure(monte_carlo, figures[0], percentile, "Behavioural Monte Carlo", report_path),
+            "inl": _figure(monte_carlo, figures[1], percentile, "Behavioural Monte Carlo", report_path)}
+
+    # clock path and logic
+    logic = "Clock path and logic current"
+    clock = column(logic, "Corner", every, "Clock path (ns)", 1e-9)
+    logic_current = column(logic, "Corner", every, "Logic current (uA)", 1e-6)
+
+    # noise at code 510
+    caption = "Output noise at code 510 in uV"
+    shares = {share: column(caption, "Corner", corners, header, 1e-6)
+              for share, header in (("load", "Load"), ("nmos cells", "NMOS cells"), ("pmos cells", "PMOS cells"),
+                                    ("bias", "Bias"))}
+    ratios = column(caption, "Corner", corners, "Cell density over 4kT(2/3)gm")
+    noise = {}
+    for name in corners:
+        parts = {share: values[name] for share, values in shares.items()}
+        noise[name] = {"total": math.sqrt(sum(value ** 2 for value in parts.values())), "shares": parts,
+                       "cell_ratio": ratios[name]}
+
+    # supply
+    vdd = {name: corner.vdd for name, corner in {**sign_off, **crossing}.items()}
+    supply = {}
+    for name in every:
+        parts = sizing.supply_parts(load, name, vdd[name], logic_current[name])
+        supply[name] = {"total": sum(parts.values()), "parts": parts}
+
+    zout = column("Headroom at the end of the ramp where each polarity has the least", "Corner", every,
+                  "NMOS Z (Gohm)", 1e9)
+    return {
+        "corners": corners, "crossings": crossings, "limits": sizing.specification(), "cells": cells, "load": load,
+        "span": column(ramp, "Corner", corners, "Span (V)"), "bow": bows, "yield": held,
+        "clock": {name: {"worst_s": value} for name, value in clock.items()},
+        "logic": {name: {"total_a": value} for name, value in logic_current.items()},
+        "settling": {name: sizing.settling_at(load, name, clock[name]) for name in every},
+        "noise": noise, "supply": supply,
+        "operating": {"nfet": {name: {"zout_bottom_ohm": value} for name, value in zout.items()}},
+        "runtime": sizing.runtime_budget(),
+    }

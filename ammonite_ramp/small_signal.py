@@ -14,6 +14,8 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from ammonite_ramp import bias, noise, spice, static, transfer
 
 CODE = 510
@@ -58,18 +60,25 @@ def data_sources(code, vdd):
     return lines
 
 
-def slaves_at_zero():
-    """.ic lines that hold every slave latch at code 0 through the operating point and free it after.
+def slaves_at(code):
+    """.ic lines that hold every slave latch at a total code of the ramp through the operating point and free it after.
 
     .ic rather than .nodeset, since an operating point from .nodeset on the latches alone found the bias block in a
-    state with VBP near 0 V and VSWP near VDD, which a transient leaves within 2 us.
+    state with VBP near 0 V and VSWP near VDD, which a transient leaves within 2 us. A PMOS line is on when its
+    set node is low, an NMOS line when it is high.
     """
     nodes = []
-    for unit in range(transfer.UNITS):
-        for name in LINE_NAMES:
+    for unit, value in enumerate(unit_codes(code)):
+        on = transfer.on_lines(np.array(value))
+        for line, name in enumerate(LINE_NAMES):
             node = f"xdut.xunit{unit}.x{name}"
-            nodes += [f"v({node}.set)=0", f"v({node}.set_bar)={{vdd}}"]
+            high = bool(on[line]) != (transfer.LINES[line].polarity == "pmos")
+            nodes += [f"v({node}.set)={'{vdd}' if high else 0}", f"v({node}.set_bar)={0 if high else '{vdd}'}"]
     return [".ic " + " ".join(nodes[index:index + 8]) for index in range(0, len(nodes), 8)]
+
+
+def slaves_at_zero():
+    return slaves_at(0)
 
 
 def load_deck(header, netlist, code=CODE):

@@ -212,6 +212,12 @@ def figures(position, current, out):
             "span_v": abs(levels[0] - levels[-1]), "v_th_v": v_th, "r_th_ohm": r_th}
 
 
+def levels(path):
+    """The 1021 levels that the line currents of a table give, with the load divider's V_TH and R_TH."""
+    lines, voltages, v_th, r_th = measure(*read(path))
+    return transfer.levels_by_line(lines, voltages, v_th, r_th), v_th, r_th
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ammonite_ramp.static", description=__doc__.splitlines()[0])
     parser.add_argument("task", nargs="?", choices=("deck", "post"), default="post")

@@ -11,7 +11,7 @@ Headroom at ss, 85 C and 1.425 V, mismatch and area were checked in the same rev
 A covering test is named with the part of the build order that brings it.
 The *cell bench (benches/slice.sp, this release's first step)*, the *stand-in timing (doc/runtime.rst)*, the *hand sizing (doc/sizing.rst)*, the *unit bench (doc/dac_unit.rst)*, the *bias benches (doc/bias.rst)* and the generator's *static and noise benches (doc/ramp_gen.rst)* exist now.
 The unit bench runs through ``make unit`` and no longer in CI, which the generator's benches need.
-The hand sizing's tests are in ``tests/test_sizing_run.py``, which reruns the whole sizing and checks each budget, and ``tests/test_sizing.py``, which checks its parts against hand calculations and second runs.
+The hand sizing's tests are in ``tests/test_sizing_run.py``, which checks each budget from the committed sizing table and report, and ``tests/test_sizing.py``, which checks its parts against hand calculations and second runs. ``make sizing-check`` reruns the whole sizing and fails when the committed table or report differs from the fresh run.
 The cell bench prints the unit current, the output impedance at several output levels (slice_n down to 0.53 V), the off-side leakage fraction, and the common-node swing when the pair switches with OUT near the top of the ramp.
 Every other test is marked as to come with its part, which is one of *hand sizing and sizing report*, *schematic benches*, *primitives and placement check*, *whole generator with carry, static, noise, supply benches*, and *corners, crossings and mc runs*.
 
@@ -73,7 +73,7 @@ Every other test is marked as to come with its part, which is one of *hand sizin
      - minor
      - R_TH C was given as 2.4 ns without saying that it counted 0.4 pF of parasitics, and 1.39 x 2.4 + 0.4 was written as 3.4 ns where it is 3.7 ns. The INL row added up to more than its limit, and the PMOS cell sigma is 1.56% (1.86% at sf cold) rather than 1.3%.
      - Corrected in the plan. The sizing code recomputes every row of the budget.
-     - doc/sizing.rst, which ``test_committed_report_is_fresh`` holds equal to a fresh run, and ``test_staircase_settling_by_hand`` for the settling arithmetic.
+     - doc/sizing.rst, which ``make sizing-check`` holds equal to a fresh run, and ``test_staircase_settling_by_hand`` for the settling arithmetic.
    * - R11
      - moderate
      - The plan's PMOS cell of W 3 um and L 9 um needs 0.31 to 0.37 V across it, so the 0.40 V of top headroom leaves its switch 0.03 to 0.09 V and in triode at the top of the ramp. The NMOS cell of W 1 um and L 12 um needs 0.26 to 0.31 V of its 0.35 V.

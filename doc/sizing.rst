@@ -1,7 +1,7 @@
 Sizing report
 =============
 
-This report is written by ``python3 -m ammonite_ramp.sizing`` together with the sizing table ``ammonite_ramp/sizing.toml``. Both are generated files and are not edited by hand. Every figure below comes from that command's own ngspice runs of single devices and small circuits with the kit's models, one thread each, or from the behavioural model of ``ammonite_ramp.transfer``. A test reruns the command and fails when the committed table or report differs.
+This report is written by ``python3 -m ammonite_ramp.sizing`` together with the sizing table ``ammonite_ramp/sizing.toml``. Both are generated files and are not edited by hand. Every figure below comes from that command's own ngspice runs of single devices and small circuits with the kit's models, one thread each, or from the behavioural model of ``ammonite_ramp.transfer``. ``make sizing-check`` reruns the command and fails when the committed table or report differs.
 
 The corners are the five sign-off corners of the specification and, where a row depends on the resistors, the six crossings of ``signoff/ramp.corners-crossings.toml``. The limits are the specification's. The targets are the plan's design targets, which the computation keeps or changes with the reason given.
 

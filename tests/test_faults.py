@@ -27,7 +27,7 @@ def changed(before, after):
     return [line for line in lines if line[:1] in "+-" and line[:3] not in ("+++", "---")]
 
 
-@pytest.mark.parametrize("patch", ["msb_double_w.patch", "tail_open.patch"])
+@pytest.mark.parametrize("patch", ["msb_double_w.patch", "tail_open.patch", "phase_short.patch"])
 def test_patch_says_it_is_a_deliberate_test_bug(patch):
     assert "deliberate test bug" in (ROOT / "tests" / "faults" / patch).read_text().splitlines()[0]
 
@@ -56,3 +56,18 @@ def test_tail_open_moves_the_nmos_cells_of_unit_3(tmp_path):
     generator = (folder / "ramp_gen.sch").read_text()
     assert "{name=xunit3}" in generator and "{dac_unit_open.sym} 1400 400 0 0 {name=xunit3}" in generator
     assert generator.count("{dac_unit.sym}") == 3
+
+
+def test_phase_short_joins_the_clock_buffers_of_units_1_and_2(tmp_path):
+    folder = planted(tmp_path, "phase_short.patch")
+    found = changed(ROOT / "xschem" / "dac_unit.sch", folder / "dac_unit_shorted.sch")
+    assert not [line for line in found if line.startswith("-")]
+    assert [line for line in found if line.startswith("+")] == [
+        "+C {devices/opin.sym} -200 270 0 1 {name=p10 lab=clock}",
+        "+C {devices/opin.sym} -200 300 0 1 {name=p11 lab=clock_bar}"]
+    generator = (folder / "ramp_gen.sch").read_text()
+    for unit in (1, 2):
+        assert f"{{name=xunit{unit}}}" in generator
+    assert generator.count("{dac_unit_shorted.sym}") == 2 and generator.count("{dac_unit.sym}") == 2
+    # a wire and a label on the pin of each unit
+    assert generator.count("lab=clock_shorted}") == 4 and generator.count("lab=clock_bar_shorted}") == 4
