@@ -82,7 +82,7 @@ mc: netlists
 crosscheck: netlists
 	signoff sim signoff/ramp.toml crosscheck --corner tt --schematic -D extra=crosscheck
 
-# the whole 200 MHz ramp from code 0 to 1020 at tt, about an hour of one core, which CI leaves out
+# the whole 200 MHz ramp from code 0 to 1020 at tt, some hours of one core, which CI leaves out
 ramp: netlists
 	signoff sim signoff/ramp.toml ramp --corner tt --schematic -D extra=ramp --out build/ramp
 

@@ -38,7 +38,7 @@ FULL = 2**transfer.BITS - 1
 RAW = "window.raw"
 SAVED = ["v(out)", *(f"v(ck{unit})" for unit in range(transfer.UNITS)), "i(vdd)",
          "v(xdut.vswn)", "v(xdut.vswp)", "v(xdut.vbn)"]
-# A window of about 300 ns took some minutes of one core, the whole ramp about two hours.
+# A window takes some minutes of one core, the whole ramp some hours.
 WINDOW_TIMEOUT = 3600
 RAMP_TIMEOUT = 6 * 3600
 

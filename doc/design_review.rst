@@ -28,22 +28,22 @@ Every other test is marked as to come with its part, which is one of *hand sizin
      - serious
      - With full-swing PMOS switches a dumped PMOS cell drain rests one V_SG above VSS (0.30 V at fs 85 C to 0.74 V at sf -20 C) and must be charged up to OUT (1.05 to 1.16 V) when its bit turns on. At unit code 15 to 16 near the top of the ramp this draws 5.6 fC from the 2 pF load, an undershoot of 4.5 to 7.4 LSB that takes 6.3 to 7.4 ns to come within 0.25 LSB.
      - The PMOS switches swing between VSWP and VDD, so both switches of a pair stay saturated. The top headroom becomes 0.40 V and V_TH moves to 0.714 VDD. The rerun peaks at 0.1 to 0.3 LSB and settles in 2.8 ns.
-     - The *cell bench (benches/slice.sp, this release's first step)* prints the common-node swing of slice_p with OUT near the top. It reads 63 to 65 mV with the sized cells and mid-swing crossing drives, against the project's target of 50 mV (doc/cell_bench.rst). The hand sizing keeps both PMOS switches saturated at the top of the ramp at every corner and crossing, ``test_r11_both_polarities_saturated_at_both_ends``. The unit bench's dac_unit_path deck (doc/dac_unit.rst) drives the pairs with the flip-flop's own output stage on the schematic. Its gates cross at 0.59 to 0.64 of the swing from VSS on the segment 4 pair and at 0.10 to 0.47 of the swing from VSWP on the bit 1 pair, so both switches conduct at the crossing at every CI corner. The common node still swings 40 to 82 mV on the segment pair and 63 to 83 mV on the bit 1 pair, which misses the project's 50 mV and stands as a stretch row that signoff prints. The carry staircase from code 1016 through the reset to code 16 at fs_hot_high is to come with *whole generator with carry, static, noise, supply benches*.
+     - The *cell bench (benches/slice.sp, this release's first step)* prints the common-node swing of slice_p with OUT near the top. It reads 63 to 65 mV with the sized cells and mid-swing crossing drives, against the project's target of 50 mV (doc/cell_bench.rst). The hand sizing keeps both PMOS switches saturated at the top of the ramp at every corner and crossing, ``test_r11_both_polarities_saturated_at_both_ends``. The unit bench's dac_unit_path deck (doc/dac_unit.rst) drives the pairs with the flip-flop's own output stage on the schematic. Its gates cross at 0.59 to 0.64 of the swing from VSS on the segment 4 pair and at 0.10 to 0.47 of the swing from VSWP on the bit 1 pair, so both switches conduct at the crossing at every CI corner. The common node still swings 40 to 82 mV on the segment pair and 63 to 83 mV on the bit 1 pair, which misses the project's 50 mV and stands as a stretch row that signoff prints. The *carry bench (doc/ramp_gen.rst)* runs codes 1016 to 1020, the reset, the hold at code 0 and codes 1 to 20 at the five CI corners. In the CI run of commit 93aebea every step of that window settles within 4.4 ns at four corners. At fs_hot_high the steps into codes 16 to 18 end 0.29 to 0.34 LSB low and take 5.23 to 5.50 ns, after the steps where each unit turns its PMOS cells back to OUT came out 0.22 to 0.27 LSB large.
    * - R2
      - serious
      - A step held alone for 20 ns misses the residue of earlier steps (4.72 ns alone against 5.07 ns inside the 200 MHz ramp at ss_hot_low). In it the major carry settles early (0.34 to 2.85 ns) while bit-0 steps do not, and a short between two phase outputs goes unseen when the step measured belongs to another unit.
      - Settling is measured in one 200 MHz staircase clocked through the CK pins, each step timed from its own CK_k edge at the port against the static level of its code. Windows cover the top of the ramp after a reset, a segment carry and the major carries, and the worst step is the figure.
-     - The carry run, and the fault with two phase outputs shorted, which must make it fail. Both are to come with *whole generator with carry, static, noise, supply benches*.
+     - The *carry bench (doc/ramp_gen.rst)* clocks the schematic of ramp_gen through its CK pins with XSPICE phase clocks and counters in three windows, each from the DC state of its first code, and scores every step from its own CK_k edge at the port against its code's static level. In the CI run of commit 93aebea its settling figure is 9.4 to 11.0 ns at the five CI corners, against 5 ns, from the segment carries (R12). The fault phase_short_settle joins the clock buffer outputs of units 1 and 2. A run of the patched copy at tt lengthens the top window's worst step from 4.2 to 7.4 ns, but the faults check cannot count it while the row fails without the fault, so it stands in signoff/pending.
    * - R3
      - serious
      - The plan allowed 0.4 ns from clock to switch, but stand-in paths at L 0.35 um take 0.88 to 1.34 ns at tt and 1.18 to 1.88 ns at ss_hot_low. With about 0.7 pF on OUT beyond the 2 pF load and an R_TH of 1 kohm, settling at ss_hot_low is 5.3 to 5.5 ns, and 5.8 ns with the resistors high.
      - R_TH is lowered to 0.8 kohm (I_LSB 600 nA), the low-swing output stage is merged into the flip-flop, the clock path is held to 1.0 ns at ss_hot_low by simulation in the sizing code, and 0.6 pF is budgeted for OUT parasitics. The staircase estimate becomes 4.2 ns at ss_hot_low and 4.7 ns with the resistors high.
-     - The settling and clock path rows of doc/sizing.rst, ``test_r3_settling_within_the_staircase_at_every_corner`` and ``test_r3_clock_path_at_ss_hot_low``. The unit bench measures the clock path from the CK port to the latest pair on the schematic, 0.78 ns at ss_hot_low without wire capacitance, against the sizing model's 0.90 ns with it (doc/dac_unit.rst). The carry run at the CI corners, to come with *whole generator with carry, static, noise, supply benches*, and at the remaining corners, to come with *corners, crossings and mc runs*.
+     - The settling and clock path rows of doc/sizing.rst, ``test_r3_settling_within_the_staircase_at_every_corner`` and ``test_r3_clock_path_at_ss_hot_low``. The unit bench measures the clock path from the CK port to the latest pair on the schematic, 0.78 ns at ss_hot_low without wire capacitance, against the sizing model's 0.90 ns with it (doc/dac_unit.rst). The *carry bench (doc/ramp_gen.rst)* at the five CI corners, where the top of the ramp settles within 4.4 ns at four corners and the segment carries miss (R12). The remaining corners are to come with *corners, crossings and mc runs*.
    * - R4
      - serious
      - In the fs section pfet_01v8_lvt at L 0.35 um leaks 1 uA per device at 85 C and 1.575 V. The 76 flip-flops, their clock wires and the gate leakage take 0.77 mA where the plan allowed 80 uA, which makes 1.61 mA in all against a limit of 1.5 mA.
      - Seven segments of 32 replace fifteen of 16, so a unit has 12 flip-flops instead of 19. The logic uses L of at least 0.5 um and minimum width off the clock path, within 200 uA at fs_hot_high taken from the kit's leakage. The estimate becomes about 1.35 mA at fs_hot_high.
-     - The supply and logic current rows of doc/sizing.rst, over the CI corners and the crossings, ``test_r4_supply_current`` and ``test_r4_logic_current_at_fs_hot_high``. The unit bench measures one unit's logic with its cells off at fs_hot_high: 27 uA over a quiet clock period and 75 uA over the period of the carry 127 to 128, which misses the budget of 50 uA per unit for that period and stands as a stretch row that signoff prints (doc/dac_unit.rst). The supply bench over 20 ns frames at the top and the bottom of the ramp, to come with *whole generator with carry, static, noise, supply benches*. The crossing with the resistors low at 1.575 V on the generator, to come with *corners, crossings and mc runs*.
+     - The supply and logic current rows of doc/sizing.rst, over the CI corners and the crossings, ``test_r4_supply_current`` and ``test_r4_logic_current_at_fs_hot_high``. The unit bench measures one unit's logic with its cells off at fs_hot_high: 27 uA over a quiet clock period and 75 uA over the period of the carry 127 to 128, which misses the budget of 50 uA per unit for that period and stands as a stretch row that signoff prints (doc/dac_unit.rst). The *carry bench (doc/ramp_gen.rst)* averages the VDD current over 20 ns frames at the top and the bottom of the ramp, 1.08 to 1.19 mA at the five CI corners in the CI run of commit 93aebea, 1.19 mA at fs_hot_high. The crossing with the resistors low at 1.575 V on the generator, to come with *corners, crossings and mc runs*.
    * - R5
      - serious
      - A flat netlist of 3,060 devices takes 13 s to load, 28 ms per Newton iteration and 44 iterations per simulated ns at reltol 1e-4. The planned runs then need about 100 single-thread minutes (140 at reltol 1e-5) for 3,000 devices, while CI has 60 minutes on 2 cores and the design is nearer 5,000 devices.
@@ -53,7 +53,7 @@ Every other test is marked as to come with its part, which is one of *hand sizin
      - serious
      - The switch gates draw about 0.7 uA on average while ramping and about 1 pC when the ramp resets from 1020 to 0, while a replica carries 0.49 uA. With 20 pF on the rail VSWN sags 50 to 200 mV during a ramp and needs about 2 us to recover after a reset, which takes the NMOS cells out of saturation at ss 85 C.
      - VSWN and VSWP are set by replicas and driven by buffers of some tens of uA, with decoupling sized for the reset burst.
-     - The *bias benches (doc/bias.rst)*. bias_rail loads the rails with the switch gates' charge of four units through a ramp, the reset from 1020 to 0 and the next ramp's start, at the CI corners and, by ``make corners``, at every corner and crossing. The unit's schematic draws about six times the plan's charge (4.3 uA over a ramp, 2.5 pC at the reset), and with the 22 uA symmetrical buffer and 40 pF the rail misses both targets. The NMOS cell at the bottom of the ramp falls to about 0.30 V at the reset (drain_n_min_v, against 0.35 V), and the error at the end of a step reaches 1.3 to 3.3 LSB at the segment carries near the top of the ramp (rail_out_lsb, against 0.1 LSB). Both are stretch rows that signoff prints. The carry staircase, which starts with a reset, is to come with *whole generator with carry, static, noise, supply benches*.
+     - The *bias benches (doc/bias.rst)*. bias_rail loads the rails with the switch gates' charge of four units through a ramp, the reset from 1020 to 0 and the next ramp's start, at the CI corners and, by ``make corners``, at every corner and crossing. The unit's schematic draws about six times the plan's charge (4.3 uA over a ramp, 2.5 pC at the reset), and with the 22 uA symmetrical buffer and 40 pF the rail misses both targets. The NMOS cell at the bottom of the ramp falls to about 0.30 V at the reset (drain_n_min_v, against 0.35 V), and the error at the end of a step reaches 1.3 to 3.3 LSB at the segment carries near the top of the ramp (rail_out_lsb, against 0.1 LSB). Both are stretch rows that signoff prints. The *carry bench (doc/ramp_gen.rst)* runs the reset from 1020 to 0, the hold of 16 steps and codes 1 to 20 on the schematic, where code 1 settles within 2.7 ns at every CI corner. Its other windows show the rail's disturbance within a step at the segment carries (R12).
    * - R7
      - moderate
      - An NMOS pass device at 20 uA with its source at VREF = 0.5 V needs 1.05 to 1.19 V on its gate, and a five-transistor OTA with a PMOS input pair reaches only 0.91 to 0.97 V, so at fs_hot_high the loop saturates and the span collapses. A folded cascode has no margin at fs, -20 C and 1.425 V.
@@ -79,6 +79,11 @@ Every other test is marked as to come with its part, which is one of *hand sizin
      - The plan's PMOS cell of W 3 um and L 9 um needs 0.31 to 0.37 V across it, so the 0.40 V of top headroom leaves its switch 0.03 to 0.09 V and in triode at the top of the ramp. The NMOS cell of W 1 um and L 12 um needs 0.26 to 0.31 V of its 0.35 V.
      - The 12 PMOS cells carry only the two lowest bits and are sized for headroom at a W/L of 4 (W 8 um, L 2 um in the review), with the PMOS switch in weak inversion. The NMOS cell keeps a low gm/Id for noise.
      - The headroom rows of doc/sizing.rst at every corner and crossing, ``test_r11_both_polarities_saturated_at_both_ends`` and ``test_headroom_just_short_fails``. The cell bench prints slice_p's current and output impedance at the top of the ramp.
+   * - R12
+     - serious
+     - Found by the carry bench on the generator's schematic. Each unit's carry 223 to 224 draws the switch gates' charge from VSWN, and the 40 pF rail falls by 4.7 mV with each of the four carries, 18.5 mV after the last at ss_hot_low, and has come back only 1.1 mV four steps later. VBN falls by 0.64 mV with it. OUT ends the slot of code 896 4.1 (sf_cold_low) to 9.8 LSB (ss_hot_low) from its level, settling scores 9.4 to 11.0 ns against 5 ns, and the major carry leaves 1.9 to 4.2 LSB (CI run of commit 93aebea).
+     - The rail's disturbance at the end of a step gets a budget of 0.1 LSB. The unit's drive and the cells' bias are to be changed so that the gates' charge comes from elsewhere or the cells stop following the rail, which is the work of issue 14.
+     - The *carry bench (doc/ramp_gen.rst)* at the five CI corners, and ``make ramp`` for the whole ramp at tt.
 
 Second review
 =============
@@ -87,7 +92,7 @@ A second review read the plan again and found three more cases, without simulati
 Each case sets a rule for the part it concerns, and the status column tracks it.
 The third case was rerun for this release as an RC deck of the load network with ideal current steps (doc/studies/reset_residue.sp, R_TH 820 ohm, 2.6 pF, 1 ns from clock to current).
 It gives 4.0 LSB of residue at the deadline of code 1 and 0.23 LSB at code 2, so the case holds for the plan.
-The DAC unit now states its setup and hold, 2.0 ns and 0.5 ns against the rising edge of CK, and its dac_unit_setup bench drives the schematic with D changing exactly at those limits on the carries 31 to 32 and 127 to 128 (doc/dac_unit.rst). The generator states the same limits, the latency and the hold at code 0 at its ports (doc/ramp_gen.rst), and its noise and psrr benches follow the rule of the first case. The carry bench is not built yet.
+The DAC unit now states its setup and hold, 2.0 ns and 0.5 ns against the rising edge of CK, and its dac_unit_setup bench drives the schematic with D changing exactly at those limits on the carries 31 to 32 and 127 to 128 (doc/dac_unit.rst). The generator states the same limits, the latency and the hold at code 0 at its ports (doc/ramp_gen.rst), and its noise and psrr benches follow the rule of the first case. The carry bench of doc/ramp_gen.rst drives D at the setup limit in two of its windows and at the hold limit in the third, and scores every step from code 1 after the stated hold.
 
 .. list-table:: Cases of the second review
    :header-rows: 1
@@ -100,8 +105,8 @@ The DAC unit now states its setup and hold, 2.0 ns and 0.5 ns against the rising
      - built: the noise and psrr benches of doc/ramp_gen.rst
      - Code 510 is clocked in by a transient and the node voltages are passed to .noise and .ac as .nodeset, and the psrr bench follows the same rule. The bench fails unless OUT at the operating point equals the static level of code 510 within 0.25 LSB.
    * - D has no setup or hold time, and the counter changes D on the edge that captures it. At D = 31 to 32 the binary bits can be captured new and the decoded segments old, an error of about 31 LSB for 20 ns that the 1 ns default delay of the XSPICE counters hides.
-     - built for the DAC unit, stated at the ports of ramp_gen, the carry bench listed
+     - built: the DAC unit's dac_unit_setup bench, the ports of ramp_gen and the carry bench
      - The counter changes D_k on the falling edge of CK_k. The ports of ramp_gen state setup and hold limits and a latency of one CK period, and the carry bench drives D at those limits.
    * - Nothing holds the ramp at code 0 after a reset. The units reset on successive clocks in four steps of 255 LSB 5 ns apart, so code 1 is judged with about 4 LSB of reset residue left (255 x exp(-9 / 2.14) x 1.11), and code 2 with 0.4 LSB.
-     - held for the plan in an RC deck, stated at the ports of ramp_gen, the carry bench listed
+     - built: the ports of ramp_gen and the carry bench's top window
      - The port description states a minimum hold at code 0 in CK periods. The carry bench uses exactly that hold and scores every step from code 1 onward.

@@ -251,6 +251,233 @@ The psrr bench at tt reads 2.93 dB at 1 kHz, the least rejection of the band, ag
 
 The noise of the load network alone, the kit's R_TOP and R_BOT with 2.6 pF, is 38.90 uV from 1 kHz to 1 GHz at tt in ngspice, against 38.92 uV by hand from 4kT R_TH over the pole, which is 0.975 of kT/C over the band (``test_load_network_noise_against_kt_over_c_by_hand``).
 
+Transient benches
+=================
+
+The carry and glitch benches clock the schematic of ramp_gen through its CK pins at 200 MHz, as the ADC's counters would, and measure OUT against the static bench's levels of the same netlist, corner and sample.
+Both run ``python3 -m ammonite_ramp.staircase`` in place of a deck (``ammonite_ramp/staircase.py``).
+
+Stimulus
+--------
+
+Each phase clock is an XSPICE d_osc at 50 MHz with a duty cycle of one half, gated by a d_and so that it stays low until half a step before its first edge and every master latch follows the preset code through the operating point.
+The four clocks rise 5 ns apart.
+Each unit has its own 8-bit synchronous counter of XSPICE d_dff, d_xor and d_and primitives, clocked on the falling edge of its CK_k, with an enable and a synchronous reset.
+The counters are preset to the unit codes of the window's first code through the flip-flops' initial states.
+A d_source sets the clock gates and the counters' enable and reset, 10 ns before the falling edge that reads them.
+dac_bridge models put the clocks and the 32 data bits on the ports with 100 ps edges.
+
+The clock delay of the counters' flip-flops is set so that D_k changes at a stated limit of the timing table of the ports.
+
+.. list-table:: Timing of D_k in each window
+   :header-rows: 1
+
+   * - Timing
+     - Counter delay after the falling edge
+     - D_k changes
+   * - setup
+     - 8 ns
+     - 2.0 ns before the rising edge that must capture the new code
+   * - hold
+     - 10.5 ns
+     - 0.5 ns after the rising edge that must still capture the old code
+
+``tests/test_staircase.py`` runs the clocks and counters of every window alone in ngspice and checks that each rising edge presents its unit's code of that slot, and that every change of D lies at 2.000 ns before an edge in the setup windows and at 0.500 ns after one in the hold window, within 2 ps.
+
+Every window starts from the DC state of its first code.
+Every slave latch is held at that code by .ic through the operating point and freed after, as in the noise bench, so that no scored step follows a jump.
+
+Windows
+-------
+
+.. list-table:: Windows of the carry bench
+   :header-rows: 1
+
+   * - Window
+     - Codes
+     - D_k at
+     - Scored steps
+     - What it covers
+   * - top
+     - 1016 to 1020, the reset of the four units on four successive edges, 16 steps at code 0, then 1 to 20
+     - setup limit
+     - into 1017 to 1020 and into 1 to 20
+     - bit-0 steps, the PMOS to NMOS steps at codes 12 to 16, the reset residue (second review, case 3), and both supply frames
+   * - major
+     - 505 to 516
+     - hold limit
+     - into 506 to 516
+     - the carries 127 to 128 at codes 509 to 512 and four steps after them
+   * - bottom
+     - 889 to 900
+     - setup limit
+     - into 890 to 900
+     - the carries 223 to 224 at codes 893 to 896, with 896 NMOS cells on, and four steps after them
+
+The windows are shorter than those of the plan (1012 to 1020 and 1 to 24, 500 to 520, 884 to 904) to keep CI within its time, and each keeps its carries, four steps before them and four after.
+The reset steps and the 16 steps of the hold are not scored, and code 1 is scored with whatever residue the reset left.
+
+Figures
+-------
+
+.. list-table:: Figures of the carry bench
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - carry.t_settle_ns
+     - for every scored step, the time from the half-swing crossing of its own CK_k at the port until OUT stays within 0.25 LSB of the static level of its code, the worst over all windows
+   * - carry.dnl_lsb
+     - the largest magnitude of (OUT at the end of the slot before less OUT at the end of the step's slot) in LSB, less 1, over the scored steps
+   * - carry.idd_ma
+     - the mean current from VDD over a 20 ns frame from the edge into code 1017 (the bottom of the ramp) and from the edge into code 17 (the top), the larger of the two
+   * - carry.end_error_lsb
+     - printed: the largest error of OUT at the end of a scored slot against its static level
+
+The end of a slot is the half-swing crossing of the next slot's clock at the port.
+The LSB is the slope of the best-fit line of the static levels.
+A step still more than 0.25 LSB from its level at the end of its slot is given the slot's length plus R_TH times 2 pF times ln(error / 0.25 LSB), the time that the output pole would take to bring that error into the band, so that its figure exceeds 5 ns and grows with the error.
+The bench also writes each step's settling time, slot-end error and DNL to steps.txt in its run folder.
+
+Checks of the measures
+----------------------
+
+``tests/test_staircase.py`` holds the measures to an RC staircase of ideal current steps, one LSB at each slot's edge into R_TH of 800 ohm and 2.6 pF.
+By hand such a staircase settles to 0.25 LSB in tau ln(4 / (1 - exp(-5 ns / tau))), 3.10 ns for a tau of 2.08 ns, since each step carries the residue of the ones before, and its first step from a DC state in tau ln 4.
+The worst settling time of a window of 40 steps agrees with the first within 2% and its first step with the second.
+Timed from the edge of the slot before, or against the level of the code above or below, the same step misses the hand figure by more than 2%, so a swapped edge or a final level one code off fails.
+With the steps of unit 1 moved to the edge of unit 2, as a short of the two phases would, every slot of unit 1 ends a whole LSB off and its step scores more than 5 ns.
+The supply current of a frame is checked against a current of 1 mA with 2 mA over a quarter of the frame (1.25 mA by hand), and the glitch area against a triangle of 2 mV for 1 ns (1 pV s).
+The tests also give the settling band on either side of 0.25 LSB, a missing clock edge, a frame outside the run, a scored slot that is not a step of the ramp, a garbled or missing raw file and a raw file without a measured vector, each of which must fail.
+
+Time step
+---------
+
+Every transient of the staircase uses Gear integration, KLU, a largest step of 0.1 ns and ngspice's trtol of 7 (``xtrtol``), since ngspice lowers trtol to 1 when a deck holds XSPICE models and a window then took 1.5 times as long.
+``make timestep`` runs the bottom window at ss_hot_low at those settings and at a largest step of 10 ps with trtol 1, on the same netlist.
+In the run of ``make timestep`` on the sources of commit 93aebea, the 11 steps of that window agree within 0.0075 ns in settling time, against the target of 0.05 ns.
+Their slot-end levels agree within 0.0202 LSB, which misses the target of 0.02 LSB by 0.0002 LSB at code 893, where OUT ends its slot 4.4 LSB from its level, and every settled step agrees within 0.001 LSB.
+The miss is printed as the stretch row timestep_level of that run.
+The same comparison on the plan's window of codes 884 to 904, made before the windows were shortened, gave 0.007 ns and 0.018 LSB at 0.1 ns, and 0.029 ns and 0.078 LSB at the first choice of 0.25 ns, which is why the step is 0.1 ns.
+
+Results
+-------
+
+The figures below are those of the carry bench in the CI run of commit 93aebea on a clean clone, pinned to two cores (doc/runtime.rst), on the schematic of ramp_gen.
+
+.. list-table:: Carry bench at the CI corners
+   :header-rows: 1
+
+   * - Corner
+     - Settling (ns)
+     - at code
+     - Carry DNL (LSB)
+     - at code
+     - Worst slot-end error (LSB)
+     - Supply current (mA)
+   * - tt
+     - 10.22
+     - 896
+     - 2.65
+     - 893
+     - +6.52
+     - 1.129
+   * - ss_hot_low
+     - 11.01
+     - 896
+     - 4.36
+     - 893
+     - +9.83
+     - 1.080
+   * - ff_cold_high
+     - 9.81
+     - 896
+     - 2.09
+     - 893
+     - +5.27
+     - 1.170
+   * - sf_cold_low
+     - 9.38
+     - 896
+     - 1.12
+     - 513
+     - +4.06
+     - 1.114
+   * - fs_hot_high
+     - 10.76
+     - 896
+     - 3.74
+     - 893
+     - +8.32
+     - 1.192
+   * - limit
+     - 5.0
+     -
+     - 0.5
+     -
+     - 0.25, for the settling row
+     - 1.5
+
+.. list-table:: Worst step of each window
+   :header-rows: 1
+
+   * - Corner
+     - top: settling (ns) at code
+     - major: settling (ns) at code, slot-end error (LSB)
+     - bottom: settling (ns) at code, slot-end error (LSB)
+   * - tt
+     - 4.22 at 13
+     - 9.05 at 512, +3.13
+     - 10.22 at 896, +6.52
+   * - ss_hot_low
+     - 4.39 at 13
+     - 9.27 at 512, +3.40
+     - 11.01 at 896, +9.83
+   * - ff_cold_high
+     - 3.94 at 13
+     - 8.84 at 512, +2.84
+     - 9.81 at 896, +5.27
+   * - sf_cold_low
+     - 3.85 at 1020
+     - 8.20 at 513, +1.91
+     - 9.38 at 896, +4.06
+   * - fs_hot_high
+     - 5.50 at 17, -0.34 LSB
+     - 9.63 at 512, +4.19
+     - 10.76 at 896, +8.32
+
+The supply current meets its row with 0.31 mA to spare at the worst corner, fs_hot_high, and is larger in the frame at the top of the ramp than at the bottom, since R_BOT then carries more of the current.
+Settling and the carry DNL miss at every corner, and the misses come from the carries.
+Each unit's carry 223 to 224 switches 6 lines and draws the gates' charge from VSWN, so each of the four carries leaves OUT further above its level, up to +9.8 LSB at code 896 at ss_hot_low, and the steps after it recover over tens of ns (design review R12).
+The major carry leaves +1.9 to +4.2 LSB in the same way.
+The bench saves VSWN, VSWP and VBN with OUT, and at ss_hot_low VSWN falls by 4.7 mV at each of the four carries of the bottom window, 18.5 mV in all, and has come back by only 1.1 mV four steps later, while VBN ends the window 0.64 mV low.
+In the top window, which holds the reset and the PMOS to NMOS steps, every step settles within 4.4 ns at the other four corners.
+At fs_hot_high the steps into codes 16 to 18 end their slots 0.29 to 0.34 LSB below their levels and score 5.23 to 5.50 ns, the only misses at the top of the ramp. They follow the steps into codes 14 to 16, where each unit goes from 3 to 4, turns its three PMOS cells back to OUT and four NMOS cells on, and which end their slots 0.22 to 0.27 LSB larger than an LSB.
+The repair is the work of issue 14 and is not part of this bench.
+
+.. image:: pictures/carry_bottom_ss_hot_low.png
+
+.. image:: pictures/carry_major_fs_hot_high.png
+
+.. image:: pictures/carry_top_fs_hot_high.png
+
+The pictures are written by ``python3 -m ammonite_ramp.staircase_plots window`` from the run folders of the same CI run, each window at its worst corner.
+The upper panel shows OUT against the static level of each slot's code, the lower one each scored slot's error at its end against the band of 0.25 LSB.
+
+Glitch
+------
+
+The glitch bench (``python3 -m ammonite_ramp.staircase glitch``, stretch, tt) runs two windows from the DC state of code 508, where every unit holds 127.
+In the first, unit 1 steps from 127 to 128 alone while the counters of the other three hold their codes and their clocks run on.
+In the second, the four units step through their carries 127 to 128 in turn, codes 509 to 512, from code 504 on.
+The glitch impulse of a step is the area of OUT outside the band between its levels at the start and the end of its slot, over the slot.
+glitch.ratio is the impulse of the unit alone over the largest impulse of the four interleaved carries.
+
+In the CI run of commit 93aebea at tt the unit alone gives 7.63 pV s and the largest interleaved carry 7.70 pV s, a ratio of 0.99 against the specification's stretch target of at least 4.
+Each interleaved step is one unit stepping while the other three hold, so its glitch is that of the unit alone and the ratio comes out near 1 by superposition.
+*A Ramp-wave Generator with Interleaved DACs for Single-slope ADC*, section 3, reports spike noise reduced four times between the output of a single DAC unit and the total output of the four, a comparison that this bench, as the specification words it, does not reproduce.
+The row is a stretch row and stays unmet.
+
 Cross-check of the static levels
 ================================
 
@@ -305,9 +532,13 @@ Faults
    * - tail_open_span
      - the same patch
      - spec span/schematic
+   * - phase_short_settle
+     - tests/faults/phase_short.patch: units 1 and 2 are drawn from a copy of the unit whose clock buffer outputs are ports, and those ports of the two units are joined
+     - spec settling/schematic
 
 Each patch changes the schematic generator in signoff's copy of the project, whose build, ``make schematics netlists``, draws the faulty unit as a copy of the unit's schematic, so that the other three units stay as they are.
 ``tests/test_faults.py`` applies each patch to a copy and checks that the faulty unit differs from the unit in those cells alone.
+The LVS half of the phase short, which the plan also asks for, comes with the layout.
 
 In the signoff run of the sources of commit e517324 on this machine, msb_double_w raised DNL/schematic to 1.07 to 1.15 LSB at code 896 at the five CI corners, where unit 0 turns segment 7 on.
 tail_open raised DNL to 5.0 to 5.1 LSB and INL to 2.6 to 2.8 LSB and cut the span to 0.370 V at every corner.
@@ -315,3 +546,9 @@ In that run the tail_open faults missed at ss_hot_low and sf_cold_low, because t
 With the strap open the dead NMOS lines of unit 3 carried up to 454 nA of the other polarity at the bottom of the ramp, through the shared floating strap into the cells of the line that was on, and the bench's order check took that for states out of order.
 The check now refuses a line only when its current of the other polarity passes a tenth of the line's own nominal current, since a state out of order shows a whole line of the wrong sign.
 The post step on the same tables then gives the figures above at all five corners, and in the CI run of commit 65776dd the faults check passed all three faults at every corner.
+
+The fault phase_short_settle cannot be caught yet, since the settling row fails without it (Transient benches), and signoff's faults check counts only a row that passes without the fault and fails with it.
+A run of the carry bench at tt on a patched copy of commit 93aebea (``signoff sim`` on the schematic) shows what the fault does.
+The shorted clocks make units 1 and 2 step on one edge, so one slot in four ends about 1 LSB from its level.
+The worst step of the top window goes from 4.22 ns to 7.44 ns, its worst slot-end error from +0.16 to +1.15 LSB and its largest DNL from 0.10 to 0.92 LSB, while the figures of the whole bench, set by the bottom segment carries, move only from 10.22 to 10.27 ns of settling.
+The fault stands in signoff/pending until the settling row is met.
