@@ -41,6 +41,7 @@ SAVED = ["v(out)", *(f"v(ck{unit})" for unit in range(transfer.UNITS)), "i(vdd)"
 # A window takes some minutes of one core, the whole ramp some hours.
 WINDOW_TIMEOUT = 3600
 RAMP_TIMEOUT = 6 * 3600
+PARALLEL = 2
 
 
 class StaircaseError(ValueError):
@@ -413,6 +414,12 @@ def static_lsb(levels):
     return abs(float(np.ravel(slope)[0]))
 
 
+def workers(jobs):
+    """At most two ngspice runs at once. signoff runs several benches side by side and each run of the generator
+    holds about 1.2 GB, and four runs for each of eight benches ran the machine out of memory."""
+    return max(1, min(len(jobs), len(os.sched_getaffinity(0)), PARALLEL))
+
+
 def window_job(window, folder, header, netlist, timeout=WINDOW_TIMEOUT, **settings):
     place = Path(folder) / window.name
     place.mkdir(parents=True, exist_ok=True)
@@ -431,7 +438,7 @@ def simulate(folder, header, netlist, root, windows, timeout=WINDOW_TIMEOUT, wit
     jobs = [window_job(window, folder, header, netlist, timeout) for window in windows]
     if with_static:
         jobs.insert(0, (crosscheck.own_deck(static.deck(), header, netlist, root), folder / "static", [], timeout))
-    spice.run_all(jobs, workers=min(len(jobs), len(os.sched_getaffinity(0))))
+    spice.run_all(jobs, workers=workers(jobs))
     found = {window.name: read_raw(folder / window.name / RAW) for window in windows}
     if not with_static:
         return None, found
@@ -528,7 +535,7 @@ def timestep(folder, header, netlist, root):
     jobs = [window_job(window, folder, header, netlist),
             window_job(reference, folder, header, netlist, longest=REFERENCE_STEP, xtrtol=REFERENCE_TRTOL),
             (crosscheck.own_deck(static.deck(), header, netlist, root), folder / "static", [], WINDOW_TIMEOUT)]
-    spice.run_all(jobs, workers=min(len(jobs), len(os.sched_getaffinity(0))))
+    spice.run_all(jobs, workers=workers(jobs))
     levels, _, r_th = static.levels(folder / "static" / static.DATA)
     lsb, tau = static_lsb(levels), r_th * LOAD
     chosen = steps(window, *read_raw(folder / window.name / RAW), levels, lsb, tau)

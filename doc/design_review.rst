@@ -83,7 +83,7 @@ Every other test is marked as to come with its part, which is one of *hand sizin
      - serious
      - Found by the carry bench on the generator's schematic. Each unit's carry 223 to 224 draws the switch gates' charge from VSWN, and the 40 pF rail falls by 4.7 mV with each of the four carries, 18.5 mV after the last at ss_hot_low, and has come back only 1.1 mV four steps later. VBN falls by 0.64 mV with it. OUT ends the slot of code 896 4.1 (sf_cold_low) to 9.8 LSB (ss_hot_low) from its level, settling scores 9.4 to 11.0 ns against 5 ns, and the major carry leaves 1.9 to 4.2 LSB (CI run of commit 93aebea).
      - The rail's disturbance at the end of a step gets a budget of 0.1 LSB. The unit's drive and the cells' bias are to be changed so that the gates' charge comes from elsewhere or the cells stop following the rail, which is the work of issue 14.
-     - The *carry bench (doc/ramp_gen.rst)* at the five CI corners, and ``make ramp`` for the whole ramp at tt.
+     - The *carry bench (doc/ramp_gen.rst)* at the five CI corners, and ``make ramp`` for the whole ramp at tt, whose slot-end levels on the sources of commit 93aebea have a best-fit INL of 5.36 LSB against 0.118 LSB from the static bench, with 939 of the 1020 steps beyond 0.25 LSB at the end of their slots.
 
 Second review
 =============

@@ -464,6 +464,51 @@ The repair is the work of issue 14 and is not part of this bench.
 The pictures are written by ``python3 -m ammonite_ramp.staircase_plots window`` from the run folders of the same CI run, each window at its worst corner.
 The upper panel shows OUT against the static level of each slot's code, the lower one each scored slot's error at its end against the band of 0.25 LSB.
 
+Whole ramp
+----------
+
+``make ramp`` runs the ramp bench (``python3 -m ammonite_ramp.staircase ramp``) at tt, outside CI, through ``signoff/ramp.extra-ramp.toml``.
+It clocks the whole 200 MHz ramp from the DC state of code 0 to code 1020 with the carry bench's clocks, counters and time step, saves only the vectors that the measures read, and runs the static deck on the same netlist.
+It prints the DNL and best-fit INL of the 1021 slot-end levels, the same figures of the static levels, their differences and the worst settling time, and writes ramp.txt with each code's static level, slot-end level and settling time.
+
+The run of ``make ramp`` on the sources of commit 93aebea took 1 hour 55 minutes of one core and printed the following, on the schematic.
+
+.. list-table:: Whole 200 MHz ramp at tt against the static bench
+   :header-rows: 1
+
+   * - Figure
+     - Slot-end levels of the ramp
+     - Static levels
+     - Difference
+   * - DNL (LSB)
+     - 2.82 at code 893
+     - 0.018 at code 1008
+     - 2.80
+   * - best-fit INL (LSB)
+     - 5.36 at code 896
+     - 0.118 at code 1008
+     - 5.24
+   * - worst settling (ns)
+     - 10.83 at code 896
+     -
+     -
+   * - steps ending beyond 0.25 LSB of their level
+     - 939 of 1020, the first at code 63
+     -
+     -
+
+.. image:: pictures/ramp_dynamic_inl_tt.png
+
+The picture is written by ``python3 -m ammonite_ramp.staircase_plots ramp`` from ramp.txt of that run.
+
+The difference lies far beyond 0.1 LSB and has the cause that the carry bench traces in its windows (design review R12).
+Every carry of a unit's lines draws the switch gates' charge from VSWN, and the rail and VBN recover more slowly than the carries come, so the slot-end levels drift above the static ones as more cells are on.
+The mean error at the slot ends grows from +0.18 LSB over codes 1 to 100 to +2.05 LSB over codes 400 to 600 and +4.89 LSB over codes 900 to 1020, with its largest excursions of up to +9.6 LSB after the segment carries.
+The INL of the slot-end levels shows a tooth every 64 codes, where each unit's bit 4 carries, and a deep notch every 128 codes at the segment carries.
+At code 896 the whole ramp ends its slot +9.56 LSB from its level, against +6.52 LSB in the carry bench's bottom window at tt, which starts from the DC state of code 889.
+The window therefore leaves out about 3 LSB that the rails and VBN build up over the 889 steps before it, and its figures understate the error of a real ramp at the bottom segment carries. With the rail disturbance of the repaired design below 0.1 LSB the two must agree, and ``make ramp`` is the check of that.
+The make ramp figures must come within the specification's DNL and INL after the repair of issue 14.
+
 Glitch
 ------
 

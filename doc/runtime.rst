@@ -366,3 +366,41 @@ The DAC unit's four decks left CI for ``make unit`` with this commit, about 28 s
 The static times come from ngspice's own accounting of a run on one otherwise idle core.
 Before commit 65776dd the last state of the static bench took half of its 13,729 Newton iterations, because a B source's pwl carried its last edge on past the run, and a run took 135 s. That commit closes each pwl with a flat point.
 A killed CI run of commit e517324 had reached the static runs of the spec group after its tests took 15 minutes, and its time was not measured.
+
+
+CI with the staircase benches
+-----------------------------
+
+``.ci/run`` on a clean clone of commit 93aebea, pinned to two cores with ``taskset -c 0,1`` and an empty HOME, ran its tests in 2 minutes 21 seconds and the spec group of signoff in 3,835 seconds.
+The tests no longer rerun the sizing, which moved to ``make sizing-check`` and took about 10 of the 12 minutes of the tests before.
+The spec group holds five runs of the carry bench, of about 14 minutes on one core each, the glitch bench at tt, and the benches it held before.
+The faults group took 3,505 seconds, most of it the phase_short_settle fault, whose build reruns the carry bench at the five CI corners, and the whole run 2 hours 5 minutes.
+In that run the carry bench ran up to four ngspice processes of its own, and a second CI run on the other six cores of the machine ran at the same time. Together they ran the machine out of memory, and the kernel ended one static run of the tail_open_span fault, which the faults check then failed. The carry bench now runs at most two processes at once, each of about 1.2 GB.
+That run ended with SIGNOFF FAIL, since signoff/pending named the rows settling and dnl_carry but not their items on the schematic, which a later commit adds.
+
+CI on two cores therefore takes about two hours, which misses the 60 minutes of design review R5 by a factor of two and lies close to CI's own limit of 120 minutes, so that a submission from a machine of two cores may not land.
+No row, corner, sample or fault was dropped to save time, and the windows of the carry bench are already cut to their carries and four steps on either side.
+
+.. list-table:: Single-thread time of the runs of one carry bench, from 1.4 s per simulated ns
+   :header-rows: 1
+
+   * - Run
+     - Simulated time
+     - Estimated time
+   * - static deck
+     - 50 states
+     - about 80 s
+   * - top window
+     - 246 ns
+     - about 6 minutes
+   * - major window
+     - 101 ns
+     - about 3 minutes
+   * - bottom window
+     - 81 ns
+     - about 2.5 minutes
+
+The rate of 1.4 s per simulated ns is that of the plan's bottom window of 125 ns at ss_hot_low on one otherwise idle core, 174 s with its operating point, in a run of the time-step study. Each window's operating point takes about 45 s of dynamic gmin stepping, and ngspice's matrix load, the evaluation of the models of the 2,845 transistors, took 182 of the 224 s of analysis in a run of the same window at a largest step of 0.25 ns.
+The largest step of 0.1 ns costs about 15% over one of 0.25 ns, and is needed for the levels to agree with a run at 10 ps (doc/ramp_gen.rst).
+The faults check runs the phase_short_settle fault's carry bench at the five corners although the settling row fails without the fault, so that fault catches nothing yet and costs as much as the spec group's carry runs.
+The CI time falls back only with a faster simulation of the windows or with fewer runs, which the rules of the project rule out, and the miss is written down here rather than hidden.
