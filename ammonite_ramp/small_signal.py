@@ -60,20 +60,28 @@ def data_sources(code, vdd):
     return lines
 
 
-def slaves_at(code):
-    """.ic lines that hold every slave latch at a total code of the ramp through the operating point and free it after.
+def slave_levels(code):
+    """(node, level) of the set and set_bar nodes of every slave latch at a total code of the ramp.
 
-    .ic rather than .nodeset, since an operating point from .nodeset on the latches alone found the bias block in a
-    state with VBP near 0 V and VSWP near VDD, which a transient leaves within 2 us. A PMOS line is on when its
-    set node is low, an NMOS line when it is high.
+    A PMOS line is on when its set node is low, an NMOS line when it is high.
     """
-    nodes = []
+    levels = []
     for unit, value in enumerate(unit_codes(code)):
         on = transfer.on_lines(np.array(value))
         for line, name in enumerate(LINE_NAMES):
             node = f"xdut.xunit{unit}.x{name}"
             high = bool(on[line]) != (transfer.LINES[line].polarity == "pmos")
-            nodes += [f"v({node}.set)={'{vdd}' if high else 0}", f"v({node}.set_bar)={0 if high else '{vdd}'}"]
+            levels += [(f"{node}.set", "{vdd}" if high else "0"), (f"{node}.set_bar", "0" if high else "{vdd}")]
+    return levels
+
+
+def slaves_at(code):
+    """.ic lines that hold every slave latch at a total code of the ramp through the operating point and free it after.
+
+    .ic rather than .nodeset, since an operating point from .nodeset on the latches alone found the bias block in a
+    state with VBP near 0 V and VSWP near VDD, which a transient leaves within 2 us.
+    """
+    nodes = [f"v({node})={level}" for node, level in slave_levels(code)]
     return [".ic " + " ".join(nodes[index:index + 8]) for index in range(0, len(nodes), 8)]
 
 
@@ -125,9 +133,9 @@ def read_raw(path):
     return found
 
 
-def nodeset(voltages):
-    """.nodeset lines of every node voltage but the sources' own nodes."""
-    fixed = {"vdd", "vref", "out", "0"} | {f"ck{phase}" for phase in range(transfer.UNITS)}
+def nodeset(voltages, keep=()):
+    """.nodeset lines of every node voltage but the sources' own nodes and OUT, less any named in keep."""
+    fixed = ({"vdd", "vref", "out", "0"} | {f"ck{phase}" for phase in range(transfer.UNITS)}) - set(keep)
     entries = [f"v({name})={value:.9g}" for name, value in sorted(voltages.items())
                if name not in fixed and not re.fullmatch(r"d\d_\d", name)]
     return [".nodeset " + " ".join(entries[index:index + 8]) for index in range(0, len(entries), 8)]

@@ -1,16 +1,19 @@
 """The 200 MHz staircase of ramp_gen at transistor level: settling, carry DNL, supply current and glitch.
 
 Run by signoff in place of a deck as python3 -m ammonite_ramp.staircase carry (the windows at each corner),
-glitch (one unit alone against the interleaved output at the major carry), ramp (the whole ramp, make ramp) or
-timestep (the bottom window against a run at a 10 ps step, make timestep).
+glitch (the four units stepping together on one clock edge against the interleaved output at the major carry), ramp
+(the whole ramp, make ramp) or timestep (the bottom window against a run at a 10 ps step, make timestep).
 Each run starts from the DC state of its first code, with every slave latch held at that code by .ic through the
-operating point, and is clocked through the CK pins by XSPICE phase clocks and counters.
+operating point and that point's own DC state, solved first with the latches forced, given as .nodeset. It is
+clocked through the CK pins by XSPICE phase clocks and counters.
 """
 
 import argparse
+import concurrent.futures
 import dataclasses
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -36,6 +39,11 @@ BAND = 0.25
 VREF = 0.5
 FULL = 2**transfer.BITS - 1
 RAW = "window.raw"
+STATE_RAW = "state.raw"
+# ngspice notes these when Newton's method fails from the starting point, which the nodeset is there to prevent
+STEPPING = re.compile(r"gmin stepping|source stepping", re.I)
+# the largest distance of OUT at a window's operating point from the forced DC state of its first code, in LSB
+STATE_AGREEMENT = 0.001
 SAVED = ["v(out)", *(f"v(ck{unit})" for unit in range(transfer.UNITS)), "i(vdd)",
          "v(xdut.vswn)", "v(xdut.vswp)", "v(xdut.vbn)"]
 # A window takes some minutes of one core, the whole ramp some hours.
@@ -53,7 +61,9 @@ class Window:
     """A run of the staircase: its first code, what each unit does on each slot's edge, and what is scored.
 
     Slot s >= 1 begins on the rising edge of unit (first + s) mod 4, and its action is "count", "reset" or
-    "hold" for that unit's counter. Slot 0 is the DC state before the first edge.
+    "hold" for that unit's counter. Slot 0 is the DC state before the first edge. With together, the four clocks
+    rise on the same edge once a period, as in a DAC that is not interleaved, and each slot's action is that of
+    every counter.
     """
 
     name: str
@@ -62,22 +72,28 @@ class Window:
     timing: str
     scored: tuple
     frames: tuple = ()
+    together: bool = False
 
     def unit(self, slot):
-        return (self.first + slot) % transfer.UNITS
+        """The unit whose clock begins the slot, unit 0 when the clocks rise together."""
+        return 0 if self.together else (self.first + slot) % transfer.UNITS
+
+    def units(self, slot):
+        """The units whose counters take the slot's action."""
+        return range(transfer.UNITS) if self.together else (self.unit(slot),)
 
     def unit_codes(self):
         """The four unit codes after each slot, from the counters' presets and actions."""
         codes = [tuple(int(transfer.unit_code(self.first, unit)) for unit in range(transfer.UNITS))]
         for slot, action in enumerate(self.actions, 1):
             held = list(codes[-1])
-            unit = self.unit(slot)
-            if action == "count":
-                held[unit] = (held[unit] + 1) % (FULL + 1)
-            elif action == "reset":
-                held[unit] = 0
-            elif action != "hold":
-                raise StaircaseError(f"window {self.name}: slot {slot} has the unknown action {action!r}")
+            for unit in self.units(slot):
+                if action == "count":
+                    held[unit] = (held[unit] + 1) % (FULL + 1)
+                elif action == "reset":
+                    held[unit] = 0
+                elif action != "hold":
+                    raise StaircaseError(f"window {self.name}: slot {slot} has the unknown action {action!r}")
             codes.append(tuple(held))
         return codes
 
@@ -123,6 +139,8 @@ def lead(window):
 
 def edge_time(window, slot):
     """The nominal rising edge of CK_k that begins a slot, counted from the first rising edge of any clock."""
+    if window.together:
+        return FIRST_EDGE + (slot - 1 + lead(window)) * PERIOD
     return FIRST_EDGE + (slot - 1 + transfer.UNITS * lead(window)) * STEP
 
 
@@ -154,6 +172,8 @@ def check(window):
 
 def first_edge(window, unit):
     """The first rising edge of a unit's clock in the window, which captures the preset code."""
+    if window.together:
+        return edge_time(window, 1 - lead(window))
     slot = next(slot for slot in range(1 - transfer.UNITS * lead(window), 1) if window.unit(slot) == unit)
     return edge_time(window, slot)
 
@@ -165,17 +185,17 @@ def controls(window):
     code through the operating point. Each counter's enable and reset change 10 ns before the falling edge that
     reads them, half way from the one before.
     """
-    state = {}
+    initial, state = {}, {}
     changes = [(first_edge(window, unit) - STEP / 2, unit, "run", 1) for unit in range(transfer.UNITS)]
     for slot, action in enumerate(window.actions, 1):
-        unit = window.unit(slot)
         value = (int(action == "count"), int(action == "reset"))
-        if unit not in state:
-            state[unit] = value
-        elif state[unit] != value:
-            changes.append((update_time(window, slot) - PERIOD / 2, unit, "counter", value))
-            state[unit] = value
-    current = [[0, *state.get(unit, (0, 0))] for unit in range(transfer.UNITS)]
+        for unit in window.units(slot):
+            if unit not in state:
+                initial[unit] = state[unit] = value
+            elif state[unit] != value:
+                changes.append((update_time(window, slot) - PERIOD / 2, unit, "counter", value))
+                state[unit] = value
+    current = [[0, *initial.get(unit, (0, 0))] for unit in range(transfer.UNITS)]
     rows = [(0.0, [list(values) for values in current])]
     for time, unit, kind, value in sorted(changes):
         if kind == "run":
@@ -254,15 +274,36 @@ def stimulus(window, controls_path):
             f".model volts dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise={EDGE:g} t_fall={EDGE:g})"]
 
 
-def deck(window, header, netlist, controls_path, longest=LONGEST_STEP, xtrtol=XTRTOL):
-    """The transient of one window, which writes the vectors that the measures read to a raw file."""
+def state_deck(window, header, netlist):
+    """The DC state of a window's first code, with every slave latch, CK and D forced by sources, as an ASCII raw file.
+
+    A plain operating point with the latches forced takes some seconds, while the window's own operating point with
+    the latches held by .ic falls back to gmin stepping and took about a minute (design review R13).
+    """
+    forced = [f"vforce{index} {node} 0 {level}" for index, (node, level) in enumerate(small_signal.slave_levels(window.first))]
+    lines = [f"DC state of ramp_gen at code {window.first}, the first of window {window.name}",
+             f".include {header}", f".include {netlist}",
+             "vdd vdd 0 {vdd}", f"vref vref 0 {VREF:g}", small_signal.generator(), f"cload out 0 {LOAD:g}",
+             *(f"vck{unit} ck{unit} 0 0" for unit in range(transfer.UNITS)),
+             *small_signal.data_sources(window.first, "{vdd}"), *forced,
+             ".options klu method=gear",
+             ".control", "set num_threads=1", "op", "set filetype=ascii", f"write {STATE_RAW}", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def deck(window, header, netlist, controls_path, longest=LONGEST_STEP, xtrtol=XTRTOL, nodeset=()):
+    """The transient of one window, which writes the vectors that the measures read to a raw file.
+
+    nodeset holds the .nodeset lines of the DC state of the window's first code, from which the operating point
+    starts.
+    """
     codes = window.codes()
     lines = [f"staircase window {window.name} of ramp_gen, codes {codes[0]} to {codes[-1]}, D at the {window.timing} limit",
              f".include {header}", f".include {netlist}",
              "vdd vdd 0 {vdd}", f"vref vref 0 {VREF:g}", small_signal.generator(), f"cload out 0 {LOAD:g}", "",
              *stimulus(window, controls_path),
              "", "* every slave latch held at the first code through the operating point and freed after",
-             *small_signal.slaves_at(codes[0]),
+             *small_signal.slaves_at(codes[0]), *nodeset,
              f".options klu method=gear xtrtol={xtrtol}",
              ".control", "set num_threads=1", "save " + " ".join(SAVED),
              f"tran 10p {end_time(window):.6g} 0 {longest:g}", f"write {RAW}", "quit", ".endc", ".end"]
@@ -420,30 +461,76 @@ def workers(jobs):
     return max(1, min(len(jobs), len(os.sched_getaffinity(0)), PARALLEL))
 
 
-def window_job(window, folder, header, netlist, timeout=WINDOW_TIMEOUT, **settings):
+def run_window(window, folder, header, netlist, timeout=WINDOW_TIMEOUT, **settings):
+    """The DC state of a window's first code, then the window from it, and the window's run with its state.
+
+    Fails when the window's operating point fell back to gmin or source stepping, or when OUT there lies further
+    than STATE_AGREEMENT from the state's.
+    """
     place = Path(folder) / window.name
     place.mkdir(parents=True, exist_ok=True)
     controls = place / "controls.vec"
     controls.write_text(control_file(window))
-    return deck(window, header, netlist, controls.resolve(), **settings), place, [], timeout
+    spice.run(state_deck(window, header, netlist), place / "state", [], timeout)
+    state = small_signal.read_raw(place / "state" / STATE_RAW)
+    lines = small_signal.nodeset(state, keep=("out",))
+    spice.run(deck(window, header, netlist, controls.resolve(), nodeset=lines, **settings), place, [], timeout)
+    started(window, place / "run.out")
+    time, vectors = read_raw(place / RAW)
+    return time, vectors, state_error(window, state, vectors)
 
 
-def simulate(folder, header, netlist, root, windows, timeout=WINDOW_TIMEOUT, with_static=True):
+def started(window, log):
+    """Refuse a window whose ngspice log is missing or notes that its operating point fell back to stepping."""
+    try:
+        text = Path(log).read_text()
+    except OSError as error:
+        raise StaircaseError(f"window {window.name}: cannot read its log: {error}") from error
+    if found := STEPPING.search(text):
+        raise StaircaseError(f"window {window.name}: the operating point fell back to {found[0]}, so it did not "
+                             f"start from the DC state of code {window.first}")
+
+
+def state_error(window, state, vectors):
+    """OUT at the window's operating point less OUT of the forced DC state, in LSB of the plan, refused beyond
+    STATE_AGREEMENT."""
+    error = (vectors["v(out)"][0] - state["out"]) / small_signal.LSB
+    if not abs(error) <= STATE_AGREEMENT:
+        raise StaircaseError(f"window {window.name}: OUT at the operating point lies {error:+.4f} LSB from the DC "
+                             f"state of code {window.first}, beyond {STATE_AGREEMENT} LSB")
+    return error
+
+
+def in_parallel(tasks):
+    """Each task on its own thread, at most workers() at once, in the order given, and what each returns."""
+    with concurrent.futures.ThreadPoolExecutor(workers(tasks)) as pool:
+        futures = [pool.submit(task) for task in tasks]
+    return [future.result() for future in futures]
+
+
+def simulate(folder, header, netlist, root, windows, timeout=WINDOW_TIMEOUT, with_static=True, settings=None):
     """The static deck and each window on their own ngspice processes, one thread each, and what they give.
 
-    Returns the static levels with their LSB and the output pole R_TH C, or None without the static deck, and
-    {window name: (time, vectors)}.
+    Returns the static levels with their LSB and the output pole R_TH C, or None without the static deck,
+    {window name: (time, vectors)} and the largest state error of the windows in LSB. settings gives a window's
+    own deck settings by name. The static deck runs second, so that the longest window, first in the list, runs
+    beside it and the rest.
     """
-    folder = Path(folder)
-    jobs = [window_job(window, folder, header, netlist, timeout) for window in windows]
+    folder, settings = Path(folder), settings or {}
+    tasks = [lambda window=window: run_window(window, folder, header, netlist, timeout, **settings.get(window.name, {}))
+             for window in windows]
     if with_static:
-        jobs.insert(0, (crosscheck.own_deck(static.deck(), header, netlist, root), folder / "static", [], timeout))
-    spice.run_all(jobs, workers=workers(jobs))
-    found = {window.name: read_raw(folder / window.name / RAW) for window in windows}
+        deck_text = crosscheck.own_deck(static.deck(), header, netlist, root)
+        tasks.insert(1, lambda: spice.run(deck_text, folder / "static", [], timeout))
+    done = in_parallel(tasks)
+    if with_static:
+        done.pop(1)
+    found = {window.name: (time, vectors) for window, (time, vectors, _) in zip(windows, done)}
+    agreement = max((error for *_, error in done), key=abs)
     if not with_static:
-        return None, found
+        return None, found, agreement
     levels, _, r_th = static.levels(folder / "static" / static.DATA)
-    return (levels, static_lsb(levels), r_th * LOAD), found
+    return (levels, static_lsb(levels), r_th * LOAD), found, agreement
 
 
 def write_steps(path, found):
@@ -457,7 +544,7 @@ def carry(folder, header, netlist, root, windows=WINDOWS):
     """The figures of the carry bench over the windows."""
     for window in windows:
         check(window)
-    (levels, lsb, tau), runs = simulate(folder, header, netlist, root, windows)
+    (levels, lsb, tau), runs, agreement = simulate(folder, header, netlist, root, windows)
     found, supply = [], {}
     for window in windows:
         time, vectors = runs[window.name]
@@ -472,27 +559,29 @@ def carry(folder, header, netlist, root, windows=WINDOWS):
     figures = {"t_settle_ns": slowest.settle * 1e9, "settle_code": slowest.code,
                "dnl_lsb": abs(widest.dnl), "dnl_code": widest.code,
                "end_error_lsb": abs(furthest.error), "end_error_code": furthest.code,
-               "idd_ma": max(supply.values()) * 1e3, "lsb_uv": lsb * 1e6}
+               "idd_ma": max(supply.values()) * 1e3, "lsb_uv": lsb * 1e6, "state_error_lsb": agreement}
     figures.update({f"idd_{name}_ma": value * 1e3 for name, value in supply.items()})
     return found, figures
 
 
-GLITCH_UNIT_CODE = 508
+GLITCH_FIRST = 508
 GLITCH_CODES = (509, 510, 511, 512)
 
 
 def glitch_windows():
-    """The unit of code 509 stepping from 127 to 128 alone, and the four units through their carries in turn."""
-    alone = Window("alone", GLITCH_UNIT_CODE, ("count",) + ("hold",) * (transfer.UNITS - 1), "setup", ())
-    interleaved = ramp_window("interleaved", GLITCH_UNIT_CODE - 4, GLITCH_CODES[-1] + 1, "setup")
-    return alone, interleaved
+    """The four units stepping from 127 to 128 together on one edge of clocks that rise together and holding a
+    period after, and the four units through the same carries in turn, codes 509 to 512 (design review R14)."""
+    together = Window("together", GLITCH_FIRST, ("count", "hold"), "setup", (), together=True)
+    interleaved = ramp_window("interleaved", GLITCH_FIRST - 4, GLITCH_CODES[-1] + 1, "setup")
+    return together, interleaved
 
 
-def glitch_ratio(alone, interleaved, runs):
-    """The glitch of the unit alone over the largest of the interleaved output at the carries, and both in V s."""
-    time, vectors = runs[alone.name]
-    edges, ends, _ = slot_ends(alone, time, vectors)
-    single = glitch(time, vectors["v(out)"], edges[0], ends[0])
+def glitch_ratio(together, interleaved, runs):
+    """The glitch of the four units stepping together over the largest glitch of an interleaved carry, and both
+    in V s. The step together is measured over its whole clock period, each interleaved step over its slot."""
+    time, vectors = runs[together.name]
+    edges, ends, _ = slot_ends(together, time, vectors)
+    combined = glitch(time, vectors["v(out)"], edges[0], ends[0])
     time, vectors = runs[interleaved.name]
     edges, ends, _ = slot_ends(interleaved, time, vectors)
     codes = interleaved.codes()
@@ -502,7 +591,7 @@ def glitch_ratio(alone, interleaved, runs):
         raise StaircaseError("the interleaved run does not hold every step of the major carry")
     if not max(each) > 0:
         raise StaircaseError("the interleaved output shows no glitch at the major carry, so the ratio is undefined")
-    return single / max(each), single, max(each)
+    return combined / max(each), combined, max(each)
 
 
 def ramp_figures(levels, lsb, found, at_end):
@@ -531,15 +620,10 @@ def timestep(folder, header, netlist, root):
     """The bottom window at the chosen step against the reference step, and the largest differences."""
     window = WINDOWS[-1]
     reference = dataclasses.replace(window, name="reference")
-    folder = Path(folder)
-    jobs = [window_job(window, folder, header, netlist),
-            window_job(reference, folder, header, netlist, longest=REFERENCE_STEP, xtrtol=REFERENCE_TRTOL),
-            (crosscheck.own_deck(static.deck(), header, netlist, root), folder / "static", [], WINDOW_TIMEOUT)]
-    spice.run_all(jobs, workers=workers(jobs))
-    levels, _, r_th = static.levels(folder / "static" / static.DATA)
-    lsb, tau = static_lsb(levels), r_th * LOAD
-    chosen = steps(window, *read_raw(folder / window.name / RAW), levels, lsb, tau)
-    fine = steps(reference, *read_raw(folder / reference.name / RAW), levels, lsb, tau)
+    settings = {reference.name: {"longest": REFERENCE_STEP, "xtrtol": REFERENCE_TRTOL}}
+    (levels, lsb, tau), runs, _ = simulate(folder, header, netlist, root, (reference, window), settings=settings)
+    chosen = steps(window, *runs[window.name], levels, lsb, tau)
+    fine = steps(reference, *runs[reference.name], levels, lsb, tau)
     return chosen, step_differences(chosen, fine)
 
 
@@ -570,21 +654,23 @@ def main(argv=None):
         if arguments.bench == "carry":
             found, figures = carry(folder, header, netlist, root)
         elif arguments.bench == "glitch":
-            alone, interleaved = glitch_windows()
-            _, runs = simulate(folder, header, netlist, root, (alone, interleaved), with_static=False)
-            ratio, single, worst = glitch_ratio(alone, interleaved, runs)
-            found, figures = [], {"ratio": ratio, "alone_pvs": single * 1e12, "interleaved_pvs": worst * 1e12}
+            together, interleaved = glitch_windows()
+            _, runs, agreement = simulate(folder, header, netlist, root, (interleaved, together), with_static=False)
+            ratio, combined, worst = glitch_ratio(together, interleaved, runs)
+            found, figures = [], {"ratio": ratio, "together_pvs": combined * 1e12, "interleaved_pvs": worst * 1e12,
+                                  "state_error_lsb": agreement}
         elif arguments.bench == "timestep":
             found, figures = timestep(folder, header, netlist, root)
         else:
             window = ramp_window_whole()
-            (levels, lsb, tau), runs = simulate(folder, header, netlist, root, (window,), RAMP_TIMEOUT)
+            (levels, lsb, tau), runs, agreement = simulate(folder, header, netlist, root, (window,), RAMP_TIMEOUT)
             time, vectors = runs[window.name]
             found = steps(window, time, vectors, levels, lsb, tau)
             _, _, at_end = slot_ends(window, time, vectors)
-            figures = ramp_figures(levels, lsb, found, at_end)
+            figures = ramp_figures(levels, lsb, found, at_end) | {"state_error_lsb": agreement}
             write_ramp(folder / "ramp.txt", levels, at_end, found)
-    except (StaircaseError, static.StaticError, transfer.TransferError, spice.SpiceError) as error:
+    except (StaircaseError, static.StaticError, transfer.TransferError, spice.SpiceError,
+            small_signal.SmallSignalError) as error:
         print(f"staircase: {error}", file=sys.stderr)
         return 1
     for step in found:

@@ -1,4 +1,5 @@
 import math
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -6,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ammonite_ramp import staircase, transfer
+from ammonite_ramp import small_signal, staircase, transfer
 
 ROOT = Path(__file__).resolve().parent.parent
 R_TH = 800.0
@@ -166,36 +167,44 @@ def test_glitch_of_a_triangle_outside_the_band_by_hand():
     assert staircase.glitch(time, out, 0.0, 5e-9) == pytest.approx(1e-12, rel=0.01)
 
 
-def test_glitch_ratio_takes_the_largest_interleaved_glitch_in_either_order():
-    alone, interleaved = staircase.glitch_windows()
-    runs = {}
-    for window in (alone, interleaved):
-        time, vectors = rc_staircase(window)
-        runs[window.name] = (time, vectors)
-    _, vectors = runs[alone.name]
-    time, _ = runs[alone.name]
-    edge = staircase.edge_time(alone, 1)
-    bump = (time > edge + 1e-9) & (time < edge + 2e-9)
-    vectors["v(out)"] = vectors["v(out)"] + 40e-3 * bump
+def test_glitch_ratio_is_the_step_together_over_the_largest_interleaved_step_by_hand():
+    together, interleaved = staircase.glitch_windows()
+    runs = {window.name: rc_staircase(window) for window in (together, interleaved)}
+    time, vectors = runs[together.name]
+    edge = staircase.edge_time(together, 1)
+    vectors["v(out)"] = vectors["v(out)"] + 50e-3 * ((time > edge + 1e-9) & (time < edge + 2e-9))
+
+    # by superposition the four units together give the sum of their interleaved glitches, 50 pV s over a
+    # largest of 20 pV s, 2.5 by hand, whichever carry holds the largest
     time, vectors = runs[interleaved.name]
     codes = interleaved.codes()
-    for first, second in ((10e-3, 20e-3), (20e-3, 10e-3)):
+    for heights in ((10e-3, 20e-3, 15e-3, 5e-3), (20e-3, 5e-3, 10e-3, 15e-3), (5e-3, 15e-3, 10e-3, 20e-3)):
         out = rc_staircase(interleaved)[1]["v(out)"].copy()
-        for height, code in zip((first, second), staircase.GLITCH_CODES[:2]):
+        for height, code in zip(heights, staircase.GLITCH_CODES):
             slot = codes.index(code)
             edge = staircase.edge_time(interleaved, slot)
             out += height * ((time > edge + 1e-9) & (time < edge + 2e-9))
         vectors["v(out)"] = out
-        ratio, single, worst = staircase.glitch_ratio(alone, interleaved, runs)
-        assert worst == pytest.approx(20e-3 * 1e-9, rel=0.05)
-        assert ratio == pytest.approx(2.0, rel=0.05)
+        ratio, combined, worst = staircase.glitch_ratio(together, interleaved, runs)
+        assert combined == pytest.approx(50e-3 * 1e-9, rel=0.02)
+        assert worst == pytest.approx(20e-3 * 1e-9, rel=0.02)
+        assert ratio == pytest.approx(2.5, rel=0.02)
+
+
+def test_the_step_together_clocks_every_unit_on_one_edge_through_the_major_carry():
+    together, interleaved = staircase.glitch_windows()
+    assert together.unit_codes() == [(127,) * 4, (128,) * 4, (128,) * 4]
+    assert together.codes() == [508, 512, 512]
+    assert {staircase.first_edge(together, unit) for unit in range(transfer.UNITS)} == {staircase.FIRST_EDGE}
+    assert staircase.edge_time(together, 2) - staircase.edge_time(together, 1) == pytest.approx(staircase.PERIOD)
+    assert [interleaved.codes()[slot] for slot in range(1, len(interleaved.codes()))][4:8] == list(staircase.GLITCH_CODES)
 
 
 def test_glitch_ratio_without_an_interleaved_glitch_fails():
-    alone, interleaved = staircase.glitch_windows()
-    runs = {window.name: rc_staircase(window) for window in (alone, interleaved)}
+    together, interleaved = staircase.glitch_windows()
+    runs = {window.name: rc_staircase(window) for window in (together, interleaved)}
     with pytest.raises(staircase.StaircaseError, match="no glitch"):
-        staircase.glitch_ratio(alone, interleaved, runs)
+        staircase.glitch_ratio(together, interleaved, runs)
 
 
 def test_windows_keep_their_carries_and_four_steps_after():
@@ -247,19 +256,19 @@ def digital_run(window, folder):
     return time, clocks, bits
 
 
-@pytest.mark.parametrize("window", staircase.WINDOWS, ids=lambda window: window.name)
+@pytest.mark.parametrize("window", staircase.WINDOWS + staircase.glitch_windows(), ids=lambda window: window.name)
 def test_counters_present_each_slots_codes_at_the_stated_limit(window, tmp_path):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
     time, clocks, bits = digital_run(window, tmp_path)
     units = window.unit_codes()
     for slot in range(1, len(window.actions) + 1):
-        unit = window.unit(slot)
-        edges = staircase.rising(time, clocks[unit], 0.75)
-        edge = edges[np.argmin(np.abs(edges - staircase.edge_time(window, slot)))]
-        assert abs(edge - staircase.edge_time(window, slot)) < 0.1e-9
-        value = sum(int(np.interp(edge, time, bits[:, unit, bit]) > 0.75) << bit for bit in range(transfer.BITS))
-        assert value == units[slot][unit], (slot, unit)
+        for unit in window.units(slot):
+            edges = staircase.rising(time, clocks[unit], 0.75)
+            edge = edges[np.argmin(np.abs(edges - staircase.edge_time(window, slot)))]
+            assert abs(edge - staircase.edge_time(window, slot)) < 0.1e-9
+            value = sum(int(np.interp(edge, time, bits[:, unit, bit]) > 0.75) << bit for bit in range(transfer.BITS))
+            assert value == units[slot][unit], (slot, unit)
 
     # every change of D lies exactly at the limit of its timing
     margins = []
@@ -319,3 +328,63 @@ def test_time_step_runs_of_other_steps_are_refused():
     other = [staircase.Step("reference", 1, 891, 3e-9, 0.1, 0.0)]
     with pytest.raises(staircase.StaircaseError, match="same steps"):
         staircase.step_differences(one, other)
+
+
+def test_the_state_deck_forces_the_latches_the_window_holds_by_ic(tmp_path):
+    for window in staircase.WINDOWS + staircase.glitch_windows():
+        text = staircase.state_deck(window, tmp_path / "header.spice", tmp_path / "cells.spice")
+        forced = dict(re.findall(r"^vforce\d+ (\S+) 0 (\S+)$", text, re.M))
+        window_deck = staircase.deck(window, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "c.vec")
+        held = dict(re.findall(r"v\((\S+?)\)=(\S+)", " ".join(re.findall(r"^\.ic (.*)$", window_deck, re.M))))
+        assert forced == held and len(forced) == 2 * transfer.UNITS * len(transfer.LINES)
+        assert all(re.search(rf"^vck{unit} ck{unit} 0 0$", text, re.M) for unit in range(transfer.UNITS))
+        for unit, code in enumerate(window.unit_codes()[0]):
+            for bit in range(transfer.BITS):
+                level = "{vdd}" if code >> bit & 1 else "0"
+                assert re.search(rf"^vd{unit}_{bit} d{unit}_{bit} 0 {re.escape(level)}$", text, re.M)
+        assert "\nop\n" in text and "tran" not in text and "d_osc" not in text
+
+
+def test_the_window_deck_starts_from_the_nodeset_it_is_given(tmp_path):
+    window = staircase.WINDOWS[-1]
+    lines = [".nodeset v(out)=0.648 v(xdut.vbn)=0.668"]
+    text = staircase.deck(window, tmp_path / "h", tmp_path / "n", tmp_path / "c.vec", nodeset=lines)
+    assert text.index(lines[0]) < text.index(".options klu") < text.index("\ntran ")
+    assert ".nodeset" not in staircase.deck(window, tmp_path / "h", tmp_path / "n", tmp_path / "c.vec")
+
+
+def test_the_state_agreement_just_inside_and_just_outside_in_both_senses():
+    window = staircase.WINDOWS[-1]
+    state = {"out": 0.648}
+    for sign in (1, -1):
+        inside = {"v(out)": np.array([0.648 + sign * 0.99 * staircase.STATE_AGREEMENT * small_signal.LSB])}
+        assert staircase.state_error(window, state, inside) == pytest.approx(sign * 0.99 * staircase.STATE_AGREEMENT)
+        outside = {"v(out)": np.array([0.648 + sign * 1.01 * staircase.STATE_AGREEMENT * small_signal.LSB])}
+        with pytest.raises(staircase.StaircaseError, match="from the DC state"):
+            staircase.state_error(window, state, outside)
+    with pytest.raises(staircase.StaircaseError, match="from the DC state"):
+        staircase.state_error(window, state, {"v(out)": np.array([np.nan])})
+
+
+def test_an_operating_point_that_fell_back_to_stepping_or_a_missing_log_fails(tmp_path):
+    window = staircase.WINDOWS[-1]
+    log = tmp_path / "run.out"
+    log.write_text("Doing analysis at TEMP = 27.000000\nNo. of Data Rows : 1765\n")
+    staircase.started(window, log)
+    for note in ("Note: Starting dynamic gmin stepping", "Note: Starting true gmin stepping",
+                 "Note: Starting source stepping"):
+        log.write_text(f"Doing analysis at TEMP = 27.000000\n{note}\nNo. of Data Rows : 1765\n")
+        with pytest.raises(staircase.StaircaseError, match="fell back"):
+            staircase.started(window, log)
+    with pytest.raises(staircase.StaircaseError, match="cannot read its log"):
+        staircase.started(window, tmp_path / "none.out")
+
+
+def test_tasks_in_parallel_keep_their_order_and_the_first_error():
+    assert staircase.in_parallel([lambda: 1, lambda: 2, lambda: 3]) == [1, 2, 3]
+
+    def failing():
+        raise staircase.StaircaseError("window x failed")
+
+    with pytest.raises(staircase.StaircaseError, match="window x failed"):
+        staircase.in_parallel([lambda: 1, failing, lambda: 3])
