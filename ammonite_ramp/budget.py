@@ -15,8 +15,10 @@ from pathlib import Path
 
 TIMES = "ngspice.times"
 LINE = re.compile(r"^(\d+\.\d+) (\d+\.\d+) (\d+\.\d+) (\d+) (/.*)$")
+# GNU time writes this before the line of a run that failed, which carries the exit code itself
+FAILED = re.compile(r"^Command (exited with non-zero status \d+|terminated by signal \d+)$")
 # a mismatch sample's folder carries its number after the corner
-SAMPLE = re.compile(r"^(\w+?)-(\d+)$")
+SAMPLE = re.compile(r"^(\w+?)_sample_(\d+)$")
 
 
 class BudgetError(ValueError):
@@ -73,6 +75,8 @@ def read(path):
         raise BudgetError(f"cannot read {path}: {error}") from error
     runs = []
     for number, line in enumerate(text.splitlines(), 1):
+        if FAILED.match(line):
+            continue
         match = LINE.match(line)
         if not match:
             raise BudgetError(f"{path}, line {number}: {line!r} is not user, system, elapsed, exit code and folder")

@@ -8,7 +8,6 @@ that signoff hands it and prints the largest difference.
 
 import argparse
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -143,17 +142,10 @@ def compare(static_folder, crosscheck_folder, codes=CODES):
     return [(code, found[code], float(levels[code]), (found[code] - levels[code]) / lsb) for code in codes]
 
 
-def own_deck(text, header, netlist, root):
-    """A bench deck as signoff would hand it over: its title, the corner's header and netlist, and its own lines."""
-    title, *lines = text.split("\n")
-    lines = [line.replace("$ROOT", str(root)) for line in lines if not re.match(r"\.param vdd=", line)]
-    return "\n".join([title, f".include {header}", f".include {netlist}", *lines])
-
-
 def run(folder, header, netlist, root):
     """Both decks in their own folders, and the rows of compare."""
-    spice.run(own_deck(static.deck(), header, netlist, root), folder / "static", [])
-    spice.run(own_deck(deck(), header, netlist, root), folder / "transient", [], timeout=TRANSIENT_TIMEOUT)
+    spice.run(spice.own_deck(static.deck(), header, netlist, root), folder / "static", [])
+    spice.run(spice.own_deck(deck(), header, netlist, root), folder / "transient", [], timeout=TRANSIENT_TIMEOUT)
     return compare(folder / "static", folder / "transient")
 
 

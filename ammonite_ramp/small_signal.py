@@ -1,10 +1,10 @@
-"""Noise and supply rejection of ramp_gen at a code that a transient has clocked in.
+"""Noise and supply rejection of ramp_gen at a code whose DC state is solved first with the latches forced.
 
 Run by signoff as python3 -m ammonite_ramp.small_signal noise (or psrr) in place of a deck. A first run holds
-every phase's code on D, holds the slaves at code 0 through the operating point with .ic, clocks the code in with
-one rising edge of each clock and writes every node voltage once the bias has settled. A second run passes those
-voltages to the operating point as .nodeset, and fails unless OUT there lies within OP_TOLERANCE of the transient's
-OUT, so that the analysis sees the code and not another state of the latches (second review, case 1).
+every phase's code on D and forces every slave latch to it by a source, and writes every node voltage of that
+operating point. A second run passes those voltages to the operating point as .nodeset, and fails unless OUT there
+lies within OP_TOLERANCE of the first run's OUT, so that the analysis sees the code and not another state of the
+latches (second review, case 1).
 """
 
 import argparse
@@ -24,12 +24,7 @@ LOAD = 2e-12
 # OUT's LSB for the tolerance, the plan's span over the 1020 steps
 LSB = 0.495 / transfer.LAST_CODE
 OP_TOLERANCE = 0.25
-FIRST_EDGE = 5e-9
-# Loading code 510 at once dips VSWN by about 25 mV and VBN by 0.7 mV, and OUT comes within 0.1 LSB of where it
-# rests only some microseconds later, so the transient runs for END and keeps its last KEEP.
-END = 20e-6
-KEEP = 1e-6
-LONGEST_STEP = 1e-6
+STATE_RAW = "state.raw"
 NOISE_BAND = noise.BAND
 PSRR_BAND = (1e3, 100e6)
 POINTS_PER_DECADE = 10
@@ -89,16 +84,21 @@ def slaves_at_zero():
     return slaves_at(0)
 
 
-def load_deck(header, netlist, code=CODE):
-    """The transient that clocks the code in and writes the last nanosecond of every node."""
-    clocks = [f"vck{phase} ck{phase} 0 pwl(0 0 {FIRST_EDGE:g} 0 {FIRST_EDGE + 100e-12:g} {{vdd}})"
-              for phase in range(transfer.UNITS)]
-    lines = [f"ramp_gen clocked to code {code}", f".include {header}", f".include {netlist}",
-             "vdd vdd 0 {vdd}", f"vref vref 0 {VREF:g}", *clocks, *data_sources(code, "{vdd}"),
-             generator(), f"cload out 0 {LOAD:g}", *slaves_at_zero(),
+def state_deck(header, netlist, code=CODE, title=None):
+    """The operating point of a code with CK low, D at the code and every slave latch forced to it by a source,
+    which writes every node voltage to an ASCII raw file.
+
+    A plain operating point with the latches forced takes some seconds. One with the latches held by .ic, as a
+    transient's, falls back to gmin stepping and took about a minute (design review R13), and ngspice's .op
+    does not hold .ic at all.
+    """
+    forced = [f"vforce{index} {node} 0 {level}" for index, (node, level) in enumerate(slave_levels(code))]
+    lines = [title or f"DC state of ramp_gen at code {code}", f".include {header}", f".include {netlist}",
+             "vdd vdd 0 {vdd}", f"vref vref 0 {VREF:g}", generator(), f"cload out 0 {LOAD:g}",
+             *(f"vck{phase} ck{phase} 0 0" for phase in range(transfer.UNITS)),
+             *data_sources(code, "{vdd}"), *forced,
              ".options klu method=gear",
-             ".control", "set num_threads=1", "set filetype=ascii",
-             f"tran 1n {END:g} {END - KEEP:g} {LONGEST_STEP:g}", "write load.raw", "quit", ".endc", ".end"]
+             ".control", "set num_threads=1", "op", "set filetype=ascii", f"write {STATE_RAW}", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -179,13 +179,12 @@ def worst_rejection(frequency, magnitude):
     return -20 * math.log10(gain), where
 
 
-def check_operating_point(out_op, out_transient):
-    """OUT at the operating point against the transient's, in LSB, refused beyond OP_TOLERANCE."""
-    error = (out_op - out_transient) / LSB
+def check_operating_point(out_op, out_state):
+    """OUT at the operating point against the forced DC state's, in LSB, refused beyond OP_TOLERANCE."""
+    error = (out_op - out_state) / LSB
     if not abs(error) <= OP_TOLERANCE:
-        raise SmallSignalError(f"OUT at the operating point is {out_op:.6f} V, {error:+.3f} LSB from the "
-                               f"transient's {out_transient:.6f} V at code {CODE}, so the analysis would not see "
-                               f"the code")
+        raise SmallSignalError(f"OUT at the operating point is {out_op:.6f} V, {error:+.3f} LSB from the forced "
+                               f"state's {out_state:.6f} V at code {CODE}, so the analysis would not see the code")
     return error
 
 
@@ -200,8 +199,8 @@ def main(argv=None):
         print(f"small_signal: {error} is not set, so there is no netlist to run", file=sys.stderr)
         return 2
     try:
-        spice.run(load_deck(header, netlist), folder / "load", [])
-        voltages = read_raw(folder / "load" / "load.raw")
+        spice.run(state_deck(header, netlist), folder / "state", [])
+        voltages = read_raw(folder / "state" / STATE_RAW)
         found = spice.run(analysis_deck(header, netlist, voltages, arguments.kind), folder / arguments.kind,
                           ["out_op_v"])
         error = check_operating_point(found["out_op_v"], voltages["out"])

@@ -1,10 +1,14 @@
 """Short ngspice runs of single devices with the kit's models, one thread each."""
 
 import concurrent.futures
+import contextlib
 import dataclasses
+import fcntl
 import os
 import re
 import subprocess
+import tempfile
+import time
 import tomllib
 from pathlib import Path
 
@@ -17,6 +21,8 @@ FIGURE = re.compile(rf"^(\w+) = {NUMBER}\s*$", re.M)
 # ngspice reads these before the deck, as the kit's own spinit asks
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
 ERROR = re.compile(r"^(?:Error|.*\berror\b|.*could not find a valid modelname).*$", re.M | re.I)
+# how often a run waiting for a free core looks again, in s
+SLOT_POLL = 0.2
 
 
 class SpiceError(RuntimeError):
@@ -109,6 +115,43 @@ def library():
     return path
 
 
+def slot_folder():
+    """The lock files of the cores that this process may run on, shared by every process on the same cores."""
+    cores = sorted(os.sched_getaffinity(0))
+    return Path(tempfile.gettempdir()) / f"ammonite-ramp-cores-{'-'.join(map(str, cores))}", len(cores)
+
+
+def take_slot(folder, count):
+    """An open lock file of one of count slots that no other process holds, or None when all are held."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for index in range(count):
+        handle = open(folder / f"slot{index}", "a")
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            handle.close()
+            continue
+        return handle
+    return None
+
+
+@contextlib.contextmanager
+def core():
+    """Hold one of the cores of this process's affinity for the time of a run.
+
+    signoff counts a command bench as one core, while the staircase benches run two ngspice processes each, and
+    two processes on one core took 16% more CPU time each than one alone. Every run of this package therefore
+    waits for a core that none of its other runs holds, on a lock that the kernel frees when a process ends.
+    """
+    folder, count = slot_folder()
+    while (handle := take_slot(folder, count)) is None:
+        time.sleep(SLOT_POLL)
+    try:
+        yield
+    finally:
+        handle.close()
+
+
 def run(deck, folder, names, timeout=600):
     """Run a deck in folder and return {name: value} for each name, failing on an error or a missing figure."""
     folder = Path(folder)
@@ -116,7 +159,9 @@ def run(deck, folder, names, timeout=600):
     (folder / ".spiceinit").write_text(SPICEINIT + "set num_threads=1\n")
     (folder / "run.sp").write_text(deck)
     try:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=timeout)
+        with core():
+            done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                                  timeout=timeout)
     except FileNotFoundError as error:
         raise SpiceError("ngspice is not installed") from error
     except subprocess.TimeoutExpired as error:
@@ -129,6 +174,13 @@ def run(deck, folder, names, timeout=600):
     if missing := [name for name in names if name not in found]:
         raise SpiceError(f"ngspice printed no {', '.join(missing)} in {folder}")
     return {name: found[name] for name in names}
+
+
+def own_deck(text, header, netlist, root):
+    """A bench deck as signoff would hand it over: its title, the corner's header and netlist, and its own lines."""
+    title, *lines = text.split("\n")
+    lines = [line.replace("$ROOT", str(root)) for line in lines if not re.match(r"\.param vdd=", line)]
+    return "\n".join([title, f".include {header}", f".include {netlist}", *lines])
 
 
 def run_all(jobs, workers=None):

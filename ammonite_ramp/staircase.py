@@ -19,7 +19,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ammonite_ramp import bias, crosscheck, small_signal, spice, static, transfer
+from ammonite_ramp import bias, small_signal, spice, static, transfer
 
 STEP = 5e-9
 PERIOD = transfer.UNITS * STEP
@@ -39,7 +39,6 @@ BAND = 0.25
 VREF = 0.5
 FULL = 2**transfer.BITS - 1
 RAW = "window.raw"
-STATE_RAW = "state.raw"
 # ngspice notes these when Newton's method fails from the starting point, which the nodeset is there to prevent
 STEPPING = re.compile(r"gmin stepping|source stepping", re.I)
 # the largest distance of OUT at a window's operating point from the forced DC state of its first code, in LSB
@@ -275,20 +274,9 @@ def stimulus(window, controls_path):
 
 
 def state_deck(window, header, netlist):
-    """The DC state of a window's first code, with every slave latch, CK and D forced by sources, as an ASCII raw file.
-
-    A plain operating point with the latches forced takes some seconds, while the window's own operating point with
-    the latches held by .ic falls back to gmin stepping and took about a minute (design review R13).
-    """
-    forced = [f"vforce{index} {node} 0 {level}" for index, (node, level) in enumerate(small_signal.slave_levels(window.first))]
-    lines = [f"DC state of ramp_gen at code {window.first}, the first of window {window.name}",
-             f".include {header}", f".include {netlist}",
-             "vdd vdd 0 {vdd}", f"vref vref 0 {VREF:g}", small_signal.generator(), f"cload out 0 {LOAD:g}",
-             *(f"vck{unit} ck{unit} 0 0" for unit in range(transfer.UNITS)),
-             *small_signal.data_sources(window.first, "{vdd}"), *forced,
-             ".options klu method=gear",
-             ".control", "set num_threads=1", "op", "set filetype=ascii", f"write {STATE_RAW}", "quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    """The DC state of a window's first code with every slave latch, CK and D forced, as an ASCII raw file."""
+    return small_signal.state_deck(header, netlist, window.first,
+                                   f"DC state of ramp_gen at code {window.first}, the first of window {window.name}")
 
 
 def deck(window, header, netlist, controls_path, longest=LONGEST_STEP, xtrtol=XTRTOL, nodeset=()):
@@ -472,7 +460,7 @@ def run_window(window, folder, header, netlist, timeout=WINDOW_TIMEOUT, **settin
     controls = place / "controls.vec"
     controls.write_text(control_file(window))
     spice.run(state_deck(window, header, netlist), place / "state", [], timeout)
-    state = small_signal.read_raw(place / "state" / STATE_RAW)
+    state = small_signal.read_raw(place / "state" / small_signal.STATE_RAW)
     lines = small_signal.nodeset(state, keep=("out",))
     spice.run(deck(window, header, netlist, controls.resolve(), nodeset=lines, **settings), place, [], timeout)
     started(window, place / "run.out")
@@ -520,7 +508,7 @@ def simulate(folder, header, netlist, root, windows, timeout=WINDOW_TIMEOUT, wit
     tasks = [lambda window=window: run_window(window, folder, header, netlist, timeout, **settings.get(window.name, {}))
              for window in windows]
     if with_static:
-        deck_text = crosscheck.own_deck(static.deck(), header, netlist, root)
+        deck_text = spice.own_deck(static.deck(), header, netlist, root)
         tasks.insert(1, lambda: spice.run(deck_text, folder / "static", [], timeout))
     done = in_parallel(tasks)
     if with_static:

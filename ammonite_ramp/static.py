@@ -1,7 +1,7 @@
 """The static bench of ramp_gen: the current of each of its 48 lines at several levels of OUT, and the ramp they make.
 
-Run as python3 -m ammonite_ramp.static deck benches/static.sp to rewrite the deck, and as python3 -m
-ammonite_ramp.static after it, as signoff's post step.
+Run by signoff as python3 -m ammonite_ramp.static in place of a deck, which runs the deck on the netlist that signoff
+hands it and prints the figures of the ramp.
 """
 
 import argparse
@@ -12,10 +12,11 @@ from pathlib import Path
 
 import numpy as np
 
-from ammonite_ramp import transfer
+from ammonite_ramp import spice, transfer
 
-DECK = "static.sp"
 DATA = "static.txt"
+# one run takes about 90 s of one core, more while it waits for a free core
+TIMEOUT = 1800
 # OUT is held at these shares of the span below the top of the ramp, with MARGIN added at both ends so that the
 # levels of every corner fall between them. The line currents are straight in OUT within 0.01% of a line, so
 # three levels are ample.
@@ -104,8 +105,7 @@ def deck():
             sources.append(f"bbar{unit}_{name} {node}.set_bar 0 v = {{vdd}} * (1 - pwl(time * {1 / STATE:g}, "
                            f"{pwl(forced(unit, line))}))")
     end = len(states())
-    return f"""static bench of ramp_gen: the current of each line into OUT held at four levels of the ramp
-* written by python3 -m ammonite_ramp.static deck; read by python3 -m ammonite_ramp.static
+    return f"""static bench of ramp_gen: the current of each line into OUT held at three levels of the ramp
 
 .param vdd=1.5
 .param vref=0.5
@@ -220,19 +220,17 @@ def levels(path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ammonite_ramp.static", description=__doc__.splitlines()[0])
-    parser.add_argument("task", nargs="?", choices=("deck", "post"), default="post")
-    parser.add_argument("path", nargs="?", help="where deck writes the deck")
-    arguments = parser.parse_args(argv)
-    if arguments.task == "deck":
-        if not arguments.path:
-            print("static: deck needs the path of the deck", file=sys.stderr)
-            return 2
-        Path(arguments.path).write_text(deck())
-        print(arguments.path)
-        return 0
+    parser.parse_args(argv)
     try:
-        found = figures(*read(Path(os.environ.get("SIGNOFF_DIR", ".")) / DATA))
-    except (StaticError, transfer.TransferError) as error:
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as error:
+        print(f"static: {error} is not set, so there is no netlist to run", file=sys.stderr)
+        return 2
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        spice.run(spice.own_deck(deck(), header, netlist, Path.cwd()), folder, [], TIMEOUT)
+        found = figures(*read(folder / DATA))
+    except (StaticError, transfer.TransferError, spice.SpiceError) as error:
         print(f"static: {error}", file=sys.stderr)
         return 1
     for name, value in found.items():

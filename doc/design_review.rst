@@ -84,6 +84,16 @@ Every other test is marked as to come with its part, which is one of *hand sizin
      - Found by the carry bench on the generator's schematic. Each unit's carry 223 to 224 draws the switch gates' charge from VSWN, and the 40 pF rail falls by 4.7 mV with each of the four carries, 18.5 mV after the last at ss_hot_low, and has come back only 1.1 mV four steps later. VBN falls by 0.64 mV with it. OUT ends the slot of code 896 4.1 (sf_cold_low) to 9.8 LSB (ss_hot_low) from its level, settling scores 9.4 to 11.0 ns against 5 ns, and the major carry leaves 1.9 to 4.2 LSB (CI run of commit 93aebea).
      - The rail's disturbance at the end of a step gets a budget of 0.1 LSB. The unit's drive and the cells' bias are to be changed so that the gates' charge comes from elsewhere or the cells stop following the rail, which is the work of issue 14.
      - The *carry bench (doc/ramp_gen.rst)* at the five CI corners, and ``make ramp`` for the whole ramp at tt, whose slot-end levels on the sources of commit 93aebea have a best-fit INL of 5.36 LSB against 0.118 LSB from the static bench, with 939 of the 1020 steps beyond 0.25 LSB at the end of their slots.
+   * - R13
+     - serious
+     - Found by CI's own time. A submission lands only when .ci/run ends within 120 minutes on its machine, which may have 2 cores, and CI at commit 93aebea took 2 hours 5 minutes pinned to 2 cores. Each window of the carry bench spent about 60 s of its run in an operating point found by dynamic gmin stepping, about 40% of the bottom window at tt, and the faults group ran its benches one corner at a time.
+     - Every window starts from a .nodeset of its own DC state, which a plain operating point with the slave latches, CK and D forced by sources solves in about 13 s of one core, and its own operating point then takes about 14 Newton iterations. The bench fails when that operating point falls back to gmin or source stepping, or when OUT there lies more than 0.001 LSB from the forced state. The noise and psrr benches take their nodeset from the same forced state in place of a 20 us transient. ngspice's bypass and a reltol of 1e-3 move the slot-end levels by 0.62 and 0.16 LSB and are not used. The runtime document keeps a budget of every ngspice run that CI makes, with its CPU time, so that the next bench can be priced before it is added.
+     - CI's own time pinned to 2 cores, in doc/runtime.rst at each change of the benches, {r13_figure}. The carry bench's state_error_lsb and its refusal of a window that fell back to stepping, with ``test_the_state_agreement_just_inside_and_just_outside_in_both_senses`` and ``test_an_operating_point_that_fell_back_to_stepping_or_a_missing_log_fails``. A signoff sim of the carry bench before and after the change on the same netlists at the five CI corners, where every scored step agrees within 0.0085 LSB at its slot end and 0.018 ns in settling, and the row figures within 0.002 LSB and 0.002 ns (doc/ramp_gen.rst).
+   * - R14
+     - moderate
+     - Found by the first glitch run, which read a ratio of 0.99 at tt in the CI run of commit 93aebea. The bench compared one unit stepping alone with the interleaved output, but every interleaved step is one unit stepping alone, so the ratio is 1 by superposition.
+     - glitch.ratio is the impulse of the four units stepping together on one clock edge, the same ramp made by a DAC that is not interleaved, over the largest impulse of an interleaved quarter step of the same carries 127 to 128. By superposition it is at most about 4 and shows how alike the units are, so the bench also prints the largest interleaved impulse in pV s, which R15's settling budget holds through the settling row.
+     - The *glitch bench (doc/ramp_gen.rst)* at tt, stretch, {r14_figure}, and ``test_glitch_ratio_is_the_step_together_over_the_largest_interleaved_step_by_hand``.
 
 Second review
 =============
@@ -103,7 +113,7 @@ The DAC unit now states its setup and hold, 2.0 ns and 0.5 ns against the rising
      - Rule
    * - The noise bench never loads code 510. ngspice .noise solves its own operating point and with static clocks the DC state of the flip-flops does not follow D, so the noise row can be read at another code (about 50 uV near code 0).
      - built: the noise and psrr benches of doc/ramp_gen.rst
-     - Code 510 is clocked in by a transient and the node voltages are passed to .noise and .ac as .nodeset, and the psrr bench follows the same rule. The bench fails unless OUT at the operating point equals the static level of code 510 within 0.25 LSB.
+     - The DC state of code 510 is solved with every slave latch forced to the code, and its node voltages are passed to .noise and .ac as .nodeset, and the psrr bench follows the same rule. Until the change of design review R13 the code was clocked in by a transient. The bench fails unless OUT at the analysis's operating point equals OUT of that state within 0.25 LSB.
    * - D has no setup or hold time, and the counter changes D on the edge that captures it. At D = 31 to 32 the binary bits can be captured new and the decoded segments old, an error of about 31 LSB for 20 ns that the 1 ns default delay of the XSPICE counters hides.
      - built: the DAC unit's dac_unit_setup bench, the ports of ramp_gen and the carry bench
      - The counter changes D_k on the falling edge of CK_k. The ports of ramp_gen state setup and hold limits and a latency of one CK period, and the carry bench drives D at those limits.

@@ -192,15 +192,16 @@ Noise and supply rejection
 ==========================
 
 The noise bench runs ``python3 -m ammonite_ramp.small_signal noise`` in place of a deck (second review, case 1).
-A first ngspice run holds code 510 on D, holds every slave latch at code 0 through the operating point with .ic and frees it, clocks the code in with one rising edge of each CK_k, and runs for 20 us, so that the rails and VBN recover from loading most of the cells at once.
-It writes every node voltage at the end, and a second run passes them to the operating point as .nodeset.
+A first ngspice run holds code 510 on D and CK0 to CK3 at 0 V, forces the set and set_bar nodes of every slave latch to code 510 with voltage sources, and solves the operating point, as the windows of the carry bench do (design review R13).
+It writes every node voltage, and a second run, with the clocks at VDD, passes them to its operating point as .nodeset.
 The bench fails unless OUT at that operating point lies within 0.25 LSB of the first run's OUT.
 The .noise analysis then integrates the output noise from 1 kHz to 1 GHz with the 2 pF load on OUT.
 The psrr bench does the same with an AC run from VDD to OUT, and prints the least rejection from 1 kHz to 100 MHz and its frequency.
 The load divider passes 5/7 of VDD to OUT, so the rejection at low frequencies is 2.9 dB by construction, and the column comparators must take their reference from the same supply.
 
 An operating point from .nodeset on the latches alone found the bias block with VBP near 0 V and VSWP near VDD, an equilibrium that a transient leaves within 2 us.
-Holding the latches with .ic gives the normal operating point, and the check of OUT against the transient guards against the other.
+Holding the latches, with .ic in a transient or with sources in an operating point, gives the normal operating point.
+Until commit {noise_commit} the first run clocked the code in from code 0 and ran for 20 us, and the analysis then sat 0.15 to 0.19 LSB below that transient's OUT, since VBN still settled with the filter's time constant. The forced operating point gives the same noise within 0.01 uV at the five CI corners, in a signoff sim of both forms on the same netlists.
 
 .. list-table:: Noise from 1 kHz to 1 GHz at code 510 on the schematic, against the sizing report
    :header-rows: 1
@@ -209,32 +210,32 @@ Holding the latches with .ic gives the normal operating point, and the check of 
      - Noise bench (uV)
      - Sizing report (uV)
      - OUT at code 510 (V)
-     - Operating point against the transient (LSB)
+     - Operating point against the forced state (LSB)
    * - tt
      - 103.3
      - 93.2
      - 0.8312
-     - -0.16
+     - +0.0003
    * - ss_hot_low
      - 115.0
      - 100.1
-     - 0.7777
-     - -0.18
+     - 0.7776
+     - +0.0001
    * - ff_cold_high
      - 94.1
      - 88.3
-     - 0.8847
-     - -0.15
+     - 0.8846
+     - +0.0004
    * - sf_cold_low
      - 96.5
      - 87.8
-     - 0.7778
-     - -0.15
+     - 0.7777
+     - -0.0007
    * - fs_hot_high
      - 111.1
      - 100.3
-     - 0.8849
-     - -0.19
+     - 0.8848
+     - -0.0009
    * - limit
      - 120
      -
@@ -245,7 +246,7 @@ The noise bench reads 6 to 15% above the sizing report, which adds the kit's noi
 The margin to the limit is 5 uV at ss_hot_low.
 At tt, taking the load's 38.9 uV and the bias chain's 27.2 uV of the sizing report out of the bench's 103.3 uV in power leaves 91.7 uV for the cells, against the sizing report's 80.2 uV from the kit's per-cell noise (R9).
 If the whole excess lay in the cells, the cells' noise density in the generator would be 1.31 times the sizing report's figure per cell.
-The operating point sits 0.15 to 0.19 LSB below the transient's OUT, since VBN still settles with the filter's time constant 20 us after the load, and the check holds.
+The analysis's operating point lies within 0.001 LSB of the forced state at every corner, and the check holds.
 
 The psrr bench at tt reads 2.93 dB at 1 kHz, the least rejection of the band, against 2.92 dB by hand from the divider's 5/7. The gain falls to 0.47 at 100 MHz, near the pole of R_TH and the 2 pF load.
 
@@ -285,7 +286,14 @@ The clock delay of the counters' flip-flops is set so that D_k changes at a stat
 ``tests/test_staircase.py`` runs the clocks and counters of every window alone in ngspice and checks that each rising edge presents its unit's code of that slot, and that every change of D lies at 2.000 ns before an edge in the setup windows and at 0.500 ns after one in the hold window, within 2 ps.
 
 Every window starts from the DC state of its first code.
-Every slave latch is held at that code by .ic through the operating point and freed after, as in the noise bench, so that no scored step follows a jump.
+Every slave latch is held at that code by .ic through the operating point and freed after, so that no scored step follows a jump.
+
+The operating point of a transient with its latches held by .ic fell back to dynamic gmin stepping in every window and took about 60 s of its run (design review R13).
+Each window therefore first runs a plain operating point of its first code, with CK0 to CK3 at 0 V, D at the code and the set and set_bar nodes of every slave latch forced to the .ic levels by voltage sources, and writes every node voltage.
+That point takes about 13 s of one core with its netlist, and ngspice's .op is used because it does not hold .ic at all.
+The window then passes every node voltage but those of VDD, VREF, CK and D to its own operating point as .nodeset, which converges in about 14 Newton iterations.
+The bench fails when the window's log notes gmin or source stepping, and when OUT at the window's operating point lies more than 0.001 LSB from OUT of the forced state, and it prints the largest of these differences as state_error_lsb.
+The glitch windows start the same way.
 
 Windows
 -------
@@ -512,16 +520,38 @@ The make ramp figures must come within the specification's DNL and INL after the
 Glitch
 ------
 
-The glitch bench (``python3 -m ammonite_ramp.staircase glitch``, stretch, tt) runs two windows from the DC state of code 508, where every unit holds 127.
-In the first, unit 1 steps from 127 to 128 alone while the counters of the other three hold their codes and their clocks run on.
-In the second, the four units step through their carries 127 to 128 in turn, codes 509 to 512, from code 504 on.
-The glitch impulse of a step is the area of OUT outside the band between its levels at the start and the end of its slot, over the slot.
-glitch.ratio is the impulse of the unit alone over the largest impulse of the four interleaved carries.
+The glitch bench (``python3 -m ammonite_ramp.staircase glitch``, stretch, tt) compares the interleaved ramp with the same ramp made by a DAC that is not interleaved, as *A Ramp-wave Generator with Interleaved DACs for Single-slope ADC*, section 3, does (design review R14).
+It runs two windows, each from the DC state of its first code.
+In the first, all four clocks rise on the same edge once a period, and the four units step from 127 to 128 together on one edge, from code 508 to code 512, and hold for the next period.
+In the second, the clocks keep their quarter phases, and the four units step through the same carries in turn, codes 509 to 512, from code 504 on.
+The glitch impulse of a step is the area of OUT outside the band between its levels at the start and the end of its slot, over the slot, which is the whole 20 ns period for the step together and 5 ns for each interleaved step.
+glitch.ratio is the impulse of the step together over the largest impulse of the four interleaved carries.
+The bench also prints both impulses in pV s, together_pvs and interleaved_pvs.
 
-In the CI run of commit 93aebea at tt the unit alone gives 7.63 pV s and the largest interleaved carry 7.70 pV s, a ratio of 0.99 against the specification's stretch target of at least 4.
-Each interleaved step is one unit stepping while the other three hold, so its glitch is that of the unit alone and the ratio comes out near 1 by superposition.
-*A Ramp-wave Generator with Interleaved DACs for Single-slope ADC*, section 3, reports spike noise reduced four times between the output of a single DAC unit and the total output of the four, a comparison that this bench, as the specification words it, does not reproduce.
-The row is a stretch row and stays unmet.
+By superposition the step together carries the sum of the four units' glitches, so the ratio can reach 4 only when the four units' impulses are equal, and it shows how alike the units are rather than how small a glitch is.
+The largest interleaved impulse is the figure that tracks the design. It is held to the settling budget of design review R15, about 0.35 LSB ns or 0.17 pV s for a carry, through the settling row.
+
+``tests/test_staircase.py`` holds the ratio to a hand case of four interleaved glitches of 10, 20, 15 and 5 mV for 1 ns and a glitch together of their sum, 50 pV s over 20 pV s, whichever carry holds the largest, and runs the clocks and counters of both windows alone in ngspice to check that every unit presents code 128 on the one edge of the first window.
+
+.. list-table:: Glitch bench at tt on the schematic, signoff sim of commit {glitch_commit}
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - impulse of the four units stepping together (pV s)
+     - 33.62
+   * - impulses of the interleaved carries into codes 509 to 512 (pV s)
+     - 7.68, 7.42, 7.53, 7.70
+   * - glitch.ratio
+     - 4.37
+   * - specification's stretch target
+     - 4 at least
+
+The ratio comes out above the superposition bound of 4, since the four carries on one edge also draw four times the switch gates' charge from VSWN at once.
+The step together then ends its 20 ns slot only 1.72 LSB below its first level rather than 4, so its band is narrower and more of its glitch lies outside it.
+Over the first 5 ns of its slot the step together gives 31.37 pV s, within 4% of the 30.32 pV s that the four interleaved carries add up to.
+The largest interleaved impulse of 7.70 pV s is about 16 LSB ns, some 45 times R15's budget, and its repair is the work of issue 14.
+Before design review R14 the bench compared one unit stepping alone with the interleaved carry, and read 0.99 in the CI run of commit 93aebea, since an interleaved step is one unit stepping alone.
 
 Cross-check of the static levels
 ================================

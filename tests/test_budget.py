@@ -17,8 +17,8 @@ def test_runs_are_summed_by_group_bench_corner_and_part():
     assert found[("spec", "carry", "ss_hot_low", "bottom/state")] == (1, pytest.approx(17.0))
     assert found[("spec", "carry", "ss_hot_low", "bottom")] == (1, pytest.approx(87.0))
     assert found[("faults/msb_double_w", "static", "fs_hot_high", "")] == (1, pytest.approx(71.0))
-    assert found[("tests", "pytest", "", "")] == (1, pytest.approx(0.5))
-    assert total == pytest.approx(62 + 120 + 17 + 87 + 71 + 0.5)
+    assert found[("tests", "pytest", "", "")] == (2, pytest.approx(0.53))
+    assert total == pytest.approx(62 + 120 + 17 + 87 + 71 + 0.53)
 
 
 def test_a_missing_empty_or_garbled_times_file_fails(tmp_path):
@@ -29,7 +29,7 @@ def test_a_missing_empty_or_garbled_times_file_fails(tmp_path):
     with pytest.raises(budget.BudgetError, match="no run"):
         budget.read(empty)
     garbled = tmp_path / "garbled.times"
-    garbled.write_text("61.20 0.80 64.10 0 /work/ci/build/signoff/ramp/spec/static/tt\nCommand terminated by signal 9\n")
+    garbled.write_text("61.20 0.80 64.10 0 /work/ci/build/signoff/ramp/spec/static/tt\n61.20 0.80 0 /work/ci\n")
     with pytest.raises(budget.BudgetError, match="line 2"):
         budget.read(garbled)
 

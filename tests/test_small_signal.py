@@ -69,13 +69,13 @@ def test_nodeset_leaves_out_the_sources():
 
 @pytest.mark.parametrize("offset, holds", [(0.24, True), (-0.24, True), (0.26, False), (-0.26, False)])
 def test_operating_point_within_a_quarter_lsb(offset, holds):
-    transient = 0.83
+    state = 0.83
     if holds:
-        assert small_signal.check_operating_point(transient + offset * small_signal.LSB, transient) == \
+        assert small_signal.check_operating_point(state + offset * small_signal.LSB, state) == \
             pytest.approx(offset)
     else:
         with pytest.raises(small_signal.SmallSignalError, match="would not see the code"):
-            small_signal.check_operating_point(transient + offset * small_signal.LSB, transient)
+            small_signal.check_operating_point(state + offset * small_signal.LSB, state)
 
 
 @pytest.mark.parametrize("order", [1, -1])

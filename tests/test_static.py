@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 from conftest import xschem_netlists
 
-from ammonite_ramp import sizing, static, transfer
+from ammonite_ramp import sizing, spice, static, transfer
 
 UNIT_CURRENT = 600e-9
 V_TH = 1.0714
@@ -172,8 +172,18 @@ def test_forced_states():
     assert dict(static.forced(1, 0))[states.index((1, 0)) + static.STATE_CHANGE] == 0
 
 
-def test_committed_deck_is_fresh():
-    assert (sizing.ROOT / "benches" / static.DECK).read_text() == static.deck()
+def test_the_bench_without_a_netlist_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    assert static.main([]) == 2
+
+
+def test_the_deck_includes_the_corner_and_the_netlist_and_drops_its_own_supply():
+    text = spice.own_deck(static.deck(), "header.spice", "cells.spice", "/root")
+    lines = text.split("\n")
+    assert lines[1:3] == [".include header.spice", ".include cells.spice"]
+    assert not any(line.startswith(".param vdd=") for line in lines)
+    assert "tran " in text and f"wrdata {static.DATA} i(vout) v(out)" in text
 
 
 @pytest.fixture(scope="module")

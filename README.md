@@ -33,7 +33,7 @@ Only a run of `signoff run signoff/ramp.toml` whose last line is `SIGNOFF PASS` 
 
 | path | contents |
 |---|---|
-| ammonite_ramp/ | the library: hand sizing (`sizing`, with the table `sizing.toml` and the report writer `sizing_report`), single-cell ngspice runs (`characterise`), noise integration (`noise`), behavioural transfer and Monte Carlo (`transfer`), the retiming logic model (`logic`), the bias block and the figures of its benches (`bias`), generated schematics (`schematic`), bench stimulus (`stimulus`), setup and hold search (`timing`), the unit's DNL from its line currents (`unit_dnl`), the generator's static bench (`static`), its noise and supply-rejection benches (`small_signal`), the transient cross-check (`crosscheck`), the 200 MHz staircase benches (`staircase`) and their pictures (`staircase_plots`), the linearity picture (`plots`), Magic Tcl writers (`magic`), netlist reader, the timed stand-in |
+| ammonite_ramp/ | the library: hand sizing (`sizing`, with the table `sizing.toml` and the report writer `sizing_report`), single-cell ngspice runs (`characterise`), noise integration (`noise`), behavioural transfer and Monte Carlo (`transfer`), the retiming logic model (`logic`), the bias block and the figures of its benches (`bias`), generated schematics (`schematic`), bench stimulus (`stimulus`), setup and hold search (`timing`), the unit's DNL from its line currents (`unit_dnl`), the generator's static bench (`static`), its noise and supply-rejection benches (`small_signal`), the transient cross-check (`crosscheck`), the 200 MHz staircase benches (`staircase`) and their pictures (`staircase_plots`), the linearity picture (`plots`), Magic Tcl writers (`magic`), netlist reader, the timed stand-in, the CPU budget of a CI run's ngspice runs (`budget`) |
 | xschem/ | schematics and symbols of the cells |
 | benches/ | ngspice decks that signoff runs, their d_source files and the scripts that read their results |
 | signoff/ | `ramp.toml`, the locked limits and corner files, and `pending` |
