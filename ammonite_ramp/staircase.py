@@ -450,7 +450,8 @@ def workers(jobs):
 
 
 def run_window(window, folder, header, netlist, timeout=WINDOW_TIMEOUT, **settings):
-    """The DC state of a window's first code, then the window from it, and the window's run with its state.
+    """Solve the forced DC state of a window's first code, run the window from it, and return the window's time,
+    vectors and state error.
 
     Fails when the window's operating point fell back to gmin or source stepping, or when OUT there lies further
     than STATE_AGREEMENT from the state's.

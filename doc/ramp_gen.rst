@@ -96,14 +96,15 @@ The ramp's first step after the reset comes only after the four units have held 
 Static bench
 ============
 
-The static bench (``benches/static.sp``, written by ``python3 -m ammonite_ramp.static deck``) finds the current of each of the 48 lines, 12 lines in each of the 4 units, into OUT on the netlist that signoff hands it, with the run's mismatch.
+The static bench (``python3 -m ammonite_ramp.static``, run by signoff in place of a deck) writes its deck with the header and netlist that signoff hands it, runs it, and finds the current of each of the 48 lines, 12 lines in each of the 4 units, into OUT, with the run's mismatch.
+It runs its own deck rather than leaving it to signoff so that it waits for a free core, as every ngspice run of the package does (doc/runtime.rst).
 It holds OUT with a voltage source and runs one transient through 50 states: every line off, each line alone, and every line off again.
 Each state forces the set and set_bar nodes of every slave latch with B sources in its first nanosecond, like a clock edge, and holds OUT at three levels, 0.02 V above the top of the ramp, 0.02 V below its bottom and midway.
 A line's current is the source's current in its state less the mean of the two states with every line off, at the same level, and the two all-off states give the load divider's Thevenin source and resistance.
-The post step, ``python3 -m ammonite_ramp.static``, builds the 1021 levels of OUT from those currents with the behavioural transfer of the sizing report, interpolating each line's current in OUT, and prints static.dnl_lsb, static.inl_lsb and static.span_v.
+The same command then builds the 1021 levels of OUT from those currents with the behavioural transfer of the sizing report, interpolating each line's current in OUT, and prints static.dnl_lsb, static.inl_lsb and static.span_v.
 DNL is the largest step error and INL the largest deviation from the least-squares line, both in LSB of that line's slope, and the span is the difference of the first and last levels.
 The DNL and INL code is checked against a ramp of eight levels worked by hand, with a planted step of +0.6 LSB and one of -0.6 LSB at different codes, in both orders (``tests/test_static.py``).
-The post fails when the table is missing, short or garbled, when OUT is not at the same levels in every state, or when a line carries current of the other polarity beyond a tenth of its own nominal current, which a state out of order would show.
+The bench fails when the table is missing, short or garbled, when OUT is not at the same levels in every state, or when a line carries current of the other polarity beyond a tenth of its own nominal current, which a state out of order would show.
 
 The states are a transient because an operating point of ramp_gen needs gmin stepping, and a DC sweep of OUT failed at its second point even after gmin and source stepping.
 OUT's source has a corner at every read, so that the simulator computes a point there, and the run uses Gear integration, since the trapezoidal rule rang by about 8 uA, point to point, in the current of the OUT source.
@@ -113,7 +114,8 @@ The line currents are straight in OUT within 1.5 nA of a 19.3 uA segment, so thr
 At tt the line currents of the bench's step sizes agree within 1.4 nA with a run at a largest step of 10 ns, and the figures within 0.0001 LSB of DNL and 0.004 LSB of INL.
 ngspice's bypass option cut the run time by a third but moved the line currents by 13 nA, and is not used.
 Each B source's pwl ends with a flat point at the end of the run, since ngspice carried the last edge's slope on past the last point, and the last state then took half of the run's Newton iterations.
-A run takes about 80 s of one core at tt, 7 s to read and expand the netlist, 5 s for the operating point and 67 s for the transient of 2,430 time points.
+A run took 86 s on a core of its own at tt by ngspice's own accounting, on the sources of commit 8b3b674, 6 s to read and expand the netlist, 7 s for the operating point and 73 s for the transient of 2,430 time points.
+Runs of the same deck with states of 0.5 us rather than 1 us, with a largest step of 1 us rather than 0.1 us, or with latch edges of 10 ns, took 7,206, 19,430 and 19,181 Newton iterations against 6,885, so the time goes to the edges of the states and not to their length, and the deck stays as it is.
 
 Results
 -------
@@ -372,6 +374,8 @@ Results
 -------
 
 The figures below are those of the carry bench in the CI run of commit 93aebea on a clean clone, pinned to two cores (doc/runtime.rst), on the schematic of ramp_gen.
+Since commit 8b3b674 every window starts from the nodeset of its forced DC state.
+A signoff sim of the carry bench on the sources of commit f2f8a2f and one on those of commit 8b3b674, on the same netlists at the five CI corners, agree within 0.0085 LSB in every scored step's slot-end error and DNL and within 0.018 ns in its settling time, and the figures of the rows within 0.002 LSB and 0.002 ns, so the tables below stand.
 
 .. list-table:: Carry bench at the CI corners
    :header-rows: 1

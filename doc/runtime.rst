@@ -1,7 +1,141 @@
-Run time of a stand-in netlist
-==============================
+==============
+Run time of CI
+==============
 
-The benches of the ramp generator must fit in 60 minutes of CI on a machine with 2 cores (design review, finding R5). Before the benches are written, a flat stand-in netlist of NMOS slice cells is timed with ngspice, and the figures give a first estimate of the CI budget. This document gives the stand-in, the figures and the estimate. The estimate is a first estimate from a stand-in and not a measurement of the benches.
+CI must end within 60 minutes on a machine with 2 cores (design review, findings R5 and R13), and a submission lands only when ``.ci/run`` ends within 120 minutes on the machine that submits it.
+Every bench run is one ngspice process of one thread, so on 2 cores the CPU time of a CI run, halved, is the least wall time it can take.
+This document is the budget of CI: every ngspice run that a CI run makes, with its CPU time, measured on one run, so that a new bench or an extracted netlist can be priced before it is added.
+It then gives the attempts to bring CI within 60 minutes, the earlier CI runs, and the stand-in netlist that gave the first estimate before the benches existed.
+
+The budget
+==========
+
+Measuring it
+------------
+
+``python3 -m ammonite_ramp.budget wrap FOLDER`` writes a script named ngspice into FOLDER, which runs the real ngspice under GNU time and appends the user and system seconds, the elapsed seconds, the exit code and the working folder of every run to ``FOLDER/ngspice.times``.
+With FOLDER first on PATH, a CI run logs every ngspice run it makes, those that signoff starts for its decks, those of the project's bench commands and those of the tests alike.
+``python3 -m ammonite_ramp.budget table FOLDER/ngspice.times`` sums the runs by group, bench, corner and part.
+ngspice of this machine reports only the elapsed time of a run in its own accounting, which another process on the same core lengthens, so the budget counts the kernel's CPU time of each process instead.
+
+The run below was made from the project's root with::
+
+   git clone -q . ../ci-budget
+   python3 -m ammonite_ramp.budget wrap ../ci-budget-wrap
+   cd ../ci-budget
+   HOME=$(mktemp -d) CI=true PATH=$(realpath ../ci-budget-wrap):$PATH taskset -c 0,1 /usr/bin/time -v bash .ci/run
+
+on commit %%COMMIT%%, pinned to cores 0 and 1.
+A second CI run of commit 8b3b674, the same benches without the core limit, the static bench as a command and the noise benches' forced state, ran pinned to cores 2 and 3 of the same machine at the same time, so each run shared the machine's memory and last-level cache with the other.
+
+%%RESULT%%
+
+Per run
+-------
+
+%%TABLE%%
+
+Pricing a new run
+-----------------
+
+%%PRICING%%
+
+Attempts to reach 60 minutes
+============================
+
+Each attempt below was measured on the generator's schematic at tt unless it says otherwise, and none drops a row, corner, sample, window, scored step or fault.
+A change that saves time but moves a figure of a binding row by more than 0.01 LSB or 0.02 ns is not kept.
+
+.. list-table:: Attempts to bring CI within 60 minutes on 2 cores
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Measured
+     - Kept
+   * - 1
+     - Every window of the carry and glitch benches starts from a .nodeset of its own DC state, solved first by a plain operating point with the slave latches, CK and D forced by sources (doc/ramp_gen.rst)
+     - The bottom window at tt took 153 s on a core of its own, 59 s of it in an operating point of 916 iterations of dynamic gmin stepping. With the nodeset its operating point took 14 iterations and the run 91 s, after 17 s for the forced state. Over the five CI corners every scored step agrees within 0.0085 LSB and 0.018 ns, and the figures of the rows within 0.002 LSB and 0.002 ns
+     - yes, commit 8b3b674
+   * - 2
+     - The static deck with states of 0.5 us in place of 1 us, with a largest step of 1 us in place of 0.1 us, and with latch edges of 10 ns in place of 1 ns
+     - 7,206, 19,430 and 19,181 transient iterations against 6,885, so each took longer. The time points gather at the edges of the states, about 43 a state, and not in their length
+     - no
+   * - 3
+     - Newton's iteration limit at a time point (itl4) raised from 10 to 20 and to 40 in the bottom window
+     - 7,994 transient iterations and 493 rejected time points in each of the three runs, so the rejected points come from the truncation error and not from Newton's method
+     - no
+   * - 4
+     - The noise and psrr benches take their nodeset from the forced DC state of code 510 in place of a 20 us transient that clocked the code in
+     - The first run falls from about 56 s to about 12 s of CPU time. The noise at the five CI corners agrees within 0.01 uV, and the operating point lies within 0.001 LSB of the forced state
+     - yes, commit %%COMMIT%%
+   * - 5
+     - Every ngspice run of the package waits for a core that no other of its runs holds, and the static bench runs its deck as a command so that it waits too, since signoff counts a command bench as one core while a staircase bench runs two ngspice processes
+     - Two runs of the bottom window pinned to one core took 114.8 s of CPU time each against 98.6 s for one alone. %%LIMIT%%
+     - yes, commit %%COMMIT%%
+
+ngspice's bypass option and a reltol of 1e-3 were tried before on the bottom window (design review R13) and move the slot-end levels by 0.62 and 0.16 LSB, so neither is used.
+A window started without the four lead-in edges of each clock, or with the clocks high at its operating point, would save up to a third of the major window and a quarter of the others, but its first scored steps would then see a clock path that has never switched, and it was not tried.
+
+%%CONCLUSION%%
+
+Earlier CI runs
+===============
+
+.. list-table:: CI runs on a clean clone, pinned to two cores of this machine with an empty HOME
+   :header-rows: 1
+
+   * - Commit
+     - What CI held
+     - Wall time
+     - Tests
+     - Spec group (s)
+     - Faults group (s)
+   * - b73ef6e
+     - cell bench and the DAC unit's four decks at the five CI corners, the sizing rerun in the tests
+     - 47 min 47 s
+     - 16 min 17 s
+     - 1,882
+     -
+   * - 3e54774
+     - the bias block's three decks added
+     - 42 min 9 s
+     - 15 min 47 s
+     - 1,574
+     -
+   * - 65776dd
+     - the generator's static, noise and psrr benches and three faults, the DAC unit's decks moved to ``make unit``
+     - 49 min 21 s
+     - 12 min 27 s
+     - 1,324
+     - 883
+   * - 93aebea
+     - the carry and glitch benches and the phase_short_settle fault, the sizing rerun moved to ``make sizing-check``
+     - 2 h 5 min
+     - 2 min 21 s
+     - 3,835
+     - 3,505
+   * - 8b3b674
+     - windows from a nodeset of their forced DC state, the glitch bench against the four units stepping together
+     - %%CI1_WALL%%
+     - %%CI1_TESTS%%
+     - %%CI1_SPEC%%
+     - %%CI1_FAULTS%%
+   * - %%COMMIT%%
+     - one core for each ngspice run of the package, the static bench as a command, the noise and psrr benches from the forced state
+     - %%CI2_WALL%%
+     - %%CI2_TESTS%%
+     - %%CI2_SPEC%%
+     - %%CI2_FAULTS%%
+
+The run of commit 93aebea ended with SIGNOFF FAIL, because signoff/pending named the rows settling and dnl_carry but not their items on the schematic, which a later commit adds, and because the kernel's out-of-memory killer ended one static run of the tail_open_span fault while a second CI run used the other six cores. The carry bench has since run at most two processes at once.
+On the whole machine of 8 cores the CI run of commit f2f8a2f took 45 minutes of wall time and 251 minutes of CPU time, the floor of about 2 hours on 2 cores.
+The spec and faults groups vary by some minutes from run to run on this shared machine.
+
+Stand-in netlist
+================
+
+Before the benches were written, a flat stand-in netlist of NMOS slice cells was timed with ngspice, and its figures gave a first estimate of the CI budget (design review, finding R5). This part gives the stand-in, the figures and the estimate. The estimate is a first estimate from a stand-in and not a measurement of the benches, which the budget above now is.
 
 The stand-in
 ------------
@@ -314,93 +448,3 @@ Sixty minutes on 2 cores give at most 120 single-thread minutes, and only if the
 With ngspice's default solver and a 10 ps step the benches need about 750 single-thread minutes, more than six times the budget, and the static bench alone needs 470 because of the reordering at every analysis. With KLU and a 10 ps step they need about 170 minutes, still over the budget. With KLU and a largest step of 100 ps they need about 53 minutes, about 27 minutes on 2 cores, which leaves about 66 single-thread minutes for DRC, LVS, extraction and the checks. The longest single run is then a carry run of 2.5 minutes, against 16.5 minutes with KLU at 10 ps.
 
 The estimate therefore says that the CI benches fit only if they set ``.options klu`` and a largest step near 100 ps. Whether 100 ps is fine enough for the settling figure at 0.25 LSB is not shown by the stand-in and must be checked on the carry bench against a run at 10 ps. The iterations per ns of the stand-in at 100 ps are a lower bound for the staircase, whose clock edges and flip-flops add time points. The design review measured 44 iterations per ns on its own netlist of 3,060 devices. The estimate should be replaced by CI's own times once the benches exist.
-
-CI with the DAC unit bench
---------------------------
-
-``.ci/run`` on a clean clone of commit b73ef6e, pinned to two cores of this machine with ``taskset -c 0,1`` and an empty HOME, exited 0 after 47 minutes 47 seconds, with 72 minutes of CPU time.
-The tests took 16 minutes 17 seconds, most of it the rerun of the sizing, and the spec group of signoff took 1,882 seconds.
-The spec group holds the cell bench and four decks of the DAC unit at the five CI corners, each on one thread, and signoff ran two decks at a time.
-The unit's 256-code transfer took 32 minutes on one core by itself, so CI leaves it out and ``make transfer`` runs it.
-
-The unit's decks hold about 700 transistors, close to the stand-in of 250 cells, and took 0.2 to 0.4 s per simulated ns with Sparse 1.3 and a 10 or 20 ps step, the transfer 0.37 s.
-KLU did not help them, as doc/dac_unit.rst says, so the stand-in's finding about KLU holds for its own netlist and not for the unit's decks.
-The 13 minutes left under the hour are less than the generator's benches will need, so their budget has to come from shorter decks or from fewer runs of the unit bench.
-
-CI with the bias benches
-------------------------
-
-``.ci/run`` on a clean clone of commit 3e54774, pinned to two cores with ``taskset -c 0,1`` and an empty HOME, exited 0 after 42 minutes 9 seconds.
-The tests took 15 minutes 47 seconds and the spec group of signoff 1,574 seconds.
-The three bias decks add 15 runs, of which bias_rail takes about 37 s on one core and the other two about 4 s each, so about 4 single-thread minutes, close to the sizing report's 3.4 minutes for the bias and buffer benches.
-The spec group took less time than in the run of commit b73ef6e, although it holds more decks, so the time of a run on this shared machine varies by some minutes.
-``make corners`` runs the same decks at the 31 corners of the full set and the 11 of the crossings outside CI, which took about 8 minutes on six cores of this machine while CI ran on the other two.
-
-
-CI with the generator's benches
--------------------------------
-
-``.ci/run`` on a clean clone of commit 65776dd, pinned to two cores with ``taskset -c 0,1`` and an empty HOME, exited 0 after 49 minutes 21 seconds.
-The tests took 12 minutes 27 seconds, the spec group of signoff 1,324 seconds and the faults group 883 seconds.
-The DAC unit's four decks left CI for ``make unit`` with this commit, about 28 single-thread minutes by their length at 0.2 to 0.4 s per simulated ns, since the generator's static bench now runs 25 times for the rows and 15 times for the three faults, each of which reruns its row at the five CI corners.
-
-.. list-table:: Single-thread time of the generator's benches at tt on this machine
-   :header-rows: 1
-
-   * - Bench
-     - Runs in CI
-     - Time of one run
-   * - static
-     - 25, and 15 in the faults
-     - about 80 s: 7 s to read and expand the netlist, 5 s for the operating point, 67 s for the transient
-   * - noise
-     - 5
-     - about 67 s, the 20 us transient and the .noise run
-   * - psrr
-     - 1
-     - about 67 s
-   * - crosscheck
-     - none, ``make crosscheck``
-     - about 20 minutes, with ngspice's trtol lowered to 1 by the XSPICE stimulus
-
-The static times come from ngspice's own accounting of a run on one otherwise idle core.
-Before commit 65776dd the last state of the static bench took half of its 13,729 Newton iterations, because a B source's pwl carried its last edge on past the run, and a run took 135 s. That commit closes each pwl with a flat point.
-A killed CI run of commit e517324 had reached the static runs of the spec group after its tests took 15 minutes, and its time was not measured.
-
-
-CI with the staircase benches
------------------------------
-
-``.ci/run`` on a clean clone of commit 93aebea, pinned to two cores with ``taskset -c 0,1`` and an empty HOME, ran its tests in 2 minutes 21 seconds and the spec group of signoff in 3,835 seconds.
-The tests no longer rerun the sizing, which moved to ``make sizing-check`` and took about 10 of the 12 minutes of the tests before.
-The spec group holds five runs of the carry bench, of about 14 minutes on one core each, the glitch bench at tt, and the benches it held before.
-The faults group took 3,505 seconds, most of it the phase_short_settle fault, whose build reruns the carry bench at the five CI corners, and the whole run 2 hours 5 minutes.
-In that run the carry bench ran up to four ngspice processes of its own, and a second CI run on the other six cores of the machine ran at the same time. Together they ran the machine out of memory, and the kernel ended one static run of the tail_open_span fault, which the faults check then failed. The carry bench now runs at most two processes at once, each of about 1.2 GB.
-That run ended with SIGNOFF FAIL, since signoff/pending named the rows settling and dnl_carry but not their items on the schematic, which a later commit adds.
-
-CI on two cores therefore takes about two hours, which misses the 60 minutes of design review R5 by a factor of two and lies close to CI's own limit of 120 minutes, so that a submission from a machine of two cores may not land.
-No row, corner, sample or fault was dropped to save time, and the windows of the carry bench are already cut to their carries and four steps on either side.
-
-.. list-table:: Single-thread time of the runs of one carry bench, from 1.4 s per simulated ns
-   :header-rows: 1
-
-   * - Run
-     - Simulated time
-     - Estimated time
-   * - static deck
-     - 50 states
-     - about 80 s
-   * - top window
-     - 246 ns
-     - about 6 minutes
-   * - major window
-     - 101 ns
-     - about 3 minutes
-   * - bottom window
-     - 81 ns
-     - about 2.5 minutes
-
-The rate of 1.4 s per simulated ns is that of the plan's bottom window of 125 ns at ss_hot_low on one otherwise idle core, 174 s with its operating point, in a run of the time-step study. Each window's operating point takes about 45 s of dynamic gmin stepping, and ngspice's matrix load, the evaluation of the models of the 2,845 transistors, took 182 of the 224 s of analysis in a run of the same window at a largest step of 0.25 ns.
-The largest step of 0.1 ns costs about 15% over one of 0.25 ns, and is needed for the levels to agree with a run at 10 ps (doc/ramp_gen.rst).
-The faults check runs the phase_short_settle fault's carry bench at the five corners although the settling row fails without the fault, so that fault catches nothing yet and costs as much as the spec group's carry runs.
-The CI time falls back only with a faster simulation of the windows or with fewer runs, which the rules of the project rule out, and the miss is written down here rather than hidden.
