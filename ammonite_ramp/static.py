@@ -15,7 +15,7 @@ import numpy as np
 from ammonite_ramp import spice, transfer
 
 DATA = "static.txt"
-# one run takes about 90 s of one core, more while it waits for a free core
+# one run takes about 90 s of one core, and the wait for a free core before it is not counted
 TIMEOUT = 1800
 # OUT is held at these shares of the span below the top of the ramp, with MARGIN added at both ends so that the
 # levels of every corner fall between them. The line currents are straight in OUT within 0.01% of a line, so

@@ -203,7 +203,7 @@ The load divider passes 5/7 of VDD to OUT, so the rejection at low frequencies i
 
 An operating point from .nodeset on the latches alone found the bias block with VBP near 0 V and VSWP near VDD, an equilibrium that a transient leaves within 2 us.
 Holding the latches, with .ic in a transient or with sources in an operating point, gives the normal operating point.
-Until commit {noise_commit} the first run clocked the code in from code 0 and ran for 20 us, and the analysis then sat 0.15 to 0.19 LSB below that transient's OUT, since VBN still settled with the filter's time constant. The forced operating point gives the same noise within 0.01 uV at the five CI corners, in a signoff sim of both forms on the same netlists.
+Before commit ae9b78b the first run clocked the code in from code 0 and ran for 20 us, and the analysis then sat 0.15 to 0.19 LSB below that transient's OUT, since VBN still settled with the filter's time constant. The forced operating point gives the same noise within 0.01 uV at the five CI corners, in a signoff sim of both forms on the same netlists, and the table below holds the figures of the CI run of commit 2542f44.
 
 .. list-table:: Noise from 1 kHz to 1 GHz at code 510 on the schematic, against the sizing report
    :header-rows: 1
@@ -216,7 +216,7 @@ Until commit {noise_commit} the first run clocked the code in from code 0 and ra
    * - tt
      - 103.3
      - 93.2
-     - 0.8312
+     - 0.8311
      - +0.0003
    * - ss_hot_low
      - 115.0
@@ -375,7 +375,7 @@ Results
 
 The figures below are those of the carry bench in the CI run of commit 93aebea on a clean clone, pinned to two cores (doc/runtime.rst), on the schematic of ramp_gen.
 Since commit 8b3b674 every window starts from the nodeset of its forced DC state.
-A signoff sim of the carry bench on the sources of commit f2f8a2f and one on those of commit 8b3b674, on the same netlists at the five CI corners, agree within 0.0085 LSB in every scored step's slot-end error and DNL and within 0.018 ns in its settling time, and the figures of the rows within 0.002 LSB and 0.002 ns, so the tables below stand.
+The carry bench of the CI run of commit 2542f44 and a signoff sim of the bench on the sources of commit f2f8a2f, on the same netlists at the five CI corners, agree within 0.0085 LSB in every scored step's slot-end error and DNL and within 0.018 ns in its settling time, and the figures of the rows within 0.002 LSB and 0.002 ns, so the tables below stand. The windows' operating points agree with their forced states within 1e-7 LSB. The slot ends differ by more, up to 0.0085 LSB at code 896 at fs_hot_high, since a transient that starts from another path to the same operating point takes other time steps, and that misses the 0.001 LSB that the repair of design review R13 asked of the levels.
 
 .. list-table:: Carry bench at the CI corners
    :header-rows: 1
@@ -537,7 +537,7 @@ The largest interleaved impulse is the figure that tracks the design. It is held
 
 ``tests/test_staircase.py`` holds the ratio to a hand case of four interleaved glitches of 10, 20, 15 and 5 mV for 1 ns and a glitch together of their sum, 50 pV s over 20 pV s, whichever carry holds the largest, and runs the clocks and counters of both windows alone in ngspice to check that every unit presents code 128 on the one edge of the first window.
 
-.. list-table:: Glitch bench at tt on the schematic, signoff sim of commit {glitch_commit}
+.. list-table:: Glitch bench at tt on the schematic, CI run of commit 2542f44
    :header-rows: 1
 
    * - Figure
@@ -545,7 +545,7 @@ The largest interleaved impulse is the figure that tracks the design. It is held
    * - impulse of the four units stepping together (pV s)
      - 33.62
    * - impulses of the interleaved carries into codes 509 to 512 (pV s)
-     - 7.68, 7.42, 7.53, 7.70
+     - 7.67, 7.42, 7.53, 7.70
    * - glitch.ratio
      - 4.37
    * - specification's stretch target
@@ -553,7 +553,7 @@ The largest interleaved impulse is the figure that tracks the design. It is held
 
 The ratio comes out above the superposition bound of 4, since the four carries on one edge also draw four times the switch gates' charge from VSWN at once.
 The step together then ends its 20 ns slot only 1.72 LSB below its first level rather than 4, so its band is narrower and more of its glitch lies outside it.
-Over the first 5 ns of its slot the step together gives 31.37 pV s, within 4% of the 30.32 pV s that the four interleaved carries add up to.
+The bench's glitch measure on the raw files of the same run gives these figures, and over the first 5 ns of its slot the step together gives 31.37 pV s, within 4% of the 30.32 pV s that the four interleaved carries add up to.
 The largest interleaved impulse of 7.70 pV s is about 16 LSB ns, some 45 times R15's budget, and its repair is the work of issue 14.
 Before design review R14 the bench compared one unit stepping alone with the interleaved carry, and read 0.99 in the CI run of commit 93aebea, since an interleaved step is one unit stepping alone.
 

@@ -25,20 +25,271 @@ The run below was made from the project's root with::
    cd ../ci-budget
    HOME=$(mktemp -d) CI=true PATH=$(realpath ../ci-budget-wrap):$PATH taskset -c 0,1 /usr/bin/time -v bash .ci/run
 
-on commit %%COMMIT%%, pinned to cores 0 and 1.
-A second CI run of commit 8b3b674, the same benches without the core limit, the static bench as a command and the noise benches' forced state, ran pinned to cores 2 and 3 of the same machine at the same time, so each run shared the machine's memory and last-level cache with the other.
+on commit 2542f44, pinned to cores 0 and 1.
+Nothing else ran on the machine during the run but two single static decks on cores 6 and 7 for four minutes of its spec group.
 
-%%RESULT%%
+.. list-table:: The CI run of commit 2542f44 on two cores
+   :header-rows: 1
+
+   * - Part
+     - Wall time
+     - CPU time
+   * - whole run, ``.ci/run``
+     - 1 h 42 min 9 s
+     - 11,970 s
+   * - tests, ``make install test``
+     - 2 min 26 s of pytest
+     -
+   * - spec group of signoff
+     - 3,354 s
+     -
+   * - faults group of signoff
+     - 2,620 s
+     -
+   * - ngspice runs, all groups and the tests
+     -
+     - 11,876 s
+   * - everything else: Python, xschem, Magic, netgen, KLayout and signoff itself
+     -
+     - 94 s
+
+The run exited 0 with SIGNOFF OPEN, every failing item listed in signoff/pending, and the lock passing.
+The faults group caught msb_double_w, tail_open_inl and tail_open_span, and phase_short_settle stands open in signoff/pending, since the settling row fails without it. GNU time of the whole run gives 195% of one core over its wall time, so the two cores were busy for all but about a fortieth of it.
 
 Per run
 -------
 
-%%TABLE%%
+.. list-table:: CPU time of the ngspice runs of the CI run of commit 2542f44, pinned to two cores
+   :header-rows: 1
+
+   * - Group
+     - Bench
+     - Run
+     - Corners or samples
+     - Runs
+     - CPU (s)
+     - Per run (s)
+   * - tests
+     - pytest
+     - small decks of the tests
+     - 
+     - 67
+     - 155
+     - 2.3
+   * - spec
+     - slice
+     - deck
+     - 5 CI corners
+     - 6
+     - 4
+     - 0.7
+   * - spec
+     - static
+     - deck
+     - 5 CI corners
+     - 5
+     - 485
+     - 97.0
+   * - spec
+     - carry
+     - forced DC states
+     - 5 CI corners
+     - 15
+     - 197
+     - 13.1
+   * - spec
+     - carry
+     - static deck
+     - 5 CI corners
+     - 5
+     - 507
+     - 101.4
+   * - spec
+     - carry
+     - top window, 246 ns
+     - 5 CI corners
+     - 5
+     - 1,472
+     - 294.3
+   * - spec
+     - carry
+     - major window, 101 ns
+     - 5 CI corners
+     - 5
+     - 617
+     - 123.3
+   * - spec
+     - carry
+     - bottom window, 81 ns
+     - 5 CI corners
+     - 5
+     - 534
+     - 106.8
+   * - spec
+     - static
+     - deck
+     - 20 samples at tt
+     - 20
+     - 2,198
+     - 109.9
+   * - spec
+     - noise
+     - forced DC states
+     - 5 CI corners
+     - 5
+     - 66
+     - 13.3
+   * - spec
+     - noise
+     - .noise run
+     - 5 CI corners
+     - 5
+     - 136
+     - 27.3
+   * - spec
+     - glitch
+     - forced DC states
+     - tt
+     - 2
+     - 28
+     - 13.8
+   * - spec
+     - glitch
+     - window of the step together, 66 ns
+     - tt
+     - 1
+     - 40
+     - 39.8
+   * - spec
+     - psrr
+     - forced DC states
+     - tt
+     - 1
+     - 12
+     - 11.7
+   * - spec
+     - glitch
+     - interleaved window, 76 ns
+     - tt
+     - 1
+     - 89
+     - 89.5
+   * - spec
+     - bias_dc
+     - deck
+     - 5 CI corners
+     - 5
+     - 5
+     - 1.0
+   * - spec
+     - psrr
+     - .ac run
+     - tt
+     - 1
+     - 22
+     - 21.9
+   * - spec
+     - bias_start
+     - deck
+     - 5 CI corners
+     - 5
+     - 20
+     - 3.9
+   * - spec
+     - bias_rail
+     - deck
+     - 5 CI corners
+     - 5
+     - 195
+     - 39.0
+   * - faults, msb_double_w
+     - static
+     - deck
+     - 5 CI corners
+     - 5
+     - 508
+     - 101.6
+   * - faults, phase_short_settle
+     - carry
+     - forced DC states
+     - 5 CI corners
+     - 15
+     - 191
+     - 12.8
+   * - faults, phase_short_settle
+     - carry
+     - static deck
+     - 5 CI corners
+     - 5
+     - 497
+     - 99.4
+   * - faults, phase_short_settle
+     - carry
+     - top window, 246 ns
+     - 5 CI corners
+     - 5
+     - 1,282
+     - 256.4
+   * - faults, phase_short_settle
+     - carry
+     - major window, 101 ns
+     - 5 CI corners
+     - 5
+     - 538
+     - 107.6
+   * - faults, phase_short_settle
+     - carry
+     - bottom window, 81 ns
+     - 5 CI corners
+     - 5
+     - 486
+     - 97.2
+   * - faults, tail_open_inl
+     - static
+     - deck
+     - 5 CI corners
+     - 5
+     - 776
+     - 155.2
+   * - faults, tail_open_span
+     - static
+     - deck
+     - 5 CI corners
+     - 5
+     - 815
+     - 163.0
+   * - all
+     -
+     -
+     -
+     - 214
+     - 11,876
+     -
 
 Pricing a new run
 -----------------
 
-%%PRICING%%
+A bench on the whole generator's schematic costs about 6 s of CPU time to read the kit's models and expand the netlist of 2,845 transistors, before any analysis.
+The figures below come from the table above and from runs of single decks on a core of their own, and give the price of a new run.
+
+.. list-table:: CPU time of the generator's runs
+   :header-rows: 1
+
+   * - Run
+     - CPU time
+   * - forced DC state of one code, with the netlist read
+     - about 13 s
+   * - window of the staircase, with the netlist read and its operating point from the nodeset
+     - about 14 s and 1.0 to 1.2 s per simulated ns at the largest step of 0.1 ns
+   * - static deck of 50 states
+     - 90 to 115 s, and about 160 s with the open tail of the tail_open faults
+   * - noise or psrr analysis at code 510 after its forced state
+     - 22 to 28 s
+   * - carry bench at one corner, three windows, their states and the static deck
+     - about 665 s in the spec group and 560 s in the faults group
+
+Two ngspice processes on one core each took 16% more CPU time than one alone, and the runs of this table on cores 0 and 1 took 10 to 22% more than the same decks on a core of their own elsewhere on the machine, so a price from a quiet core is low by that much.
+The extraction of ramp_gen, once it is laid out, puts the parasitic capacitance of every net into every run of the generator, and its layout checks and the LVS fault come on top. Nothing of that is in the table, and on two cores there is no room left for it under 60 or 90 minutes.
 
 Attempts to reach 60 minutes
 ============================
@@ -67,17 +318,23 @@ A change that saves time but moves a figure of a binding row by more than 0.01 L
      - no
    * - 4
      - The noise and psrr benches take their nodeset from the forced DC state of code 510 in place of a 20 us transient that clocked the code in
-     - The first run falls from about 56 s to about 12 s of CPU time. The noise at the five CI corners agrees within 0.01 uV, and the operating point lies within 0.001 LSB of the forced state
-     - yes, commit %%COMMIT%%
+     - The first run falls from about 56 s to about 13 s of CPU time. The noise at the five CI corners agrees within 0.01 uV, and the operating point lies within 0.001 LSB of the forced state
+     - yes, commit ae9b78b
    * - 5
      - Every ngspice run of the package waits for a core that no other of its runs holds, and the static bench runs its deck as a command so that it waits too, since signoff counts a command bench as one core while a staircase bench runs two ngspice processes
-     - Two runs of the bottom window pinned to one core took 114.8 s of CPU time each against 98.6 s for one alone. %%LIMIT%%
-     - yes, commit %%COMMIT%%
+     - Two runs of the bottom window pinned to one core took 114.8 s of CPU time each against 98.6 s for one alone. A listing of the processes some minutes into the spec group of the CI run of commit 2542f44 showed two ngspice processes on its two cores, a carry window and a static deck.
+     - yes, commit ae9b78b
 
 ngspice's bypass option and a reltol of 1e-3 were tried before on the bottom window (design review R13) and move the slot-end levels by 0.62 and 0.16 LSB, so neither is used.
 A window started without the four lead-in edges of each clock, or with the clocks high at its operating point, would save up to a third of the major window and a quarter of the others, but its first scored steps would then see a clock path that has never switched, and it was not tried.
 
-%%CONCLUSION%%
+With every kept attempt CI takes 1 h 42 min 9 s on two cores, which misses the 60 minutes of the specification and the 90 minutes that the repair asked for when 60 are out of reach, and lies within CI's own limit of 120 minutes by 18 minutes.
+The best figure is that of the run above, and the reason is the CPU time of the runs that no setting can shorten without moving a figure.
+The ten runs of the carry bench take 6,321 s, five for the rows and five for the phase_short_settle fault, which reruns the bench at the five CI corners although it can catch nothing while the settling row fails without it.
+The 50 static decks, 25 for the rows, 15 for the three static faults and 10 inside the carry bench, take 5,786 s.
+Together they are 94% of the ngspice time, and their time goes to the edges of the clocks, the data and the latch states and to the evaluation of the kit's models of 2,845 transistors, of which the 48 retiming flip-flops are about half.
+The rest can come from the benches' structure, each measured before it is kept: the carry bench could take its static levels from the static bench's table of the same corner and netlist where that run has ended, which would save five static decks, and the three forced states of a carry bench could share one read of the netlist.
+A circuit change that removes transistors belongs to the settling repair of issue 14.
 
 Earlier CI runs
 ===============
@@ -117,17 +374,18 @@ Earlier CI runs
      - 3,505
    * - 8b3b674
      - windows from a nodeset of their forced DC state, the glitch bench against the four units stepping together
-     - %%CI1_WALL%%
-     - %%CI1_TESTS%%
-     - %%CI1_SPEC%%
-     - %%CI1_FAULTS%%
-   * - %%COMMIT%%
+     - stopped after 78 min in the faults group
+     - 1 min 46 s
+     - 3,363
+     - stopped
+   * - 2542f44
      - one core for each ngspice run of the package, the static bench as a command, the noise and psrr benches from the forced state
-     - %%CI2_WALL%%
-     - %%CI2_TESTS%%
-     - %%CI2_SPEC%%
-     - %%CI2_FAULTS%%
+     - 1 h 42 min 9 s
+     - 2 min 26 s of pytest
+     - 3,354
+     - 2,620
 
+The run of commit 8b3b674 shared the machine for 44 of its 78 minutes with a CI run of commit ae9b78b on cores 0 and 1, and with single decks on the other cores. It was stopped in its faults group and the run of commit ae9b78b in its spec group, so that the run of commit 2542f44 could have the machine to itself.
 The run of commit 93aebea ended with SIGNOFF FAIL, because signoff/pending named the rows settling and dnl_carry but not their items on the schematic, which a later commit adds, and because the kernel's out-of-memory killer ended one static run of the tail_open_span fault while a second CI run used the other six cores. The carry bench has since run at most two processes at once.
 On the whole machine of 8 cores the CI run of commit f2f8a2f took 45 minutes of wall time and 251 minutes of CPU time, the floor of about 2 hours on 2 cores.
 The spec and faults groups vary by some minutes from run to run on this shared machine.
