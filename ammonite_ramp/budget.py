@@ -25,23 +25,23 @@ class BudgetError(ValueError):
     pass
 
 
-def wrapper(real, log):
+def wrapper(timer, real, log):
     """The shell script that stands for ngspice and logs user, system and elapsed seconds, exit code and folder."""
-    return (f"#!/bin/sh\nexec /usr/bin/time -a -o {log} -f \"%U %S %e %x $PWD\" {real} \"$@\"\n")
+    return f"#!/bin/sh\nexec {timer} -a -o {log} -f \"%U %S %e %x $PWD\" {real} \"$@\"\n"
 
 
 def wrap(folder):
-    real = shutil.which("ngspice")
+    real, timer = shutil.which("ngspice"), shutil.which("time")
     if real is None:
         raise BudgetError("ngspice is not installed")
-    if not Path("/usr/bin/time").is_file():
-        raise BudgetError("GNU time is not installed at /usr/bin/time")
+    if timer is None:
+        raise BudgetError("GNU time is not installed")
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     if Path(real).resolve().parent == folder:
         raise BudgetError(f"ngspice on PATH is already the wrapper in {folder}")
     script = folder / "ngspice"
-    script.write_text(wrapper(Path(real).resolve(), folder / TIMES))
+    script.write_text(wrapper(Path(timer).resolve(), Path(real).resolve(), folder / TIMES))
     script.chmod(0o755)
     return script
 

@@ -18,7 +18,7 @@ With FOLDER first on PATH, a CI run logs every ngspice run it makes, those that 
 ``python3 -m ammonite_ramp.budget table FOLDER/ngspice.times`` sums the runs by group, bench, corner and part.
 ngspice of this machine reports only the elapsed time of a run in its own accounting, which another process on the same core lengthens, so the budget counts the kernel's CPU time of each process instead.
 
-The run below was made from the project's root with::
+The run below was made with commands of this form, from the project's root, with other names for the folders::
 
    git clone -q . ../ci-budget
    python3 -m ammonite_ramp.budget wrap ../ci-budget-wrap
