@@ -107,13 +107,14 @@ def main(argv=None):
         if arguments.task == "wrap":
             print(wrap(arguments.path))
             return 0
-        rows, total = table(read(arguments.path))
+        runs = read(arguments.path)
     except BudgetError as error:
         print(f"budget: {error}", file=sys.stderr)
         return 1
+    rows, total = table(runs)
     for group, bench, corner, part, count, seconds in rows:
         print(f"{group:28} {bench:10} {corner:14} {part:18} {count:4d} {seconds:9.1f}")
-    print(f"{'total':75} {len(read(arguments.path)):4d} {total:9.1f}")
+    print(f"{'total':75} {len(runs):4d} {total:9.1f}")
     return 0
 
 
