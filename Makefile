@@ -61,8 +61,11 @@ build/layout.done: $(wildcard ammonite_ramp/*.py) ammonite_ramp/sizing.toml
 pictures: layouts
 	$(PYTHON) -m ammonite_ramp.pictures doc/pictures build/gds/slice_n.gds build/gds/slice_p.gds
 
+# A deck that one bench of the sign-off run has solved is not solved again by another, which takes its results
+# from build/store, emptied first (doc/runtime.rst).
 signoff: netlists layouts
-	signoff run signoff/ramp.toml
+	rm -rf build/store
+	AMMONITE_RAMP_STORE=$(CURDIR)/build/store signoff run signoff/ramp.toml
 
 # the 256-code transfer of the DAC unit at tt, about 32 minutes of one core, which CI leaves out
 transfer: netlists

@@ -24,7 +24,6 @@ LOAD = 2e-12
 # OUT's LSB for the tolerance, the plan's span over the 1020 steps
 LSB = 0.495 / transfer.LAST_CODE
 OP_TOLERANCE = 0.25
-STATE_RAW = "state.raw"
 NOISE_BAND = noise.BAND
 PSRR_BAND = (1e3, 100e6)
 POINTS_PER_DECADE = 10
@@ -46,13 +45,14 @@ def generator():
     return f"xdut vdd 0 vref ck0 ck1 ck2 ck3 {data} out ramp_gen"
 
 
-def data_sources(code, vdd):
-    lines = []
-    for unit, value in enumerate(unit_codes(code)):
-        for bit in range(transfer.BITS):
-            level = vdd if value >> bit & 1 else "0"
-            lines.append(f"vd{unit}_{bit} d{unit}_{bit} 0 {level}")
-    return lines
+def data_levels(code):
+    """(bit, level) of every D input at a total code of the ramp."""
+    return [(f"d{unit}_{bit}", "{vdd}" if value >> bit & 1 else "0")
+            for unit, value in enumerate(unit_codes(code)) for bit in range(transfer.BITS)]
+
+
+def data_sources(code):
+    return [f"v{name} {name} 0 {level}" for name, level in data_levels(code)]
 
 
 def slave_levels(code):
@@ -84,21 +84,39 @@ def slaves_at_zero():
     return slaves_at(0)
 
 
-def state_deck(header, netlist, code=CODE, title=None):
-    """The operating point of a code with CK low, D at the code and every slave latch forced to it by a source,
-    which writes every node voltage to an ASCII raw file.
+def state_file(code):
+    return f"state{code}.raw"
 
-    A plain operating point with the latches forced takes some seconds. One with the latches held by .ic, as a
-    transient's, falls back to gmin stepping and took about a minute (design review R13), and ngspice's .op
-    does not hold .ic at all.
+
+def forcing(code):
+    """(source, node, level) of the sources that hold D and every slave latch at a code."""
+    data = [(f"v{name}", name, level) for name, level in data_levels(code)]
+    return data + [(f"vforce{index}", node, level) for index, (node, level) in enumerate(slave_levels(code))]
+
+
+def state_deck(header, netlist, codes=(CODE,), title=None):
+    """The operating points of codes with CK low, D at each code and every slave latch forced to it by a source,
+    each of which writes every node voltage to the ASCII raw file of state_file(code).
+
+    The sources take the first code's levels, and the ones that differ are altered before each further operating
+    point, so that the netlist is read once. A plain operating point with the latches forced takes some seconds.
+    One with the latches held by .ic, as a transient's, falls back to gmin stepping and took about a minute (design
+    review R13), and ngspice's .op does not hold .ic at all.
     """
-    forced = [f"vforce{index} {node} 0 {level}" for index, (node, level) in enumerate(slave_levels(code))]
-    lines = [title or f"DC state of ramp_gen at code {code}", f".include {header}", f".include {netlist}",
-             "vdd vdd 0 {vdd}", f"vref vref 0 {VREF:g}", generator(), f"cload out 0 {LOAD:g}",
+    first, *others = codes
+    analyses, held = ["op", "set filetype=ascii", f"write {state_file(first)}"], forcing(first)
+    for code in others:
+        wanted = forcing(code)
+        analyses += [f"alter {source} dc = {'vdd' if level == '{vdd}' else 0}"
+                     for (source, _, level), (_, _, before) in zip(wanted, held) if level != before]
+        analyses += ["op", f"write {state_file(code)}"]
+        held = wanted
+    lines = [title or f"DC state of ramp_gen at code {first}", f".include {header}", f".include {netlist}",
+             ".csparam vdd={vdd}", "vdd vdd 0 {vdd}", f"vref vref 0 {VREF:g}", generator(), f"cload out 0 {LOAD:g}",
              *(f"vck{phase} ck{phase} 0 0" for phase in range(transfer.UNITS)),
-             *data_sources(code, "{vdd}"), *forced,
+             *(f"{source} {node} 0 {level}" for source, node, level in forcing(first)),
              ".options klu method=gear",
-             ".control", "set num_threads=1", "op", "set filetype=ascii", f"write {STATE_RAW}", "quit", ".endc", ".end"]
+             ".control", "set num_threads=1", *analyses, "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -154,7 +172,7 @@ def analysis_deck(header, netlist, voltages, kind, code=CODE):
         low, high = PSRR_BAND
         analysis = [f"ac dec {decades} {low:g} {high:g}", "wrdata psrr.txt vm(out)"]
     lines = [f"ramp_gen at code {code}, {kind}", f".include {header}", f".include {netlist}",
-             supply, f"vref vref 0 {VREF:g}", *clocks, *data_sources(code, "{vdd}"), generator(),
+             supply, f"vref vref 0 {VREF:g}", *clocks, *data_sources(code), generator(),
              f"cload out 0 {LOAD:g}", *nodeset(voltages),
              ".control", "set num_threads=1", "op", "print v(out)", "let out_op = v(out)",
              "echo out_op_v = $&out_op", *analysis, "quit", ".endc", ".end"]
@@ -199,8 +217,11 @@ def main(argv=None):
         print(f"small_signal: {error} is not set, so there is no netlist to run", file=sys.stderr)
         return 2
     try:
-        spice.run(state_deck(header, netlist), folder / "state", [])
-        voltages = read_raw(folder / "state" / STATE_RAW)
+        source = spice.run_kept(state_deck(header, netlist), folder / "state", [state_file(CODE)])
+        if source:
+            print(f"small_signal: the DC state taken from the run in {source}, whose deck and included files are the "
+                  f"same", file=sys.stderr)
+        voltages = read_raw(folder / "state" / state_file(CODE))
         found = spice.run(analysis_deck(header, netlist, voltages, arguments.kind), folder / arguments.kind,
                           ["out_op_v"])
         error = check_operating_point(found["out_op_v"], voltages["out"])

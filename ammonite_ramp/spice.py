@@ -4,8 +4,10 @@ import concurrent.futures
 import contextlib
 import dataclasses
 import fcntl
+import hashlib
 import os
 import re
+import shutil
 import subprocess
 import tempfile
 import time
@@ -23,6 +25,8 @@ SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
 ERROR = re.compile(r"^(?:Error|.*\berror\b|.*could not find a valid modelname).*$", re.M | re.I)
 # how often a run waiting for a free core looks again, in s
 SLOT_POLL = 0.2
+# the folder in which the runs of one sign-off run leave the results of their decks for each other, set by make signoff
+STORE = "AMMONITE_RAMP_STORE"
 
 
 class SpiceError(RuntimeError):
@@ -174,6 +178,60 @@ def run(deck, folder, names, timeout=600):
     if missing := [name for name in names if name not in found]:
         raise SpiceError(f"ngspice printed no {', '.join(missing)} in {folder}")
     return {name: found[name] for name in names}
+
+
+def expanded(deck):
+    """The deck's lines with the lines of each file that it includes in place, one level deep, without comment lines.
+
+    signoff heads the netlist of each bench with a comment that names the bench, so comments are left out.
+    """
+    lines = []
+    for line in deck.split("\n"):
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            try:
+                lines += Path(words[1].strip("\"'")).read_text().split("\n")
+            except (OSError, UnicodeDecodeError) as error:
+                raise SpiceError(f"cannot read {words[1]}, which the deck includes: {error}") from error
+        else:
+            lines.append(line)
+    return "\n".join(line for line in lines if not line.lstrip().startswith("*"))
+
+
+def run_kept(deck, folder, kept, timeout=600):
+    """Run a deck and keep the files that it writes, or take them from a run of the same deck earlier in this
+    sign-off run, and return the folder of that run or None.
+
+    Two decks are the same when their texts with the files that they include are. Without STORE every call runs
+    its deck. A run of the same deck by another process is waited for, on a lock that the kernel frees when that
+    process ends.
+    """
+    folder = Path(folder)
+    if not os.environ.get(STORE):
+        run(deck, folder, [], timeout)
+        return None
+    place = Path(os.environ[STORE]) / hashlib.sha256(expanded(deck).encode()).hexdigest()
+    place.mkdir(parents=True, exist_ok=True)
+    source = place / "source"
+    with open(place / "lock", "a") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if source.exists():
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / "run.sp").write_text(deck)
+            for name in kept:
+                try:
+                    shutil.copyfile(place / name, folder / name)
+                except OSError as error:
+                    raise SpiceError(f"the store {place} lacks {name} of the run that it names: {error}") from error
+            return Path(source.read_text().strip())
+        run(deck, folder, [], timeout)
+        for name in kept:
+            try:
+                shutil.copyfile(folder / name, place / name)
+            except OSError as error:
+                raise SpiceError(f"ngspice wrote no {name} in {folder}: {error}") from error
+        source.write_text(f"{folder.resolve()}\n")
+    return None
 
 
 def own_deck(text, header, netlist, root):

@@ -15,6 +15,7 @@ import math
 import os
 import re
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -273,10 +274,18 @@ def stimulus(window, controls_path):
             f".model volts dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise={EDGE:g} t_fall={EDGE:g})"]
 
 
-def state_deck(window, header, netlist):
-    """The DC state of a window's first code with every slave latch, CK and D forced, as an ASCII raw file."""
-    return small_signal.state_deck(header, netlist, window.first,
-                                   f"DC state of ramp_gen at code {window.first}, the first of window {window.name}")
+def state_deck(windows, header, netlist):
+    """The DC states of the windows' first codes with every slave latch, CK and D forced, as ASCII raw files."""
+    codes = list(dict.fromkeys(window.first for window in windows))
+    names = ", ".join(window.name for window in windows)
+    return small_signal.state_deck(header, netlist, codes, f"DC states of ramp_gen at the first codes of windows {names}")
+
+
+def solve_states(windows, folder, header, netlist, timeout=WINDOW_TIMEOUT):
+    """{first code: node voltages} of the forced DC states of the windows, solved in one ngspice run."""
+    place = Path(folder) / "states"
+    spice.run(state_deck(windows, header, netlist), place, [], timeout)
+    return {window.first: small_signal.read_raw(place / small_signal.state_file(window.first)) for window in windows}
 
 
 def deck(window, header, netlist, controls_path, longest=LONGEST_STEP, xtrtol=XTRTOL, nodeset=()):
@@ -449,9 +458,9 @@ def workers(jobs):
     return max(1, min(len(jobs), len(os.sched_getaffinity(0)), PARALLEL))
 
 
-def run_window(window, folder, header, netlist, timeout=WINDOW_TIMEOUT, **settings):
-    """Solve the forced DC state of a window's first code, run the window from it, and return the window's time,
-    vectors and state error.
+def run_window(window, folder, header, netlist, state, timeout=WINDOW_TIMEOUT, **settings):
+    """Run a window from the forced DC state of its first code, and return the window's time, vectors and state
+    error.
 
     Fails when the window's operating point fell back to gmin or source stepping, or when OUT there lies further
     than STATE_AGREEMENT from the state's.
@@ -460,8 +469,6 @@ def run_window(window, folder, header, netlist, timeout=WINDOW_TIMEOUT, **settin
     place.mkdir(parents=True, exist_ok=True)
     controls = place / "controls.vec"
     controls.write_text(control_file(window))
-    spice.run(state_deck(window, header, netlist), place / "state", [], timeout)
-    state = small_signal.read_raw(place / "state" / small_signal.STATE_RAW)
     lines = small_signal.nodeset(state, keep=("out",))
     spice.run(deck(window, header, netlist, controls.resolve(), nodeset=lines, **settings), place, [], timeout)
     started(window, place / "run.out")
@@ -502,18 +509,29 @@ def simulate(folder, header, netlist, root, windows, timeout=WINDOW_TIMEOUT, wit
 
     Returns the static levels with their LSB and the output pole R_TH C, or None without the static deck,
     {window name: (time, vectors)} and the largest state error of the windows in LSB. settings gives a window's
-    own deck settings by name. The static deck runs second, so that the longest window, first in the list, runs
-    beside it and the rest.
+    own deck settings by name. The forced DC states of all windows are solved in one run before the first window,
+    and the static deck runs second, so that the longest window, first in the list, runs beside it and the rest.
     """
     folder, settings = Path(folder), settings or {}
-    tasks = [lambda window=window: run_window(window, folder, header, netlist, timeout, **settings.get(window.name, {}))
+    states, lock = {}, threading.Lock()
+
+    # the first window's task solves the states of all, while the static deck runs beside it
+    def state(window):
+        with lock:
+            if not states:
+                states.update(solve_states(windows, folder, header, netlist, timeout))
+        return states[window.first]
+
+    tasks = [lambda window=window: run_window(window, folder, header, netlist, state(window), timeout,
+                                              **settings.get(window.name, {}))
              for window in windows]
     if with_static:
         deck_text = spice.own_deck(static.deck(), header, netlist, root)
-        tasks.insert(1, lambda: spice.run(deck_text, folder / "static", [], timeout))
+        tasks.insert(1, lambda: spice.run_kept(deck_text, folder / "static", [static.DATA], timeout))
     done = in_parallel(tasks)
-    if with_static:
-        done.pop(1)
+    if with_static and (source := done.pop(1)):
+        print(f"staircase: {static.DATA} of the static deck taken from the run in {source}, whose deck and included "
+              f"files are the same", file=sys.stderr)
     found = {window.name: (time, vectors) for window, (time, vectors, _) in zip(windows, done)}
     agreement = max((error for *_, error in done), key=abs)
     if not with_static:

@@ -98,6 +98,7 @@ Static bench
 
 The static bench (``python3 -m ammonite_ramp.static``, run by signoff in place of a deck) writes its deck with the header and netlist that signoff hands it, runs it, and finds the current of each of the 48 lines, 12 lines in each of the 4 units, into OUT, with the run's mismatch.
 It runs its own deck rather than leaving it to signoff so that it waits for a free core, as every ngspice run of the package does (doc/runtime.rst).
+Within one ``make signoff`` it takes the table of a run of the same deck, with the same netlist and header, from ``build/store`` when another bench or fault of that sign-off run has solved it, and says so on its standard error (doc/runtime.rst).
 It holds OUT with a voltage source and runs one transient through 50 states: every line off, each line alone, and every line off again.
 Each state forces the set and set_bar nodes of every slave latch with B sources in its first nanosecond, like a clock edge, and holds OUT at three levels, 0.02 V above the top of the ramp, 0.02 V below its bottom and midway.
 A line's current is the source's current in its state less the mean of the two states with every line off, at the same level, and the two all-off states give the load divider's Thevenin source and resistance.
@@ -291,8 +292,10 @@ Every window starts from the DC state of its first code.
 Every slave latch is held at that code by .ic through the operating point and freed after, so that no scored step follows a jump.
 
 The operating point of a transient with its latches held by .ic fell back to dynamic gmin stepping in every window and took about 60 s of its run (design review R13).
-Each window therefore first runs a plain operating point of its first code, with CK0 to CK3 at 0 V, D at the code and the set and set_bar nodes of every slave latch forced to the .ic levels by voltage sources, and writes every node voltage.
-That point takes about 13 s of one core with its netlist, and ngspice's .op is used because it does not hold .ic at all.
+Each bench therefore first runs a plain operating point of each window's first code, with CK0 to CK3 at 0 V, D at the code and the set and set_bar nodes of every slave latch forced to the .ic levels by voltage sources, and writes every node voltage.
+The operating points of all windows of a bench are one ngspice run, which alters the sources that differ between one code and the next, so that the netlist is read once.
+The three states of the carry bench take about 29 s of one core in one run against 39 s in three, and give the same node voltages to every digit that the raw file holds at tt.
+ngspice's .op is used because it does not hold .ic at all.
 The window then passes every node voltage but those of VDD, VREF, CK and D to its own operating point as .nodeset, which converges in about 14 Newton iterations.
 The bench fails when the window's log notes gmin or source stepping, and when OUT at the window's operating point lies more than 0.001 LSB from OUT of the forced state, and it prints the largest of these differences as state_error_lsb.
 The glitch windows start the same way.

@@ -332,7 +332,7 @@ def test_time_step_runs_of_other_steps_are_refused():
 
 def test_the_state_deck_forces_the_latches_the_window_holds_by_ic(tmp_path):
     for window in staircase.WINDOWS + staircase.glitch_windows():
-        text = staircase.state_deck(window, tmp_path / "header.spice", tmp_path / "cells.spice")
+        text = staircase.state_deck([window], tmp_path / "header.spice", tmp_path / "cells.spice")
         forced = dict(re.findall(r"^vforce\d+ (\S+) 0 (\S+)$", text, re.M))
         window_deck = staircase.deck(window, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "c.vec")
         held = dict(re.findall(r"v\((\S+?)\)=(\S+)", " ".join(re.findall(r"^\.ic (.*)$", window_deck, re.M))))
@@ -343,6 +343,24 @@ def test_the_state_deck_forces_the_latches_the_window_holds_by_ic(tmp_path):
                 level = "{vdd}" if code >> bit & 1 else "0"
                 assert re.search(rf"^vd{unit}_{bit} d{unit}_{bit} 0 {re.escape(level)}$", text, re.M)
         assert "\nop\n" in text and "tran" not in text and "d_osc" not in text
+
+
+def test_one_state_deck_alters_the_sources_to_each_window_code_in_turn(tmp_path):
+    windows = staircase.WINDOWS + staircase.glitch_windows()
+    text = staircase.state_deck(windows, tmp_path / "header.spice", tmp_path / "cells.spice")
+    levels = {source: level for source, level in re.findall(r"^(v(?:force\d+|d\d_\d)) \S+ 0 (\S+)$", text, re.M)}
+    control = text[text.index(".control"):].split("\n")
+    written = []
+    for line in control:
+        if match := re.fullmatch(r"alter (\S+) dc = (vdd|0)", line):
+            assert match[1] in levels and levels[match[1]] != {"vdd": "{vdd}", "0": "0"}[match[2]]
+            levels[match[1]] = {"vdd": "{vdd}", "0": "0"}[match[2]]
+        elif match := re.fullmatch(r"write state(\d+)\.raw", line):
+            code = int(match[1])
+            assert levels == {source: level for source, _, level in small_signal.forcing(code)}
+            written.append(code)
+    assert written == list(dict.fromkeys(window.first for window in windows))
+    assert control.count("op") == len(written) and ".csparam vdd={vdd}" in text
 
 
 def test_the_window_deck_starts_from_the_nodeset_it_is_given(tmp_path):
