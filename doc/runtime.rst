@@ -25,41 +25,46 @@ The run below was made with commands of this form, from the project's root, with
    cd ../ci-budget
    HOME=$(mktemp -d) CI=true PATH=$(realpath ../ci-budget-wrap):$PATH taskset -c 0,1 /usr/bin/time -v bash .ci/run
 
-on commit 2542f44, pinned to cores 0 and 1.
-Nothing else ran on the machine during the run but two single static decks on cores 6 and 7 for four minutes of its spec group.
+on commit 49be9ba, pinned to cores 0 and 1.
+Nothing else ran on the machine during the run.
 
-.. list-table:: The CI run of commit 2542f44 on two cores
+.. list-table:: The CI run of commit 49be9ba on two cores
    :header-rows: 1
 
    * - Part
      - Wall time
      - CPU time
    * - whole run, ``.ci/run``
-     - 1 h 42 min 9 s
-     - 11,970 s
+     - 1 h 32 min 55 s
+     - 10,665 s
    * - tests, ``make install test``
-     - 2 min 26 s of pytest
+     - 2 min 42 s of pytest
      -
    * - spec group of signoff
-     - 3,354 s
+     - 3,147 s
      -
    * - faults group of signoff
-     - 2,620 s
+     - 2,256 s
      -
    * - ngspice runs, all groups and the tests
      -
-     - 11,876 s
+     - 10,567 s
    * - everything else: Python, xschem, Magic, netgen, KLayout and signoff itself
      -
-     - 94 s
+     - 98 s
 
 The run exited 0 with SIGNOFF OPEN, every failing item listed in signoff/pending, and the lock passing.
-The faults group caught msb_double_w, tail_open_inl and tail_open_span, and phase_short_settle stands open in signoff/pending, since the settling row fails without it. GNU time of the whole run gives 195% of one core over its wall time, so the two cores were busy for all but about a fortieth of it.
+The faults group caught msb_double_w, tail_open_inl and tail_open_span, and phase_short_settle stands open in signoff/pending, since the settling row fails without it.
+GNU time of the whole run gives 191% of one core over its wall time.
+Half the CPU time is 5,332 s, so the two cores stood idle for about 240 s of core time each way: about 85 s while pytest ran on one core, about 170 s in the faults group and about 35 s in the spec group.
+In the faults group tail_open_span started while tail_open_inl still ran its last corners and waited for their tables, so one core was idle for about five minutes at its end.
+The carry bench took its static table from the static bench at all five corners, tail_open_span took every table of tail_open_inl, and the psrr bench took the forced state of the noise bench, so none of these has an ngspice run in the table below.
+The machine ran the same decks slower on the day of this run than on that of commit 2542f44: the static decks at the five CI corners took 112 s each against 97 s.
 
 Per run
 -------
 
-.. list-table:: CPU time of the ngspice runs of the CI run of commit 2542f44, pinned to two cores
+.. list-table:: CPU time of the ngspice runs of the CI run of commit 49be9ba, pinned to two cores
    :header-rows: 1
 
    * - Group
@@ -73,107 +78,93 @@ Per run
      - pytest
      - small decks of the tests
      - 
-     - 67
-     - 155
-     - 2.3
+     - 76
+     - 170
+     - 2.2
    * - spec
      - slice
      - deck
      - 5 CI corners
      - 6
-     - 4
-     - 0.7
+     - 6
+     - 1.1
    * - spec
      - static
      - deck
      - 5 CI corners
      - 5
-     - 485
-     - 97.0
+     - 562
+     - 112.5
    * - spec
      - carry
      - forced DC states
      - 5 CI corners
-     - 15
-     - 197
-     - 13.1
-   * - spec
-     - carry
-     - static deck
-     - 5 CI corners
      - 5
-     - 507
-     - 101.4
-   * - spec
-     - carry
-     - top window, 246 ns
-     - 5 CI corners
-     - 5
-     - 1,472
-     - 294.3
+     - 155
+     - 31.1
    * - spec
      - carry
      - major window, 101 ns
      - 5 CI corners
      - 5
-     - 617
-     - 123.3
+     - 633
+     - 126.7
+   * - spec
+     - carry
+     - top window, 246 ns
+     - 5 CI corners
+     - 5
+     - 1,520
+     - 304.0
    * - spec
      - carry
      - bottom window, 81 ns
      - 5 CI corners
      - 5
-     - 534
-     - 106.8
+     - 571
+     - 114.3
    * - spec
      - static
      - deck
      - 20 samples at tt
      - 20
-     - 2,198
-     - 109.9
+     - 2,140
+     - 107.0
    * - spec
      - noise
-     - forced DC states
+     - forced DC state
      - 5 CI corners
      - 5
-     - 66
-     - 13.3
+     - 65
+     - 13.0
    * - spec
      - noise
      - .noise run
      - 5 CI corners
      - 5
-     - 136
-     - 27.3
+     - 174
+     - 34.9
    * - spec
      - glitch
      - forced DC states
      - tt
-     - 2
-     - 28
-     - 13.8
+     - 1
+     - 20
+     - 20.2
    * - spec
      - glitch
      - window of the step together, 66 ns
      - tt
      - 1
-     - 40
-     - 39.8
+     - 45
+     - 44.8
    * - spec
      - psrr
-     - forced DC states
+     - .ac run
      - tt
      - 1
-     - 12
-     - 11.7
-   * - spec
-     - glitch
-     - interleaved window, 76 ns
-     - tt
-     - 1
-     - 89
-     - 89.5
+     - 21
+     - 21.2
    * - spec
      - bias_dc
      - deck
@@ -182,88 +173,81 @@ Per run
      - 5
      - 1.0
    * - spec
-     - psrr
-     - .ac run
-     - tt
-     - 1
-     - 22
-     - 21.9
-   * - spec
      - bias_start
      - deck
      - 5 CI corners
      - 5
-     - 20
-     - 3.9
+     - 21
+     - 4.3
+   * - spec
+     - glitch
+     - interleaved window, 76 ns
+     - tt
+     - 1
+     - 98
+     - 98.5
    * - spec
      - bias_rail
      - deck
      - 5 CI corners
      - 5
-     - 195
-     - 39.0
-   * - faults, msb_double_w
+     - 188
+     - 37.7
+   * - faults/phase_short_settle
+     - carry
+     - forced DC states
+     - 5 CI corners
+     - 5
+     - 133
+     - 26.5
+   * - faults/msb_double_w
      - static
      - deck
      - 5 CI corners
      - 5
-     - 508
-     - 101.6
-   * - faults, phase_short_settle
-     - carry
-     - forced DC states
-     - 5 CI corners
-     - 15
-     - 191
-     - 12.8
-   * - faults, phase_short_settle
+     - 507
+     - 101.5
+   * - faults/phase_short_settle
      - carry
      - static deck
      - 5 CI corners
      - 5
-     - 497
-     - 99.4
-   * - faults, phase_short_settle
+     - 517
+     - 103.3
+   * - faults/phase_short_settle
      - carry
      - top window, 246 ns
      - 5 CI corners
      - 5
-     - 1,282
-     - 256.4
-   * - faults, phase_short_settle
+     - 1,279
+     - 255.9
+   * - faults/phase_short_settle
      - carry
      - major window, 101 ns
      - 5 CI corners
      - 5
-     - 538
-     - 107.6
-   * - faults, phase_short_settle
+     - 540
+     - 107.9
+   * - faults/phase_short_settle
      - carry
      - bottom window, 81 ns
      - 5 CI corners
      - 5
-     - 486
-     - 97.2
-   * - faults, tail_open_inl
+     - 484
+     - 96.8
+   * - faults/tail_open_inl
      - static
      - deck
      - 5 CI corners
      - 5
-     - 776
-     - 155.2
-   * - faults, tail_open_span
-     - static
-     - deck
-     - 5 CI corners
-     - 5
-     - 815
-     - 163.0
+     - 710
+     - 142.0
    * - all
      -
      -
      -
-     - 214
-     - 11,876
+     - 191
+     - 10,567
      -
 
 Pricing a new run
@@ -279,6 +263,8 @@ The figures below come from the table above and from runs of single decks on a c
      - CPU time
    * - forced DC state of one code, with the netlist read
      - about 13 s
+   * - forced DC states of the three windows of a carry bench, in one run
+     - 27 to 37 s
    * - window of the staircase, with the netlist read and its operating point from the nodeset
      - about 14 s and 1.0 to 1.2 s per simulated ns at the largest step of 0.1 ns
    * - static deck of 50 states
@@ -286,7 +272,7 @@ The figures below come from the table above and from runs of single decks on a c
    * - noise or psrr analysis at code 510 after its forced state
      - 22 to 28 s
    * - carry bench at one corner, three windows, their states and the static deck
-     - about 665 s in the spec group and 560 s in the faults group
+     - about 590 s in the faults group, and about 575 s in the spec group, where it takes the static bench's table
 
 Two ngspice processes on one core each took 16% more CPU time than one alone, and the runs of this table on cores 0 and 1 took 10 to 22% more than the same decks on a core of their own elsewhere on the machine, so a price from a quiet core is low by that much.
 The extraction of ramp_gen, once it is laid out, puts the parasitic capacitance of every net into every run of the generator, and its layout checks and the LVS fault come on top. Nothing of that is in the table, and on two cores there is no room left for it under 60 or 90 minutes.
@@ -324,16 +310,45 @@ A change that saves time but moves a figure of a binding row by more than 0.01 L
      - Every ngspice run of the package waits for a core that no other of its runs holds, and the static bench runs its deck as a command so that it waits too, since signoff counts a command bench as one core while a staircase bench runs two ngspice processes
      - Two runs of the bottom window pinned to one core took 114.8 s of CPU time each against 98.6 s for one alone. A listing of the processes some minutes into the spec group of the CI run of commit 2542f44 showed two ngspice processes on its two cores, a carry window and a static deck.
      - yes, commit ae9b78b
+   * - 6
+     - Within one ``make signoff`` a deck is solved once. ``spice.run_kept`` keys a deck by its text with the files that it includes, less comment lines, and a bench that meets a deck already solved in the same sign-off run copies its results from ``build/store``, which ``make signoff`` empties first. The carry bench then takes the static table of the static bench at the same corner, tail_open_span takes the tables of tail_open_inl, whose patch is the same, and the psrr bench takes the forced state of the noise bench at tt
+     - In a signoff sim of the static, carry, glitch, noise and psrr benches at tt on the sources of commit 49be9ba, the carry bench took the static bench's table and gave a steps table and figures equal in every digit to those of the CI run of commit ffe9633, and the glitch, noise and psrr figures equalled that run's
+     - yes, commit 49be9ba
+   * - 7
+     - The forced DC states of all windows of a bench are one ngspice run that alters the sources between operating points, in place of one run for each window
+     - The three states of the carry bench at tt took 28.7 s of CPU time in one run against about 39 s in three, with node voltages equal to every digit of the raw files
+     - yes, commit 49be9ba
+   * - 8
+     - phase_short_settle comes first in the list of faults and tail_open_span last, so that on two cores the static decks of the other faults fill the core that the carry bench leaves idle at the end of each corner, and tail_open_span starts once the tables it takes exist
+     - The order changes no result. Its effect on the wall time is in the run below
+     - yes, commit 49be9ba
+   * - 9
+     - The static deck as a DC sweep of a state index, with the B sources of the latches as functions of the swept source, and Newton's iteration limit of a sweep point (itl2) at 50 and at 400
+     - Every point of the sweep, including those where only OUT moved, fell back to dynamic gmin stepping, so the sweep was slower than the transient and was stopped
+     - no
+   * - 10
+     - The static deck with trtol 20 and 50 in place of ngspice's 7
+     - 6,277 and 5,726 transient iterations against 6,885, 10% and 12% less CPU time, but the levels moved by up to 0.013 and 0.038 LSB
+     - no
+   * - 11
+     - The static levels from two levels of OUT in place of three, taken from the tables of the 25 static decks of the CI run of commit ffe9633
+     - INL moved by up to 0.034 LSB (0.017 at fs_hot_high, 0.034 at ss_hot_low), since the line currents are not straight in OUT to that accuracy
+     - no
+   * - 12
+     - In the bottom window at tt, chgtol 1e-13 in place of 1e-14, abstol 1e-10 in place of 1e-12, and the XSPICE clocks and counters replaced by PWL sources of the same edges
+     - chgtol took 32% less CPU time but moved a slot-end error by 0.11 LSB and a settling time by 0.034 ns. abstol took the same time. The PWL sources took the same Newton iterations and 5 to 9% less CPU time in two pairs of runs, which the plan's XSPICE counters are not given up for
+     - no
 
 ngspice's bypass option and a reltol of 1e-3 were tried before on the bottom window (design review R13) and move the slot-end levels by 0.62 and 0.16 LSB, so neither is used.
 A window started without the four lead-in edges of each clock, or with the clocks high at its operating point, would save up to a third of the major window and a quarter of the others, but its first scored steps would then see a clock path that has never switched, and it was not tried.
 
-With every kept attempt CI takes 1 h 42 min 9 s on two cores, which misses the 60 minutes of the specification and the 90 minutes that the repair asked for when 60 are out of reach, and lies within CI's own limit of 120 minutes by 18 minutes.
-The best figure is that of the run above, and the reason is the CPU time of the runs that no setting can shorten without moving a figure.
-The ten runs of the carry bench take 6,321 s, five for the rows and five for the phase_short_settle fault, which reruns the bench at the five CI corners although it can catch nothing while the settling row fails without it.
-The 50 static decks, 25 for the rows, 15 for the three static faults and 10 inside the carry bench, take 5,786 s.
-Together they are 94% of the ngspice time, and their time goes to the edges of the clocks, the data and the latch states and to the evaluation of the kit's models of 2,845 transistors, of which the 48 retiming flip-flops are about half.
-The rest can come from the benches' structure, each measured before it is kept: the carry bench could take its static levels from the static bench's table of the same corner and netlist where that run has ended, which would save five static decks, and the three forced states of a carry bench could share one read of the netlist.
+With every kept attempt CI takes 1 h 32 min 55 s on two cores, against 1 h 42 min 9 s at commit 2542f44.
+It misses the 60 minutes of the specification and, by 3 minutes, the 90 minutes that the repair asked for when 60 are out of reach, and lies within CI's own limit of 120 minutes by 27 minutes.
+The best figure is that of the run above, and the reason is the CPU time of the runs that no setting tried here can shorten without moving a figure.
+The static deck and the windows move by 0.01 LSB or more with any change of their time steps (attempts 10 and 12), which is the size of the residue of their integration.
+The ten carry benches take 5,832 s, the five of the phase_short_settle fault with static decks of their own, and the 40 static decks of the static bench and its two other faults take 3,919 s. Together they are 92% of the ngspice time.
+Their time goes to the edges of the clocks, the data and the latch states and to the evaluation of the kit's models of 2,845 transistors, of which the 48 retiming flip-flops are about half.
+What is left to gain without a circuit change is the idle core time of the run above: pytest beside the spec group's first benches, and tail_open_span after tail_open_inl has ended, for example by placing tail_open_inl before phase_short_settle in the list of faults. Together they are at most about four minutes of wall time, which would bring the run to about 89 minutes on this machine. Neither was measured.
 A circuit change that removes transistors belongs to the settling repair of issue 14.
 
 Earlier CI runs
@@ -384,6 +399,12 @@ Earlier CI runs
      - 2 min 26 s of pytest
      - 3,354
      - 2,620
+   * - 49be9ba
+     - a deck solved once in a sign-off run, the forced states of a bench in one run, the faults reordered
+     - 1 h 32 min 55 s
+     - 2 min 42 s of pytest
+     - 3,147
+     - 2,256
 
 The run of commit 8b3b674 shared the machine for 44 of its 78 minutes with a CI run of commit ae9b78b on cores 0 and 1, and with single decks on the other cores. It was stopped in its faults group and the run of commit ae9b78b in its spec group, so that the run of commit 2542f44 could have the machine to itself.
 The run of commit 93aebea ended with SIGNOFF FAIL, because signoff/pending named the rows settling and dnl_carry but not their items on the schematic, which a later commit adds, and because the kernel's out-of-memory killer ended one static run of the tail_open_span fault while a second CI run used the other six cores. The carry bench has since run at most two processes at once.
