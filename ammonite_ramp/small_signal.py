@@ -46,7 +46,7 @@ def generator():
 
 
 def data_levels(code):
-    """(bit, level) of every D input at a total code of the ramp."""
+    """(input, level) of every D input at a total code of the ramp."""
     return [(f"d{unit}_{bit}", "{vdd}" if value >> bit & 1 else "0")
             for unit, value in enumerate(unit_codes(code)) for bit in range(transfer.BITS)]
 
@@ -104,7 +104,8 @@ def state_deck(header, netlist, codes=(CODE,), title=None):
     review R13), and ngspice's .op does not hold .ic at all.
     """
     first, *others = codes
-    analyses, held = ["op", "set filetype=ascii", f"write {state_file(first)}"], forcing(first)
+    first_levels = held = forcing(first)
+    analyses = ["op", "set filetype=ascii", f"write {state_file(first)}"]
     for code in others:
         wanted = forcing(code)
         analyses += [f"alter {source} dc = {'vdd' if level == '{vdd}' else 0}"
@@ -114,7 +115,7 @@ def state_deck(header, netlist, codes=(CODE,), title=None):
     lines = [title or f"DC state of ramp_gen at code {first}", f".include {header}", f".include {netlist}",
              ".csparam vdd={vdd}", "vdd vdd 0 {vdd}", f"vref vref 0 {VREF:g}", generator(), f"cload out 0 {LOAD:g}",
              *(f"vck{phase} ck{phase} 0 0" for phase in range(transfer.UNITS)),
-             *(f"{source} {node} 0 {level}" for source, node, level in forcing(first)),
+             *(f"{source} {node} 0 {level}" for source, node, level in first_levels),
              ".options klu method=gear",
              ".control", "set num_threads=1", *analyses, "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -217,10 +218,7 @@ def main(argv=None):
         print(f"small_signal: {error} is not set, so there is no netlist to run", file=sys.stderr)
         return 2
     try:
-        source = spice.run_kept(state_deck(header, netlist), folder / "state", [state_file(CODE)])
-        if source:
-            print(f"small_signal: the DC state taken from the run in {source}, whose deck and included files are the "
-                  f"same", file=sys.stderr)
+        spice.run_kept(state_deck(header, netlist), folder / "state", [state_file(CODE)])
         voltages = read_raw(folder / "state" / state_file(CODE))
         found = spice.run(analysis_deck(header, netlist, voltages, arguments.kind), folder / arguments.kind,
                           ["out_op_v"])

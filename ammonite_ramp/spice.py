@@ -9,6 +9,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 import tempfile
 import time
 import tomllib
@@ -204,7 +205,7 @@ def run_kept(deck, folder, kept, timeout=600):
 
     Two decks are the same when their texts with the files that they include are. Without STORE every call runs
     its deck. A run of the same deck by another process is waited for, on a lock that the kernel frees when that
-    process ends.
+    process ends. A deck taken from another run is named on standard error.
     """
     folder = Path(folder)
     if not os.environ.get(STORE):
@@ -223,7 +224,10 @@ def run_kept(deck, folder, kept, timeout=600):
                     shutil.copyfile(place / name, folder / name)
                 except OSError as error:
                     raise SpiceError(f"the store {place} lacks {name} of the run that it names: {error}") from error
-            return Path(source.read_text().strip())
+            earlier = Path(source.read_text().strip())
+            print(f"{', '.join(kept)} of {folder} taken from the run in {earlier}, whose deck and included files are "
+                  f"the same", file=sys.stderr)
+            return earlier
         run(deck, folder, [], timeout)
         for name in kept:
             try:

@@ -513,14 +513,20 @@ def simulate(folder, header, netlist, root, windows, timeout=WINDOW_TIMEOUT, wit
     and the static deck runs second, so that the longest window, first in the list, runs beside it and the rest.
     """
     folder, settings = Path(folder), settings or {}
-    states, lock = {}, threading.Lock()
+    solved, lock = [], threading.Lock()
 
-    # the first window's task solves the states of all, while the static deck runs beside it
+    # The first window's task solves the states of all, while the static deck runs beside it. A failure is kept,
+    # so that the other windows fail with it rather than run the states again.
     def state(window):
         with lock:
-            if not states:
-                states.update(solve_states(windows, folder, header, netlist, timeout))
-        return states[window.first]
+            if not solved:
+                try:
+                    solved.append(solve_states(windows, folder, header, netlist, timeout))
+                except (spice.SpiceError, small_signal.SmallSignalError) as error:
+                    solved.append(error)
+        if isinstance(solved[0], Exception):
+            raise solved[0]
+        return solved[0][window.first]
 
     tasks = [lambda window=window: run_window(window, folder, header, netlist, state(window), timeout,
                                               **settings.get(window.name, {}))
@@ -529,9 +535,8 @@ def simulate(folder, header, netlist, root, windows, timeout=WINDOW_TIMEOUT, wit
         deck_text = spice.own_deck(static.deck(), header, netlist, root)
         tasks.insert(1, lambda: spice.run_kept(deck_text, folder / "static", [static.DATA], timeout))
     done = in_parallel(tasks)
-    if with_static and (source := done.pop(1)):
-        print(f"staircase: {static.DATA} of the static deck taken from the run in {source}, whose deck and included "
-              f"files are the same", file=sys.stderr)
+    if with_static:
+        done.pop(1)
     found = {window.name: (time, vectors) for window, (time, vectors, _) in zip(windows, done)}
     agreement = max((error for *_, error in done), key=abs)
     if not with_static:

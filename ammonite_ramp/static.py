@@ -228,14 +228,11 @@ def main(argv=None):
         return 2
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        source = spice.run_kept(spice.own_deck(deck(), header, netlist, Path.cwd()), folder, [DATA], TIMEOUT)
+        spice.run_kept(spice.own_deck(deck(), header, netlist, Path.cwd()), folder, [DATA], TIMEOUT)
         found = figures(*read(folder / DATA))
     except (StaticError, transfer.TransferError, spice.SpiceError) as error:
         print(f"static: {error}", file=sys.stderr)
         return 1
-    if source:
-        print(f"static: {DATA} taken from the run in {source}, whose deck and included files are the same",
-              file=sys.stderr)
     for name, value in found.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0

@@ -40,6 +40,14 @@ def test_a_deck_with_the_same_includes_runs_once(tmp_path, store):
     assert (first / "run.out").exists() and not (second / "run.out").exists()
 
 
+def test_a_deck_taken_from_another_run_is_named(tmp_path, store, capsys):
+    first, second = tmp_path / "first", tmp_path / "second"
+    spice.run_kept(divider(first, "3k"), first, ["level.txt"])
+    assert "taken from" not in capsys.readouterr().err
+    spice.run_kept(divider(second, "3k"), second, ["level.txt"])
+    assert f"level.txt of {second} taken from the run in {first.resolve()}" in capsys.readouterr().err
+
+
 def test_a_deck_whose_include_differs_runs_again(tmp_path, store):
     first, second = tmp_path / "first", tmp_path / "second"
     spice.run_kept(divider(first, "3k"), first, ["level.txt"])

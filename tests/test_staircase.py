@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ammonite_ramp import small_signal, staircase, transfer
+from ammonite_ramp import small_signal, spice, staircase, transfer
 
 ROOT = Path(__file__).resolve().parent.parent
 R_TH = 800.0
@@ -361,6 +361,20 @@ def test_one_state_deck_alters_the_sources_to_each_window_code_in_turn(tmp_path)
             written.append(code)
     assert written == list(dict.fromkeys(window.first for window in windows))
     assert control.count("op") == len(written) and ".csparam vdd={vdd}" in text
+
+
+def test_a_failed_state_run_is_not_run_again_for_each_window(tmp_path, monkeypatch):
+    calls = []
+
+    def failing(*arguments):
+        calls.append(arguments)
+        raise spice.SpiceError("ngspice failed in states")
+
+    monkeypatch.setattr(staircase, "solve_states", failing)
+    with pytest.raises(spice.SpiceError, match="failed in states"):
+        staircase.simulate(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, staircase.WINDOWS,
+                           with_static=False)
+    assert len(calls) == 1
 
 
 def test_the_window_deck_starts_from_the_nodeset_it_is_given(tmp_path):
