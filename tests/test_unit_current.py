@@ -10,10 +10,12 @@ DRAIN = 0.35
 STEP = 0.02
 
 
-def bench_figures():
+def bench_figures(folder):
     subprocess.run(["make", "netlists"], check=True, capture_output=True, timeout=300)
-    done = subprocess.run(["signoff", "sim", "signoff/ramp.toml", "slice", "--corner", "tt", "--schematic"],
-                          capture_output=True, text=True, timeout=600)
+    # signoff sim empties its folder first, so the bench runs in its own rather than in build/signoff/ramp, which
+    # a sign-off run beside the tests is using
+    done = subprocess.run(["signoff", "sim", "signoff/ramp.toml", "slice", "--corner", "tt", "--schematic",
+                           "--out", str(folder / "signoff")], capture_output=True, text=True, timeout=600)
     line = re.search(r"^slice tt: (.*)$", done.stdout, re.M)
     assert done.returncode == 0 and line, done.stdout + done.stderr
     return {name: float(value) for name, value in re.findall(r"(\w+)=([-+\d.eE]+)", line[1])}
@@ -21,7 +23,7 @@ def bench_figures():
 
 def test_unit_current_against_gm_over_id(tmp_path):
     """The bench's unit current against one taken from the device's gm/Id 20 mV below the bench's VBN."""
-    figures = bench_figures()
+    figures = bench_figures(tmp_path)
     device = sizing.devices()["unit_n"]
     below = spice.operating_point(device, figures["vbn_v"] - STEP, DRAIN, tmp_path)
     efficiency = below["gm_s"] / below["id_a"]
