@@ -87,8 +87,8 @@ Every other test is marked as to come with its part, which is one of *hand sizin
    * - R13
      - serious
      - Found by CI's own time. A submission lands only when .ci/run ends within 120 minutes on its machine, which may have 2 cores, and CI at commit 93aebea took 2 hours 5 minutes pinned to 2 cores. Each window of the carry bench spent about 60 s of its run in an operating point found by dynamic gmin stepping, about 40% of the bottom window at tt, and the faults group ran its benches one corner at a time.
-     - Every window starts from a .nodeset of its own DC state, which a plain operating point with the slave latches, CK and D forced by sources solves in about 13 s of one core, and its own operating point then takes about 14 Newton iterations. The bench fails when that operating point falls back to gmin or source stepping, or when OUT there lies more than 0.001 LSB from the forced state. The noise and psrr benches take their nodeset from the same forced state in place of a 20 us transient. ngspice's bypass and a reltol of 1e-3 move the slot-end levels by 0.62 and 0.16 LSB and are not used. Within one sign-off run a deck is solved once, and a bench that meets the same deck with the same netlist and header takes its results from build/store, so the carry bench takes the static bench's table and tail_open_span that of tail_open_inl. The forced states of a bench's windows are one ngspice run. The runtime document keeps a budget of every ngspice run that CI makes, with its CPU time, so that the next bench can be priced before it is added.
-     - CI's own time pinned to 2 cores, in doc/runtime.rst at each change of the benches, 1 h 32 min 55 s for the CI run of commit 49be9ba, against 1 h 42 min at commit 2542f44 and 2 h 5 min at commit 93aebea, which still misses the 60 minutes and, by 3 minutes, the 90 minutes that the repair allowed once 60 are out of reach. The carry bench's state_error_lsb and its refusal of a window that fell back to stepping, with ``test_the_state_agreement_just_inside_and_just_outside_in_both_senses`` and ``test_an_operating_point_that_fell_back_to_stepping_or_a_missing_log_fails``. The carry bench of the CI run of commit 2542f44 against a signoff sim of the bench before the change on the same netlists at the five CI corners, where every scored step agrees within 0.0085 LSB in slot-end error and DNL and 0.018 ns in settling, and the row figures within 0.002 LSB and 0.002 ns, while the target of 0.001 LSB for the levels is missed (doc/ramp_gen.rst).
+     - Every window starts from a .nodeset of its own DC state, which a plain operating point with the slave latches, CK and D forced by sources solves in about 13 s of one core, and its own operating point then takes about 14 Newton iterations. The bench fails when that operating point falls back to gmin or source stepping, or when OUT there lies more than 0.001 LSB from the forced state. The noise and psrr benches take their nodeset from the same forced state in place of a 20 us transient. ngspice's bypass and a reltol of 1e-3 move the slot-end levels by 0.62 and 0.16 LSB and are not used. Within one sign-off run a deck is solved once, and a bench that meets the same deck with the same netlist and header takes its results from build/store, so the carry bench takes the static bench's table and tail_open_span that of tail_open_inl. The forced states of a bench's windows are one ngspice run. The tests run beside the sign-off, and the faults run in an order that ends the group with the carry bench's two processes. The runtime document keeps a budget of every ngspice run that CI makes, with its CPU time, so that the next bench can be priced before it is added.
+     - CI's own time pinned to 2 cores, in doc/runtime.rst at each change of the benches, 1 h 24 min 37 s for the CI run of commit 8468475, against 1 h 42 min at commit 2542f44 and 2 h 5 min at commit 93aebea, which misses the 60 minutes and holds the 90 minutes that the repair allowed once 60 are out of reach, with 5 minutes 23 seconds to spare. The carry bench's state_error_lsb and its refusal of a window that fell back to stepping, with ``test_the_state_agreement_just_inside_and_just_outside_in_both_senses`` and ``test_an_operating_point_that_fell_back_to_stepping_or_a_missing_log_fails``. The carry bench of the CI run of commit 2542f44 against a signoff sim of the bench before the change on the same netlists at the five CI corners, where every scored step agrees within 0.0085 LSB in slot-end error and DNL and 0.018 ns in settling, and the row figures within 0.002 LSB and 0.002 ns, while the target of 0.001 LSB for the levels is missed (doc/ramp_gen.rst).
    * - R14
      - moderate
      - Found by the first glitch run, which read a ratio of 0.99 at tt in the CI run of commit 93aebea. The bench compared one unit stepping alone with the interleaved output, but every interleaved step is one unit stepping alone, so the ratio is 1 by superposition.

@@ -25,46 +25,45 @@ The run below was made with commands of this form, from the project's root, with
    cd ../ci-budget
    HOME=$(mktemp -d) CI=true PATH=$(realpath ../ci-budget-wrap):$PATH taskset -c 0,1 /usr/bin/time -v bash .ci/run
 
-on commit 49be9ba, pinned to cores 0 and 1.
-Nothing else ran on the machine during the run.
+on commit 8468475, pinned to cores 0 and 1.
+Nothing else ran on cores 0 and 1 during the run. The other six cores ran single decks and sizing runs of issue 14 for most of it, which share the machine's memory and cache, so the figures are more likely high than low.
 
-.. list-table:: The CI run of commit 49be9ba on two cores
+.. list-table:: The CI run of commit 8468475 on two cores
    :header-rows: 1
 
    * - Part
      - Wall time
      - CPU time
    * - whole run, ``.ci/run``
-     - 1 h 32 min 55 s
-     - 10,665 s
-   * - tests, ``make install test``
-     - 2 min 42 s of pytest
+     - 1 h 24 min 37 s
+     - 9,985 s
+   * - tests, ``make test``, beside the spec group
+     - 16 min 16 s of pytest
      -
    * - spec group of signoff
-     - 3,147 s
+     - 2,983 s
      -
    * - faults group of signoff
-     - 2,256 s
+     - 2,087 s
      -
    * - ngspice runs, all groups and the tests
      -
-     - 10,567 s
+     - 9,897 s
    * - everything else: Python, xschem, Magic, netgen, KLayout and signoff itself
      -
-     - 98 s
+     - 88 s
 
 The run exited 0 with SIGNOFF OPEN, every failing item listed in signoff/pending, and the lock passing.
 The faults group caught msb_double_w, tail_open_inl and tail_open_span, and phase_short_settle stands open in signoff/pending, since the settling row fails without it.
-GNU time of the whole run gives 191% of one core over its wall time.
-Half the CPU time is 5,332 s, so the two cores stood idle for about 240 s of core time each way: about 85 s while pytest ran on one core, about 170 s in the faults group and about 35 s in the spec group.
-In the faults group tail_open_span started while tail_open_inl still ran its last corners and waited for their tables, so one core was idle for about five minutes at its end.
+GNU time of the whole run gives 196% of one core over its wall time, so the two cores stood idle for about 80 s of wall time each way.
+The tests ran beside the spec group, whose runs took their place on the two cores, so pytest's wall time is not a cost of its own.
+In the faults group tail_open_inl and msb_double_w ran side by side first, phase_short_settle followed msb_double_w, and tail_open_span took every table of tail_open_inl once that had ended.
 The carry bench took its static table from the static bench at all five corners, tail_open_span took every table of tail_open_inl, and the psrr bench took the forced state of the noise bench, so none of these has an ngspice run in the table below.
-The machine ran the same decks slower on the day of this run than on that of commit 2542f44: the static decks at the five CI corners took 112 s each against 97 s.
 
 Per run
 -------
 
-.. list-table:: CPU time of the ngspice runs of the CI run of commit 49be9ba, pinned to two cores
+.. list-table:: CPU time of the ngspice runs of the CI run of commit 8468475, pinned to two cores
    :header-rows: 1
 
    * - Group
@@ -74,180 +73,180 @@ Per run
      - Runs
      - CPU (s)
      - Per run (s)
-   * - tests
-     - pytest
-     - small decks of the tests
-     - 
-     - 76
-     - 170
-     - 2.2
-   * - spec
-     - slice
-     - deck
-     - 5 CI corners
-     - 6
-     - 6
-     - 1.1
    * - spec
      - static
      - deck
      - 5 CI corners
      - 5
-     - 562
-     - 112.5
+     - 487
+     - 97.3
+   * - tests
+     - pytest
+     - small decks of the tests
+     - 
+     - 78
+     - 142
+     - 1.8
    * - spec
      - carry
      - forced DC states
      - 5 CI corners
      - 5
-     - 155
-     - 31.1
+     - 130
+     - 26.0
    * - spec
      - carry
      - major window, 101 ns
      - 5 CI corners
      - 5
-     - 633
-     - 126.7
-   * - spec
-     - carry
-     - top window, 246 ns
-     - 5 CI corners
-     - 5
-     - 1,520
-     - 304.0
+     - 613
+     - 122.6
    * - spec
      - carry
      - bottom window, 81 ns
      - 5 CI corners
      - 5
-     - 571
-     - 114.3
+     - 534
+     - 106.8
+   * - spec
+     - carry
+     - top window, 246 ns
+     - 5 CI corners
+     - 5
+     - 1,447
+     - 289.4
    * - spec
      - static
      - deck
      - 20 samples at tt
      - 20
-     - 2,140
-     - 107.0
+     - 1,911
+     - 95.6
    * - spec
      - noise
      - forced DC state
      - 5 CI corners
      - 5
-     - 65
-     - 13.0
+     - 66
+     - 13.2
    * - spec
      - noise
      - .noise run
      - 5 CI corners
      - 5
-     - 174
-     - 34.9
+     - 140
+     - 27.9
    * - spec
      - glitch
      - forced DC states
      - tt
      - 1
-     - 20
-     - 20.2
+     - 25
+     - 25.3
    * - spec
      - glitch
      - window of the step together, 66 ns
      - tt
      - 1
      - 45
-     - 44.8
+     - 45.0
    * - spec
      - psrr
      - .ac run
      - tt
      - 1
-     - 21
-     - 21.2
+     - 26
+     - 26.0
+   * - spec
+     - slice
+     - deck
+     - 5 CI corners
+     - 5
+     - 4
+     - 0.8
    * - spec
      - bias_dc
      - deck
      - 5 CI corners
      - 5
      - 5
-     - 1.0
+     - 1.1
    * - spec
      - bias_start
      - deck
      - 5 CI corners
      - 5
-     - 21
-     - 4.3
+     - 22
+     - 4.4
    * - spec
      - glitch
      - interleaved window, 76 ns
      - tt
      - 1
-     - 98
-     - 98.5
+     - 90
+     - 89.8
    * - spec
      - bias_rail
      - deck
      - 5 CI corners
      - 5
-     - 188
-     - 37.7
-   * - faults/phase_short_settle
-     - carry
-     - forced DC states
-     - 5 CI corners
-     - 5
-     - 133
-     - 26.5
+     - 186
+     - 37.2
    * - faults/msb_double_w
      - static
      - deck
      - 5 CI corners
      - 5
-     - 507
-     - 101.5
-   * - faults/phase_short_settle
-     - carry
-     - static deck
-     - 5 CI corners
-     - 5
-     - 517
-     - 103.3
-   * - faults/phase_short_settle
-     - carry
-     - top window, 246 ns
-     - 5 CI corners
-     - 5
-     - 1,279
-     - 255.9
-   * - faults/phase_short_settle
-     - carry
-     - major window, 101 ns
-     - 5 CI corners
-     - 5
-     - 540
-     - 107.9
-   * - faults/phase_short_settle
-     - carry
-     - bottom window, 81 ns
-     - 5 CI corners
-     - 5
-     - 484
-     - 96.8
+     - 451
+     - 90.1
    * - faults/tail_open_inl
      - static
      - deck
      - 5 CI corners
      - 5
-     - 710
-     - 142.0
+     - 706
+     - 141.2
+   * - faults/phase_short_settle
+     - carry
+     - forced DC states
+     - 5 CI corners
+     - 5
+     - 149
+     - 29.7
+   * - faults/phase_short_settle
+     - carry
+     - static deck
+     - 5 CI corners
+     - 5
+     - 476
+     - 95.3
+   * - faults/phase_short_settle
+     - carry
+     - major window, 101 ns
+     - 5 CI corners
+     - 5
+     - 507
+     - 101.4
+   * - faults/phase_short_settle
+     - carry
+     - top window, 246 ns
+     - 5 CI corners
+     - 5
+     - 1,249
+     - 249.8
+   * - faults/phase_short_settle
+     - carry
+     - bottom window, 81 ns
+     - 5 CI corners
+     - 5
+     - 488
+     - 97.5
    * - all
      -
      -
      -
-     - 191
-     - 10,567
+     - 192
+     - 9,897
      -
 
 Pricing a new run
@@ -320,8 +319,8 @@ A change that saves time but moves a figure of a binding row by more than 0.01 L
      - yes, commit 49be9ba
    * - 8
      - phase_short_settle comes first in the list of faults and tail_open_span last, so that on two cores the static decks of the other faults fill the core that the carry bench leaves idle at the end of each corner, and tail_open_span starts once the tables it takes exist
-     - The order changes no result. Its effect on the wall time is in the run below
-     - yes, commit 49be9ba
+     - The order changes no result. In the CI run of commit 49be9ba the faults group took 2,256 s, and tail_open_span waited on one core for the tables of tail_open_inl for about five minutes
+     - yes, commit 49be9ba, and replaced by attempt 14
    * - 9
      - The static deck as a DC sweep of a state index, with the B sources of the latches as functions of the swept source, and Newton's iteration limit of a sweep point (itl2) at 50 and at 400
      - Every point of the sweep, including those where only OUT moved, fell back to dynamic gmin stepping, so the sweep was slower than the transient and was stopped
@@ -338,18 +337,26 @@ A change that saves time but moves a figure of a binding row by more than 0.01 L
      - In the bottom window at tt, chgtol 1e-13 in place of 1e-14, abstol 1e-10 in place of 1e-12, and the XSPICE clocks and counters replaced by PWL sources of the same edges
      - chgtol took 32% less CPU time but moved a slot-end error by 0.11 LSB and a settling time by 0.034 ns. abstol took the same time. The PWL sources took the same Newton iterations and 5 to 9% less CPU time in two pairs of runs, which the plan's XSPICE counters are not given up for
      - no
+   * - 13
+     - The tests run beside the sign-off, once ``make install netlists layouts`` has made the netlists that a test makes too, with their report printed after the sign-off's. The slice test's signoff sim writes to a folder of its own, since signoff sim empties its folder first and would otherwise empty the sign-off run's
+     - In the CI run of commit bdb374a on two cores the spec group took 3,010 s with the tests beside it, against 3,147 s in that of commit 49be9ba without them, and the whole run 1 h 30 min 2 s
+     - yes, commit bdb374a
+   * - 14
+     - The faults in the order tail_open_inl, msb_double_w, phase_short_settle, tail_open_span, in place of phase_short_settle first (attempt 8) or tail_open_inl second
+     - With phase_short_settle first and tail_open_inl second, the faults group of commit bdb374a took 2,382 s, since msb_double_w ran its last four corners alone on one core after the carry bench had ended, for about six minutes. In the order of this attempt the group took 2,087 s in the CI run of commit 8468475
+     - yes, commit 8468475
 
 ngspice's bypass option and a reltol of 1e-3 were tried before on the bottom window (design review R13) and move the slot-end levels by 0.62 and 0.16 LSB, so neither is used.
 A window started without the four lead-in edges of each clock, or with the clocks high at its operating point, would save up to a third of the major window and a quarter of the others, but its first scored steps would then see a clock path that has never switched, and it was not tried.
 
-With every kept attempt CI takes 1 h 32 min 55 s on two cores, against 1 h 42 min 9 s at commit 2542f44.
-It misses the 60 minutes of the specification and, by 3 minutes, the 90 minutes that the repair asked for when 60 are out of reach, and lies within CI's own limit of 120 minutes by 27 minutes.
+With every kept attempt CI takes 1 h 24 min 37 s on two cores, against 1 h 42 min 9 s at commit 2542f44 and 2 h 5 min at commit 93aebea.
+It misses the 60 minutes of the specification, lies within the 90 minutes that the repair asked for when 60 are out of reach by 5 minutes 23 seconds, and within CI's own limit of 120 minutes by 35 minutes.
 The best figure is that of the run above, and the reason is the CPU time of the runs that no setting tried here can shorten without moving a figure.
 The static deck and the windows move by 0.01 LSB or more with any change of their time steps (attempts 10 and 12), which is the size of the residue of their integration.
-The ten carry benches take 5,832 s, the five of the phase_short_settle fault with static decks of their own, and the 40 static decks of the static bench and its two other faults take 3,919 s. Together they are 92% of the ngspice time.
-Their time goes to the edges of the clocks, the data and the latch states and to the evaluation of the kit's models of 2,845 transistors, of which the 48 retiming flip-flops are about half.
-What is left to gain without a circuit change is the idle core time of the run above: pytest beside the spec group's first benches, and tail_open_span after tail_open_inl has ended, for example by placing tail_open_inl before phase_short_settle in the list of faults. Together they are at most about four minutes of wall time, which would bring the run to about 89 minutes on this machine. Neither was measured.
-A circuit change that removes transistors belongs to the settling repair of issue 14.
+The ten carry benches, the five of the phase_short_settle fault with static decks of their own, and the 40 static decks of the static bench and its two other faults are about 92% of the ngspice time.
+Their time goes to the edges of the clocks, the data and the latch states and to the evaluation of the kit's models of 2,845 transistors, of which the 48 retiming flip-flops are about half. Reading the kit's models and expanding the netlist takes about 8 s of every run of the generator, about 900 s of the run above.
+The two cores are now idle for about 80 s of the run, so what is left to gain is CPU time, which needs fewer transistors or fewer runs. A circuit change that removes transistors belongs to the settling repair of issue 14.
+The run above had 5 minutes 23 seconds to spare under 90 minutes, and the machine ran the same decks up to 15% slower on some days than on others (the run of commit 49be9ba), so a bench added to CI needs its price against this margin first.
 
 Earlier CI runs
 ===============
@@ -405,6 +412,18 @@ Earlier CI runs
      - 2 min 42 s of pytest
      - 3,147
      - 2,256
+   * - bdb374a
+     - the tests beside the sign-off, tail_open_inl before msb_double_w
+     - 1 h 30 min 2 s
+     - 28 min 54 s of pytest, beside the spec group
+     - 3,010
+     - 2,382
+   * - 8468475
+     - the faults in the order tail_open_inl, msb_double_w, phase_short_settle, tail_open_span
+     - 1 h 24 min 37 s
+     - 16 min 16 s of pytest, beside the spec group
+     - 2,983
+     - 2,087
 
 The run of commit 8b3b674 shared the machine for 44 of its 78 minutes with a CI run of commit ae9b78b on cores 0 and 1, and with single decks on the other cores. It was stopped in its faults group and the run of commit ae9b78b in its spec group, so that the run of commit 2542f44 could have the machine to itself.
 The run of commit 93aebea ended with SIGNOFF FAIL, because signoff/pending named the rows settling and dnl_carry but not their items on the schematic, which a later commit adds, and because the kernel's out-of-memory killer ended one static run of the tail_open_span fault while a second CI run used the other six cores. The carry bench has since run at most two processes at once.
