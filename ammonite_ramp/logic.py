@@ -62,9 +62,9 @@ SIZES = {
         "invert_p": {"kind": "pfet", "w": 1.0, "l": 0.4},
         "buffer_n": {"kind": "nfet", "w": 1.0, "l": 0.35},
         "buffer_p": {"kind": "pfet", "w": 2.0, "l": 0.4},
-        "boost_n": {"kind": "nfet", "w": 6.0, "l": 0.35},
+        "boost_n": {"kind": "nfet_standard", "w": 6.0, "l": 0.35},
         "level_p": {"kind": "pfet", "w": 1.5, "l": 0.35},
-        "park_n": {"kind": "nfet", "w": 1.5, "l": 0.35},
+        "park_n": {"kind": "nfet", "w": 1.2, "l": 0.35},
     },
     "slave_p": {
         "pass_p": {"kind": "pfet", "w": 1.0, "l": 0.35},
@@ -129,23 +129,25 @@ SLAVE = (
     ("keep_n", "set set_bar vss vss"),
     ("keep_p", "set set_bar vdd vdd"),
 )
-# An NMOS follower from VSWN lifts each output, since a PMOS with only VSWN on its gate is about five times
-# weaker, and the PMOS then sets the final level. Each output is pulled down from the other output's chain,
-# so that both outputs switch on the same stage and the crossing is set by boost against park.
+# A standard-threshold NMOS follower from VDD lifts each output, and stops below VSWN at every corner, so that the
+# switch gates' charge comes from VDD and only the rest from VSWN through the PMOS that sets the final level. That
+# PMOS turns on with the other output's boost node, as this output's park NMOS turns off, so that the two never
+# conduct together. Each output is pulled down from the other output's chain, so that both outputs switch on the
+# same stage and the crossing is set by boost against park.
 OUTPUT_N = (
     ("invert_n", "turn set vss vss"),
     ("invert_p", "turn set vdd vdd"),
     ("buffer_n", "boost turn vss vss"),
     ("buffer_p", "boost turn vdd vdd"),
-    ("boost_n", "vswn boost q vss"),
-    ("level_p", "q turn vswn vdd"),
+    ("boost_n", "vdd boost q vss"),
+    ("level_p", "q boost_bar vswn vdd"),
     ("park_n", "q boost_bar vss vss"),
     ("invert_n", "turn_bar set_bar vss vss"),
     ("invert_p", "turn_bar set_bar vdd vdd"),
     ("buffer_n", "boost_bar turn_bar vss vss"),
     ("buffer_p", "boost_bar turn_bar vdd vdd"),
-    ("boost_n", "vswn boost_bar q_bar vss"),
-    ("level_p", "q_bar turn_bar vswn vdd"),
+    ("boost_n", "vdd boost_bar q_bar vss"),
+    ("level_p", "q_bar boost vswn vdd"),
     ("park_n", "q_bar boost vss vss"),
 )
 # The mirror image: a PMOS follower pulls each output down towards VSWP and an NMOS sets the final level. The

@@ -12,10 +12,12 @@ from ammonite_ramp import bias, logic, sizing
 
 HEADER = "v {xschem version=3.4.7 file_version=1.2}"
 NOTE = "Written by python3 -m ammonite_ramp.schematic from the sizing table. Rerun it rather than editing this file."
-KIT_SYMBOLS = {"nfet": "sky130_fd_pr/nfet_01v8_lvt.sym", "pfet": "sky130_fd_pr/pfet_01v8_lvt.sym"}
+KIT_SYMBOLS = {"nfet": "sky130_fd_pr/nfet_01v8_lvt.sym", "pfet": "sky130_fd_pr/pfet_01v8_lvt.sym",
+               "nfet_standard": "sky130_fd_pr/nfet_01v8.sym"}
 # drain, gate, source and body of the kit's symbols, with the direction in which each wire leaves
 KIT_PINS = {
     "nfet": ((20, -30, 0, -1), (-20, 0, -1, 0), (20, 30, 0, 1), (20, 0, 1, 0)),
+    "nfet_standard": ((20, -30, 0, -1), (-20, 0, -1, 0), (20, 30, 0, 1), (20, 0, 1, 0)),
     "pfet": ((20, 30, 0, 1), (-20, 0, -1, 0), (20, -30, 0, -1), (20, 0, 1, 0)),
 }
 WIRE = 30

@@ -18,7 +18,10 @@ from pathlib import Path
 import numpy as np
 
 KIT = "sky130"
-MODELS = {"nfet": "sky130_fd_pr__nfet_01v8_lvt", "pfet": "sky130_fd_pr__pfet_01v8_lvt"}
+# The standard-threshold NMOS is used only for the boost followers of the NMOS output stage, whose threshold stops
+# them below VSWN at every corner (design review, switch drive of the settling repair, S1).
+MODELS = {"nfet": "sky130_fd_pr__nfet_01v8_lvt", "pfet": "sky130_fd_pr__pfet_01v8_lvt",
+          "nfet_standard": "sky130_fd_pr__nfet_01v8"}
 MINIMUM_W = 0.42
 MINIMUM_L = 0.35
 ROOT = Path(__file__).resolve().parent.parent

@@ -120,3 +120,246 @@ The DAC unit now states its setup and hold, 2.0 ns and 0.5 ns against the rising
    * - Nothing holds the ramp at code 0 after a reset. The units reset on successive clocks in four steps of 255 LSB 5 ns apart, so code 1 is judged with about 4 LSB of reset residue left (255 x exp(-9 / 2.14) x 1.11), and code 2 with 0.4 LSB.
      - built: the ports of ramp_gen and the carry bench's top window
      - The port description states a minimum hold at code 0 in CK periods. The carry bench uses exactly that hold and scores every step from code 1 onward.
+
+Switch drive of the settling repair
+===================================
+
+This part writes down the change of drive and bias that the settling repair of issue 14 makes, before it is built, so that it can be reviewed on its own.
+It gives the failing case, the hand runs that divide the error between its causes, the change, and what the change must still hold.
+
+The failing case
+----------------
+
+The settling row asks that OUT stays within 0.25 LSB of its static level from 5 ns after each CK_k edge.
+On the generator's schematic it scores 9.38 to 11.01 ns at the five CI corners.
+In the carry bench's bottom window at ss_hot_low, codes 893 to 896, which follow the four units' carries 223 to 224 in turn, end their slots 4.4 to 9.8 LSB above their static levels, and the next codes still end 5.0 to 5.8 LSB above them.
+Each carry draws the charge of its switch gates from VSWN, whose 40 pF fall by about 4.7 mV for each carry, and every NMOS cell's drain follows VSWN, since the on-switch of each pair is a source follower from VSWN.
+The drains move VBN through the cells' gate-drain capacitance, and VBN recovers with its filter's 21 us.
+
+Division of the error
+---------------------
+
+The bottom window at ss_hot_low was run again by hand with one rail held by an ideal source at its value in the window's DC state, on the deck and netlist of the CI run of commit 1e528c1.
+These are diagnostics and no part of the design.
+
+.. list-table:: End of slot against the static level in the bottom window at ss_hot_low (LSB)
+   :header-rows: 1
+
+   * - Code
+     - As designed
+     - VSWN held
+     - VBN held
+   * - 893
+     - +4.42
+     - -0.62
+     - +4.79
+   * - 896
+     - +9.83
+     - -0.62
+     - +7.59
+   * - 897
+     - +5.76
+     - +0.01
+     - +1.41
+   * - 900
+     - +5.04
+     - +0.10
+     - +0.79
+
+With VSWN held, the carries' slots end 0.62 to 0.66 LSB below their levels and settle in 6.49 to 6.59 ns, which is the carry's own residue. Every later code is within 0.1 LSB.
+With VBN held, the carries' slots keep most of their error, so during the four carries the rail reaches OUT mostly through the drains directly, and after them mostly through VBN.
+Both paths scale with the charge that the gates take from VSWN, which the change below cuts.
+
+Where the charge comes from
+---------------------------
+
+In the flop_n output stage today, an NMOS follower with its drain on VSWN lifts each switch gate, and a PMOS from VSWN, gated by the first inverter, sets the final level. Both take their charge from VSWN, and the PMOS is on while the park NMOS of the same output is still on.
+The unit's path deck, dac_unit_path, was run by hand with VSWN from an ideal source and the charge that the source gave over each 20 ns slot integrated, on the netlists of commit bdb374a.
+Each variant below adds to the one before it. VBST is an ideal source in these runs.
+
+.. list-table:: Charge from VSWN for the code change 127 to 128 of one unit (pC)
+   :header-rows: 1
+
+   * - Output stage
+     - ss_hot_low
+     - ff_cold_high
+   * - as designed, follower drain on VSWN
+     - 0.196
+     - 0.187
+   * - follower drain on VDD, gate from VDD
+     - 0.056
+     - 0.033, with 14.4 uA flowing from VDD into VSWN at rest
+   * - follower gate from VBST at 1.40 V
+     -
+     - 0.061, with 0.07 uA at rest
+   * - level PMOS of W 0.42 um and L 0.35 um
+     -
+     - 0.035
+   * - NMOS switches of W 0.42 um and L 0.35 um
+     -
+     - 0.021
+   * - level PMOS gated by the other output's boost node
+     - 0.012, with VBST at 1.40 V
+     - 0.014
+
+With the follower's drain on VDD and its gate on VDD, the follower lifts its output above VSWN at ff_cold_high and drives 14.4 uA into the rail at rest, so its gate needs a level of its own that stops it at VSWN.
+With the level PMOS gated by the other output's boost node, the crossing of the segment pair fell to 0.49 of the swing at ss_hot_low, below the half that keeps a path for the tail. A park NMOS of W 0.8 um in place of 1.5 um raised it to 0.61 with 0.0117 pC, and a follower of W 3 um in place of 6 um gave 0.55 with 0.0123 pC.
+The common-node swing of the segment pair rose from 63 mV to 67 to 70 mV at ss_hot_low in these runs, and the clock path fell from 0.78 ns to 0.69 to 0.71 ns.
+
+The change
+----------
+
+The change below is the one written for review, with the review's findings after it and the change as it is built last.
+
+The NMOS output stage of flop_n was to take the gates' charge from VDD and only the last tens of millivolts from VSWN.
+
+.. list-table:: NMOS output stage, as designed and as written for review
+   :header-rows: 1
+
+   * - Device
+     - As designed
+     - As written for review
+   * - boost follower
+     - W 6 um, L 0.35 um, drain on VSWN
+     - W 3 um, L 0.35 um, drain on VDD
+   * - buffer inverter that drives the follower's gate
+     - PMOS source on VDD
+     - PMOS source on VBST, body on VDD
+   * - level PMOS from VSWN
+     - W 1.5 um, L 0.35 um, gate on the first inverter's output
+     - W 0.42 um, L 0.35 um, gate on the other output's boost node, so that it turns on as the park NMOS of its output turns off
+   * - park NMOS
+     - W 1.5 um
+     - W 0.8 um, to keep the crossing above half the swing
+
+The bias block was to give the new rail VBST from an NMOS diode of 80 followers' size with its source on VSWN, fed from VDD with about 4 uA by a PMOS copy of the amplifiers' bias and decoupled by 10 pF, so that each follower carries about 50 nA once its output reaches VSWN.
+The NMOS switch candidates of the sizing code were to gain W 0.42 um at L 0.35 um and 0.5 um, under the code's rule of the smallest switch by area that holds 0.6 Gohm at the bottom of the ramp at ss_hot_low.
+The PMOS output stage and VSWP stay as they are, since the 12 PMOS cells that follow VSWP move OUT by about 0.001 LSB for each millivolt of VSWP.
+
+Review
+------
+
+One reviewer was given the specification and the write-up above, and no other part of the project, and worked each case with single devices and small circuits on the kit's models.
+
+.. list-table:: Findings of the review of the settling repair
+   :header-rows: 1
+   :widths: 5 9 38 28 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - serious
+     - VBST recovers from the followers' gate charge only by the diode carrying less current into VSWN, so most of the charge comes back onto VSWN over 90 to 170 ns. Of 47 fC drawn from VBST in 1 ns, VSWN failed to receive 40 to 42 fC within 1 us at ff_cold_high and 10.5 to 12.4 fC at ss_hot_low, and the cut in charge falls from 13 to 3.3 to 3.9 times at ff_cold_high.
+     - No VBST. The follower is a standard-threshold nfet_01v8 of W 3 um and L 0.35 um with its drain and the buffer inverter on VDD, whose higher threshold stops it below VSWN at every corner, at most 7 nA at rest at fs_hot_high.
+     - The unit's path deck with the stage as built at the five CI corners, charge integrated over 300 ns, and the carry bench.
+   * - S2
+     - moderate
+     - The PMOS copy that feeds the diode is in triode at all five corners, since the diode needs 1.47 to 1.52 V for 4 uA, so VBST is VDD less a triode drop and never sets the followers' current.
+     - Removed with S1.
+     - As S1.
+   * - S3
+     - moderate
+     - The reset sags VBST by 58 mV and the diode repays 0.50 to 0.54 pC of its 0.6 pC through VSWN at ff_cold_high, about 0.76 pC or 19 mV on VSWN in all against the 4 mV implied.
+     - Removed with S1. The first codes after the reset are judged in the carry bench's top window.
+     - The carry bench's top window.
+   * - S4
+     - moderate
+     - A switch of W 0.42 um and L 0.35 um needs its drain at 0.627 V or more for 0.6 Gohm at ss_hot_low, so the sizing rule may refuse it, and a level PMOS of W 0.42 um leaves a line of the present switch 60 mV short of VSWN 4 ns after the edge at ss_hot_low.
+     - The sizing rule chooses the switch, and the level PMOS keeps W 1.5 um where the switch of W 1 um stays.
+     - The sizing run and the unit's path deck.
+   * - S5
+     - moderate
+     - With VSWN held ideal the carries still end 0.62 to 0.66 LSB below their levels and settle in 6.5 ns, and more decoupling or drain margin act on the rail alone. The rail's error is positive and the residue negative, so their magnitudes do not add.
+     - The segment pair's crossing and common-node swing are a lever of their own, in an attempt of their own, with the expected effect by corner and sign.
+     - The carry bench with VSWN held, as a diagnostic, at each attempt.
+   * - S6
+     - minor
+     - The follower stands 70 to 200 mV below VSWN 1 to 2 ns after the edge, so VSWN gives 11 to 24% of a line's charge and not only the last tens of millivolts.
+     - The write-up gives the stall by corner.
+     - The unit's path deck.
+   * - S7
+     - concern
+     - Until VBST passes the buffer PMOS's threshold at start-up, both level PMOS of a pair and one park NMOS are on, 0.19 to 0.82 mA from VSWN for 40 pairs.
+     - Removed with S1, since the boost nodes rise with VDD.
+     - The bias block's start-up bench.
+   * - S8
+     - concern
+     - The PMOS copy in triode couples the sag of VBST onto the amplifiers' bias line.
+     - Removed with S1.
+     - As S1.
+   * - S9
+     - concern
+     - The crossing of 0.61 with the park NMOS of W 0.8 um was shown at ss_hot_low alone.
+     - The crossing is taken at the five CI corners.
+     - The unit's path deck at the five CI corners.
+
+The change as built
+-------------------
+
+The NMOS output stage of flop_n takes the gates' charge from VDD through a standard-threshold follower and the rest from VSWN through the level PMOS, and the bias block is unchanged.
+The NMOS switch stays at W 1 um and L 0.5 um. The sizing code's own operating points give 0.32 to 0.35 Gohm at the bottom of the ramp at ss_hot_low for switches of W 0.42 um at L 0.35 um, 0.5 um and 0.7 um, against the rule's 0.6 Gohm and 0.66 Gohm for the present switch, so the rule refuses the smaller switch (S4).
+
+.. list-table:: NMOS output stage, as designed and as built
+   :header-rows: 1
+
+   * - Device
+     - As designed
+     - As built
+   * - boost follower
+     - nfet_01v8_lvt, W 6 um, L 0.35 um, drain on VSWN
+     - nfet_01v8, W 6 um, L 0.35 um, drain on VDD
+   * - buffer inverter that drives the follower's gate
+     - PMOS source on VDD
+     - unchanged
+   * - level PMOS from VSWN
+     - W 1.5 um, gate on the first inverter's output
+     - W 1.5 um, gate on the other output's boost node, so that it turns on as the park NMOS of its output turns off
+   * - park NMOS
+     - W 1.5 um
+     - W 1.2 um
+
+A follower of W 3 um and a park NMOS of W 0.8 um were tried first. The sizing model's clock path then took 1.015 ns and 1.005 ns at ss_hot_low with followers of W 3 um and W 6 um, against its budget of 1 ns, since the weaker park NMOS moved the crossing later. The park NMOS of W 1.2 um keeps the crossing at 0.57 of the swing at ss_hot_low in the unit's path deck.
+
+.. list-table:: Unit's path deck with the present switch, by hand on the sources of commit bdb374a and the stage edited
+   :header-rows: 1
+
+   * - Figure
+     - As designed
+     - Follower W 3 um, park W 0.8 um
+     - Follower W 6 um, park W 1.2 um
+   * - charge from VSWN for 127 to 128 at ss_hot_low (pC)
+     - 0.196
+     - 0.0498
+     - 0.0460
+   * - same at ff_cold_high and fs_hot_high (pC)
+     - 0.187, 0.188
+     - 0.0388, 0.0438
+     -
+   * - crossing of the segment pair at ss_hot_low (of the swing)
+     - 0.59
+     - 0.58
+     - 0.57
+   * - clock path, rise, at ss_hot_low (ns)
+     - 0.78
+     - 0.84
+     - 0.81
+   * - common-node swing of the segment pair at ss_hot_low (mV)
+     - 63
+     - 75
+     - 72
+   * - current from VDD into VSWN at rest for one unit (uA)
+     - 0
+     - 0.02 to 0.34
+     - 0.04 at ss_hot_low
+
+With the present switch the change cuts the charge from VSWN about four times. The follower stops at VDD less its threshold, some 0.2 V below VSWN at ss_hot_low, and the level PMOS lifts the gates the rest of the way from VSWN.
+
+What must still hold
+--------------------
+
+Every other row stays met: DNL, INL and span on the static bench, noise at most 120 uV at every CI corner, supply current, and the unit's clock path, setup and hold.
+The change adds no device, and so does not change CI's run time. The standard-threshold follower is the one device of the generator that is not an lvt device.
+The unit's crossing must stay above half the swing at every CI corner. If the carries still leave more than the budget, the next levers are the segment pair's crossing and common-node swing for the carry's own residue (S5), and more decoupling on VSWN and more drain margin on the NMOS cells for the rail, each an attempt of its own.

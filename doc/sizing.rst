@@ -34,9 +34,9 @@ Each budget is its worst over the corners named in its own section. The limits o
      - at most 5 ns
      - +9%
    * - clock path
-     - 0.9008 ns at ss_hot_low
+     - 0.9472 ns at ss_hot_low
      - at most 1 ns
-     - +10%
+     - +5%
    * - noise at code 510
      - 100.3 uV at fs_hot_high
      - at most 120 uV
@@ -46,13 +46,13 @@ Each budget is its worst over the corners named in its own section. The limits o
      - at most 30 uV
      - +5%
    * - supply current
-     - 1.431 mA at fs_cold_high_rclow
+     - 1.43 mA at fs_cold_high_rclow
      - at most 1.5 mA
      - +5%
    * - logic current
-     - 180.2 uA at fs_hot_high
+     - 181.4 uA at fs_hot_high
      - at most 200 uA
-     - +10%
+     - +9%
    * - NMOS output impedance at the bottom
      - 0.6589 Gohm at ss_hot_low
      - at least 0.6 Gohm
@@ -432,48 +432,48 @@ The clock path and the logic current come from ``ammonite_ramp.logic``, which dr
      - Logic current (uA)
      - Leakage (uA)
    * - tt
-     - 0.666
-     - 103.9
-     - 0.2
-   * - ss_hot_low
-     - 0.901
-     - 99.2
+     - 0.697
+     - 102.6
      - 0.4
+   * - ss_hot_low
+     - 0.947
+     - 97.8
+     - 0.6
    * - ff_cold_high
-     - 0.501
-     - 109.9
-     - 0.1
+     - 0.522
+     - 108.5
+     - 0.7
    * - sf_cold_low
      - 0.962
-     - 94.2
+     - 92.9
      - 0.0
    * - fs_hot_high
-     - 0.680
-     - 180.2
-     - 55.4
+     - 0.712
+     - 181.4
+     - 59.3
    * - ss_cold_low
      - 0.971
-     - 94.8
+     - 93.4
      - 0.0
    * - ff_hot_low
-     - 0.707
+     - 0.744
      - 130.0
-     - 22.0
+     - 24.6
    * - ss_cold_low_rclow
      - 0.977
-     - 95.0
+     - 93.5
      - 0.0
    * - ff_hot_low_rchigh
-     - 0.706
-     - 129.9
-     - 22.0
+     - 0.742
+     - 130.5
+     - 25.1
    * - sf_hot_low_rchigh
      - 0.863
-     - 98.1
-     - 0.2
+     - 101.2
+     - 5.6
    * - fs_cold_high_rclow
-     - 0.562
-     - 111.9
+     - 0.593
+     - 110.5
      - 0.7
 
 Noise at code 510
@@ -551,18 +551,18 @@ Each step of the 200 MHz staircase must come within 0.25 LSB of its level 5 ns a
    * - tt
      - 800.1
      - 2.080
-     - 0.666
-     - 3.747
+     - 0.697
+     - 3.778
    * - ss_hot_low
      - 818.3
      - 2.128
-     - 0.901
-     - 4.064
+     - 0.947
+     - 4.110
    * - ff_cold_high
      - 789.7
      - 2.053
-     - 0.501
-     - 3.535
+     - 0.522
+     - 3.557
    * - sf_cold_low
      - 786.7
      - 2.045
@@ -571,8 +571,8 @@ Each step of the 200 MHz staircase must come within 0.25 LSB of its level 5 ns a
    * - fs_hot_high
      - 821.5
      - 2.136
-     - 0.680
-     - 3.857
+     - 0.712
+     - 3.889
    * - ss_cold_low
      - 783.7
      - 2.038
@@ -581,8 +581,8 @@ Each step of the 200 MHz staircase must come within 0.25 LSB of its level 5 ns a
    * - ff_hot_low
      - 824.6
      - 2.144
-     - 0.707
-     - 3.898
+     - 0.744
+     - 3.935
    * - ss_cold_low_rclow
      - 671.7
      - 1.746
@@ -591,8 +591,8 @@ Each step of the 200 MHz staircase must come within 0.25 LSB of its level 5 ns a
    * - ff_hot_low_rchigh
      - 936.6
      - 2.435
-     - 0.706
-     - 4.416
+     - 0.742
+     - 4.452
    * - sf_hot_low_rchigh
      - 933.0
      - 2.426
@@ -601,8 +601,8 @@ Each step of the 200 MHz staircase must come within 0.25 LSB of its level 5 ns a
    * - fs_cold_high_rclow
      - 674.2
      - 1.753
-     - 0.562
-     - 3.097
+     - 0.593
+     - 3.127
 
 Supply current
 ==============
@@ -622,38 +622,38 @@ Every cell draws its current from VDD whether it is steered to OUT or dumped, so
      - 619
      - 385
      - 99
-     - 104
-     - 1.206
+     - 103
+     - 1.205
    * - ss_hot_low
      - 605
      - 357
      - 98
-     - 99
-     - 1.159
+     - 98
+     - 1.158
    * - ff_cold_high
      - 627
      - 409
      - 99
-     - 110
-     - 1.245
+     - 108
+     - 1.244
    * - sf_cold_low
      - 629
      - 372
      - 99
-     - 94
-     - 1.195
+     - 93
+     - 1.193
    * - fs_hot_high
      - 603
      - 393
      - 98
-     - 180
-     - 1.274
+     - 181
+     - 1.275
    * - ss_cold_low
      - 632
      - 373
      - 100
-     - 95
-     - 1.199
+     - 93
+     - 1.198
    * - ff_hot_low
      - 600
      - 355
@@ -664,26 +664,26 @@ Every cell draws its current from VDD whether it is steered to OUT or dumped, so
      - 737
      - 435
      - 106
-     - 95
-     - 1.374
+     - 94
+     - 1.372
    * - ff_hot_low_rchigh
      - 528
      - 312
      - 93
-     - 130
+     - 131
      - 1.064
    * - sf_hot_low_rchigh
      - 530
      - 313
      - 93
-     - 98
-     - 1.035
+     - 101
+     - 1.038
    * - fs_cold_high_rclow
      - 734
      - 479
      - 106
-     - 112
-     - 1.431
+     - 111
+     - 1.430
 
 Run-time budget
 ===============

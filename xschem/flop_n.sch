@@ -453,7 +453,7 @@ N 620 440 620 470 {lab=VDD}
 C {devices/lab_pin.sym} 620 440 0 0 {name=l_vdd_620_470 lab=VDD}
 N 620 500 650 500 {lab=VDD}
 C {devices/lab_pin.sym} 650 500 0 1 {name=l_vdd_620_500 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 500 0 0 {name=Mboost_n
+C {sky130_fd_pr/nfet_01v8.sym} 800 500 0 0 {name=Mboost_n
 W=6
 L=0.35
 nf=1
@@ -464,11 +464,11 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
-N 820 440 820 470 {lab=VSWN}
-C {devices/lab_pin.sym} 820 440 0 0 {name=l_vswn_820_470 lab=VSWN}
+N 820 440 820 470 {lab=VDD}
+C {devices/lab_pin.sym} 820 440 0 0 {name=l_vdd_820_470 lab=VDD}
 N 750 500 780 500 {lab=boost}
 C {devices/lab_pin.sym} 750 500 0 0 {name=l_boost_780_500 lab=boost}
 N 820 530 820 560 {lab=Q}
@@ -491,14 +491,14 @@ spiceprefix=X
 }
 N 1020 530 1020 560 {lab=Q}
 C {devices/lab_pin.sym} 1020 560 0 0 {name=l_q_1020_530 lab=Q}
-N 950 500 980 500 {lab=turn}
-C {devices/lab_pin.sym} 950 500 0 0 {name=l_turn_980_500 lab=turn}
+N 950 500 980 500 {lab=boost_bar}
+C {devices/lab_pin.sym} 950 500 0 0 {name=l_boost_bar_980_500 lab=boost_bar}
 N 1020 440 1020 470 {lab=VSWN}
 C {devices/lab_pin.sym} 1020 440 0 0 {name=l_vswn_1020_470 lab=VSWN}
 N 1020 500 1050 500 {lab=VDD}
 C {devices/lab_pin.sym} 1050 500 0 1 {name=l_vdd_1020_500 lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 500 0 0 {name=Mpark_n
-W=1.5
+W=1.2
 L=0.35
 nf=1
 mult=1
@@ -607,7 +607,7 @@ N 420 640 420 670 {lab=VDD}
 C {devices/lab_pin.sym} 420 640 0 0 {name=l_vdd_420_670 lab=VDD}
 N 420 700 450 700 {lab=VDD}
 C {devices/lab_pin.sym} 450 700 0 1 {name=l_vdd_420_700 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 700 0 0 {name=Mboost_n_bar
+C {sky130_fd_pr/nfet_01v8.sym} 600 700 0 0 {name=Mboost_n_bar
 W=6
 L=0.35
 nf=1
@@ -618,11 +618,11 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
-N 620 640 620 670 {lab=VSWN}
-C {devices/lab_pin.sym} 620 640 0 0 {name=l_vswn_620_670 lab=VSWN}
+N 620 640 620 670 {lab=VDD}
+C {devices/lab_pin.sym} 620 640 0 0 {name=l_vdd_620_670 lab=VDD}
 N 550 700 580 700 {lab=boost_bar}
 C {devices/lab_pin.sym} 550 700 0 0 {name=l_boost_bar_580_700 lab=boost_bar}
 N 620 730 620 760 {lab=Q_B}
@@ -645,14 +645,14 @@ spiceprefix=X
 }
 N 820 730 820 760 {lab=Q_B}
 C {devices/lab_pin.sym} 820 760 0 0 {name=l_q_b_820_730 lab=Q_B}
-N 750 700 780 700 {lab=turn_bar}
-C {devices/lab_pin.sym} 750 700 0 0 {name=l_turn_bar_780_700 lab=turn_bar}
+N 750 700 780 700 {lab=boost}
+C {devices/lab_pin.sym} 750 700 0 0 {name=l_boost_780_700 lab=boost}
 N 820 640 820 670 {lab=VSWN}
 C {devices/lab_pin.sym} 820 640 0 0 {name=l_vswn_820_670 lab=VSWN}
 N 820 700 850 700 {lab=VDD}
 C {devices/lab_pin.sym} 850 700 0 1 {name=l_vdd_820_700 lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 700 0 0 {name=Mpark_n_bar
-W=1.5
+W=1.2
 L=0.35
 nf=1
 mult=1
