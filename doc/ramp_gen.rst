@@ -479,6 +479,101 @@ The repair is the work of issue 14 and is not part of this bench.
 The pictures are written by ``python3 -m ammonite_ramp.staircase_plots window`` from the run folders of the same CI run, each window at its worst corner.
 The upper panel shows OUT against the static level of each slot's code, the lower one each scored slot's error at its end against the band of 0.25 LSB.
 
+
+Settling repair
+---------------
+
+The tables above are those of the NMOS output stage before the settling repair, whose follower took the switch gates' charge from VSWN.
+The repair (issue 14) is written up and reviewed in *Design review*, section *Switch drive of the settling repair*, and each of its attempts is recorded here with the window figures at ss_hot_low and fs_hot_high.
+
+The first attempt lifts the switch gates from VDD through a standard-threshold follower, which stops below VSWN, and turns the level PMOS on with the other output's boost node.
+Its figures come from ``signoff sim signoff/ramp.toml static carry noise`` on the schematic at each corner with no mismatch samples, with AMMONITE_RAMP_STORE set so that the carry bench took the static bench's table, on the sources of the commit that made the change.
+The droop of VSWN is its fall in the bottom window from the edge before the first of the four carries 223 to 224 to its lowest point in the four slots after it, and its remainder is that at the window's end, 32 ns later.
+
+.. list-table:: Attempt 1 against the stage before it
+   :header-rows: 1
+
+   * - Figure
+     - ss_hot_low, before
+     - ss_hot_low, attempt 1
+     - fs_hot_high, before
+     - fs_hot_high, attempt 1
+   * - settling (ns) at code
+     - 11.01 at 896
+     - 8.94 at 509
+     - 10.76 at 896
+     - 7.05 at 896
+   * - worst slot-end error (LSB) at code
+     - +9.83 at 896
+     - -2.78 at 509
+     - +8.32 at 896
+     - +0.87 at 896
+   * - slot-end error at code 900 (LSB)
+     - +5.04
+     - +1.17
+     -
+     - +0.72
+   * - VSWN droop in the bottom window, and what is left at its end (mV)
+     - 18.48, 17.36
+     - 4.31, 4.05
+     - 18.06, 16.88
+     - 3.52, 3.15
+   * - VBN low at the end of the bottom window (mV)
+     - 0.643
+     - 0.144
+     - 0.575
+     - 0.092
+   * - noise at code 510 (uV)
+     - 115.0
+     - 115.0
+     -
+     - 110.8
+   * - DNL and INL on the static bench (LSB)
+     - 0.020, 0.171
+     - 0.020, 0.170
+     - 0.111, 0.287
+     - 0.112, 0.280
+
+.. list-table:: Attempt 1 at the five CI corners
+   :header-rows: 1
+
+   * - Corner
+     - Settling (ns) at code
+     - Worst slot-end error (LSB) at code
+     - Carry DNL (LSB) at code
+     - Supply current (mA)
+   * - tt
+     - 7.11 at 897
+     - +0.94 at 897
+     - 1.02 at 513
+     - 1.129
+   * - ss_hot_low
+     - 8.94 at 509
+     - -2.78 at 509
+     - 2.92 at 513
+     - 1.081
+   * - ff_cold_high
+     - 6.80 at 896
+     - +0.78 at 896
+     - 0.25 at 893
+     - 1.170
+   * - sf_cold_low
+     - 9.62 at 510
+     - -4.70 at 510
+     - 4.70 at 513
+     - 1.114
+   * - fs_hot_high
+     - 7.05 at 896
+     - +0.87 at 896
+     - 0.58 at 513
+     - 1.195
+
+The first attempt cuts the rail's droop four to five times and the error after the bottom carries from +5.0 to +1.2 LSB at ss_hot_low, but it does not meet the settling row at any corner.
+It also uncovers the carry's own residue, which the rail's positive error had partly hidden. In the major window the four carries 127 to 128 end their slots 2.4 to 2.8 LSB below their levels at ss_hot_low and 4.4 to 4.7 LSB below at sf_cold_low, and the bottom carries 2.0 to 2.5 LSB below at sf_cold_low.
+The carry DNL at sf_cold_low grows from 1.12 to 4.70 LSB. The likely cause, not yet traced in the windows, is the level PMOS, which now lifts the gates of the lines that turn on through the last 0.2 V or so, and which is slowest where the PMOS corner is slow and cold.
+The second attempt must make the last part of the lift fast at the slow PMOS corners, for example with a wider level PMOS or a follower that stops closer to VSWN, and then take more decoupling on VSWN or more drain margin for the rail's remaining error.
+The bias bench's rail load and the unit's swing rows were not run again with the new stage.
+
 Whole ramp
 ----------
 
