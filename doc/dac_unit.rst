@@ -54,6 +54,7 @@ The kit selects its model bins on the whole width, so one device of 32 fingers o
 The clock buffer is two inverters from CK to CLK_B and CLK, skewed for the rising edge of CK, the only edge that captures.
 The flip-flop's master is a transmission gate into a latch with a weak keeper of L 4 um, transparent while CK is low.
 Its slave is written through transmission gates and drives the pair with a low-swing output stage, from VSS to VSWN for an NMOS pair and from VSWP to VDD for a PMOS pair.
+In the NMOS output stage a standard-threshold follower from VDD lifts each switch gate to below VSWN, and a PMOS from VSWN, turned on as the output's park NMOS turns off, sets the final level, so that most of the gates' charge comes from VDD (design review, section *Switch drive of the settling repair*). The follower is the unit's one device that is not an lvt device.
 The decoder is static CMOS with two stages on every line, and its output inverters have a PMOS of W 1.5 um so that they overpower the master's keeper within about 1.3 ns at the slow corners.
 All logic devices off the clock path have L of at least 0.5 um and, but for those output inverters, the minimum width of 0.42 um, which holds the leakage at fs_hot_high (design review R4).
 
@@ -345,6 +346,7 @@ Findings
 
 The clock path on the schematic is 0.78 ns at ss_hot_low, within the sizing target of 1.0 ns.
 The schematic has no wire capacitance, and the sizing model, which puts 25 fF on each clock wire and 30 fF on each pair's gates, gives 0.90 ns at the same corner.
+These figures are of the output stage before the settling repair. With the stage of its first attempt the sizing model gives 0.947 ns at ss_hot_low, and a hand run of the unit's path deck with the stage gave 0.81 ns for the rise and a crossing of the segment pair at 0.57 of its swing at the same corner. ``make unit`` has not been run with the new stage.
 
 The pairs cross where both switches conduct at every CI corner, the NMOS pairs at 0.59 to 0.64 of their swing and the PMOS pairs at 0.10 to 0.47.
 The PMOS crossing comes closest to half at sf_cold_low, where the slow PMOS of the output stage lifts the rising gate late.
