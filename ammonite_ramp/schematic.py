@@ -17,7 +17,6 @@ KIT_SYMBOLS = {"nfet": "sky130_fd_pr/nfet_01v8_lvt.sym", "pfet": "sky130_fd_pr/p
 # drain, gate, source and body of the kit's symbols, with the direction in which each wire leaves
 KIT_PINS = {
     "nfet": ((20, -30, 0, -1), (-20, 0, -1, 0), (20, 30, 0, 1), (20, 0, 1, 0)),
-    "nfet_standard": ((20, -30, 0, -1), (-20, 0, -1, 0), (20, 30, 0, 1), (20, 0, 1, 0)),
     "pfet": ((20, 30, 0, 1), (-20, 0, -1, 0), (20, -30, 0, -1), (20, 0, 1, 0)),
 }
 WIRE = 30
@@ -66,7 +65,7 @@ def transistor(name, device, nodes, x, y, multiplier=1):
              f"model={device.model.removeprefix('sky130_fd_pr__')}",
              "spiceprefix=X",
              "}"]
-    for (dx, dy, ux, uy), net in zip(KIT_PINS[device.kind], nodes):
+    for (dx, dy, ux, uy), net in zip(KIT_PINS[device.polarity], nodes):
         lines += wired(net, x + dx, y + dy, ux, uy)
     return lines
 

@@ -22,6 +22,7 @@ KIT = "sky130"
 # them below VSWN at every corner (design review, switch drive of the settling repair, S1).
 MODELS = {"nfet": "sky130_fd_pr__nfet_01v8_lvt", "pfet": "sky130_fd_pr__pfet_01v8_lvt",
           "nfet_standard": "sky130_fd_pr__nfet_01v8"}
+POLARITIES = {"nfet": "nfet", "pfet": "pfet", "nfet_standard": "nfet"}
 MINIMUM_W = 0.42
 MINIMUM_L = 0.35
 ROOT = Path(__file__).resolve().parent.parent
@@ -92,6 +93,10 @@ class Device:
     @property
     def model(self):
         return MODELS[self.kind]
+
+    @property
+    def polarity(self):
+        return POLARITIES[self.kind]
 
     @property
     def area(self):

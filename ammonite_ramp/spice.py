@@ -256,7 +256,7 @@ def operating_point(device, vgs, vds, folder, corner="tt", temp=27):
     """Drain current and gm of one device at a bias, with the source at 0 V (an nfet) or at 1.8 V (a pfet)."""
     if corner not in CORNERS:
         raise SpiceError(f"corner {corner!r} is not one of {CORNERS}")
-    sign, rail = (1, 0.0) if device.kind == "nfet" else (-1, 1.8)
+    sign, rail = (1, 0.0) if device.polarity == "nfet" else (-1, 1.8)
     deck = f"""single {device.kind} at one bias
 .lib "{library()}" {corner}
 .temp {temp}

@@ -335,7 +335,7 @@ A follower of W 3 um and a park NMOS of W 0.8 um were tried first. The sizing mo
      - 0.0498
      - 0.0460
    * - same at ff_cold_high and fs_hot_high (pC)
-     - 0.187, 0.188
+     - 0.187, 0.189
      - 0.0388, 0.0438
      -
    * - crossing of the segment pair at ss_hot_low (of the swing)

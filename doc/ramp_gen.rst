@@ -484,10 +484,10 @@ Settling repair
 ---------------
 
 The tables above are those of the NMOS output stage before the settling repair, whose follower took the switch gates' charge from VSWN.
-The repair (issue 14) is written up and reviewed in *Design review*, section *Switch drive of the settling repair*, and each of its attempts is recorded here with the window figures at ss_hot_low and fs_hot_high.
+The repair (issue 14) is written up in *Design review*, section *Switch drive of the settling repair*, which holds the change as first written, the findings of its review, and the change as built, which follows the findings but was not reviewed again. Each attempt of the repair is to be recorded here with the window figures at ss_hot_low and fs_hot_high.
 
 The first attempt lifts the switch gates from VDD through a standard-threshold follower, which stops below VSWN, and turns the level PMOS on with the other output's boost node.
-Its figures come from ``signoff sim signoff/ramp.toml static carry noise`` on the schematic at each corner with no mismatch samples, with AMMONITE_RAMP_STORE set so that the carry bench took the static bench's table, on the sources of the commit that made the change.
+Its figures come from signoff sim on the schematic, on the sources of commit 0a31a8a, which made the change. At ss_hot_low and fs_hot_high the static and carry benches ran with AMMONITE_RAMP_STORE set, so that the carry bench took the static bench's table, and the noise bench ran apart with no mismatch samples. At tt, ff_cold_high and sf_cold_low only the carry bench ran, with no mismatch samples. The CI run of commit 9027470 on the whole machine gave the same settling and carry DNL figures at sf_cold_low, 9.615 ns and 4.702 LSB.
 The droop of VSWN is its fall in the bottom window from the edge before the first of the four carries 223 to 224 to its lowest point in the four slots after it, and its remainder is that at the window's end, 32 ns later.
 
 .. list-table:: Attempt 1 against the stage before it

@@ -1,8 +1,20 @@
 import copy
+import re
 
 import pytest
 
 from ammonite_ramp import characterise, sizing, sizing_report, spice
+
+
+def first_half(text):
+    """The lines of a text up to its middle, so that what is left is whole lines."""
+    return text[:text.index("\n", len(text) // 2) + 1]
+
+
+def report_figure_line():
+    """The first line of the committed report that holds a bare figure in a table cell."""
+    return next(line for line in sizing.REPORT.read_text().splitlines(keepends=True)
+                if re.fullmatch(r"     - \d+\.\d+\n", line))
 
 
 @pytest.fixture(scope="module")
@@ -176,10 +188,9 @@ def test_supply_current_is_recomputed_from_its_parts(committed, tmp_path, offset
 
 def table_cases():
     text = sizing.TABLE.read_text()
-    half = text[:text.index("\n", len(text) // 2) + 1]
     return [
         pytest.param(None, "cannot read the sizing table", id="missing"),
-        pytest.param(half, "has no \\[load\\]", id="truncated"),
+        pytest.param(first_half(text), "has no \\[load\\]", id="truncated"),
         pytest.param(text.replace("[load]", "[load", 1), "cannot read the sizing table", id="garbled"),
         pytest.param(text.replace("w = 1.5\n", "w = 2.0\n", 1), "rerun python3 -m ammonite_ramp.sizing", id="resized"),
         pytest.param(text.replace("reference_units = 46\n", ""), "no load.reference_units", id="no_units"),
@@ -209,7 +220,7 @@ def report_cases():
         pytest.param("".join(lines[:row + 2]), "unequal length", id="cut_in_a_row"),
         pytest.param(edited("Clock path and logic current", "tt", 1, "n/a"), "'n/a' as Clock path", id="word"),
         pytest.param(edited("Clock path and logic current", "tt", 1, "nan"), "'nan' as Clock path", id="nan"),
-        pytest.param(text.replace("     - 0.947\n", "       0.947\n", 1), "cannot read the line", id="stray_line"),
+        pytest.param(text.replace(report_figure_line(), report_figure_line().replace("- ", "  ", 1), 1), "cannot read the line", id="stray_line"),
         pytest.param(edited("Chosen sizes", "unit_n", 2, "2"), "rerun python3 -m ammonite_ramp.sizing", id="resized"),
     ]
 
@@ -250,7 +261,7 @@ def test_check_passes_an_equal_rerun(rerun, tmp_path, capsys):
 
 @pytest.mark.parametrize("name, old, new", [
     ("table", "w = 1.5\n", "w = 2.0\n"),
-    ("report", "     - 0.947\n", "     - 0.948\n"),
+    ("report", report_figure_line(), report_figure_line().replace("\n", "1\n")),
 ])
 def test_check_fails_a_changed_rerun(rerun, tmp_path, capsys, name, old, new):
     rerun[name] = rerun[name].replace(old, new, 1)
@@ -287,6 +298,6 @@ def test_check_fails_without_the_committed_table(rerun, tmp_path):
 
 
 def test_check_fails_a_fresh_table_that_does_not_read_back(rerun, tmp_path):
-    rerun["table"] = rerun["table"][:rerun["table"].index("\n", len(rerun["table"]) // 2) + 1]
+    rerun["table"] = first_half(rerun["table"])
     with pytest.raises(SystemExit, match="has no \\[load\\]"):
         sizing.main(["--check", str(tmp_path)])
