@@ -19,10 +19,10 @@ from ammonite_ramp import noise, sizing, transfer
 RESISTOR_MODEL = "sky130_fd_pr__res_high_po"
 # the bias generator's resistor, about 476 kohm: 2 uA into its diode at tt and 1.5 V
 GENERATOR_RESISTOR = (0.35, 476.0)
-# The NMOS cell's drain target is this tap of R_REF, counted in units from VSS: 0.3696 V, 20 mV above the
-# 0.35 V of design review R1, since a switch with OUT at the bottom of the ramp holds its cell 8 to 12 mV below
-# the replica, whose switch has VDD on its drain.
-DRAIN_TAP_N = 34
+# The NMOS cell's drain target is this tap of R_REF, counted in units from VSS, 0.3043 V, held through the
+# cascodes' gate VCN, and the switch pair's common node is held at the second tap, 0.4239 V, through VSWN.
+DRAIN_TAP_N = 28
+TAIL_TAP_N = 39
 # the PMOS cell's drain target is VDD less the drop of this many load units carried by as many NMOS unit cells
 DRAIN_UNITS_P = 100
 DRAIN_CELLS_P = 8
@@ -31,8 +31,10 @@ PMOS_DIODE_CELLS = 4
 CAPACITOR = sizing.Device("nfet", 10.0, 10.0)
 # gate capacitance of CAPACITOR per um2 with its gate at VBN, 0.67 V, at tt; 7.0 to 7.3 fF at the CI corners
 GATE_CAPACITANCE = 7.1e-15
-# decoupling of the rails in devices of CAPACITOR: 40 pF on VSWN and 4.5 pF on VSWP, at 0.93 V
+# decoupling of the rails in devices of CAPACITOR: 40 pF on VSWN, 14 pF on VCN beside the cascodes' own gates,
+# and 4.5 pF on VSWP
 VSWN_CAPACITORS = 54
+VCN_CAPACITORS = 20
 VSWP_CAPACITORS = 6
 
 # Every device of the three amplifiers and of their bias generator, by block and entry. Devices that mirror
@@ -129,7 +131,7 @@ GENERATOR = (
     ("half_n", "diode_n", "pc nb vss vss", 1),
     ("cascode_p", "cascode_p", "pc pc vdd vdd", 1),
 )
-PORTS = ("VDD", "VSS", "VREF", "VBN", "VBP", "VSWN", "VSWP")
+PORTS = ("VDD", "VSS", "VREF", "VBN", "VBP", "VSWN", "VSWP", "VCN")
 
 # the rail load: unit steps 5 ns apart, each drawing its switch gates' charge in a pulse after its clock edge
 STEP = 5e-9
@@ -138,9 +140,10 @@ PULSE_DELAY = 0.5e-9
 PULSE_WIDTH = 0.5e-9
 PULSE_EDGE = 0.1e-9
 # Charge that a unit draws from VSWN for each NMOS line that changes and for each cell of it, and from VSWP for
-# each PMOS line, rounded up from what the unit's schematic drew at tt (doc/bias.rst).
-LINE_CHARGE_N = 40e-15
-CELL_CHARGE_N = 0.9e-15
+# each PMOS line, rounded up from the rails' droop on their decoupling in the generator's carry windows of the
+# cascoded lines (doc/bias.rst).
+LINE_CHARGE_N = 4e-15
+CELL_CHARGE_N = 0.05e-15
 LINE_CHARGE_P = 5e-15
 # steps at code 0 between the last reset of the four units and the first step of the next ramp, and the steps
 # of the next ramp that the bench runs
@@ -198,6 +201,7 @@ def block(table=None, sizes=None):
     unit = (load["resistor_w"], load["resistor_l"])
     switch_n, switch_p = found["switch_n"], found["switch_p"]
     cells, units = load["reference_cells"], load["reference_units"]
+    cascode_n = found["cascode_n"]
     generator = devices(sizes)["generator"]
     biases = "pb nb pc nc vdd vss".split()
     filter_count = filter_capacitors(chosen["capacitance_f"])
@@ -208,38 +212,47 @@ def block(table=None, sizes=None):
     # reference loop
     parts.append(Element("ota", "reference", "ota_reference", ("reference", "vref", "gate", *biases)))
     parts.append(Element("cell", "pass", "unit_p", ("reference", "gate", "vdd"), PASS_CELLS))
-    if not 0 < DRAIN_TAP_N < units:
-        raise BiasError(f"the drain tap at {DRAIN_TAP_N} units is not inside R_REF of {units} units")
+    if not 0 < DRAIN_TAP_N < TAIL_TAP_N < units:
+        raise BiasError(f"the drain tap at {DRAIN_TAP_N} units and the common-node tap at {TAIL_TAP_N} units are not "
+                        f"in order inside R_REF of {units} units")
     parts += string("reference", "reference", "vss", units, unit)
 
-    # nmos diode behind its switch, and the vbn filter
+    # nmos diode behind its cascode and switch, and the vbn filter
     parts.append(Element("cell", "copy", "unit_p", ("diode", "gate", "vdd"), PASS_CELLS))
-    parts.append(Element("fet", "diode_switch", switch_n, ("diode", "vswn", "diode_tail", "vss"), cells))
-    parts.append(Element("cell", "diode", "unit_n", ("diode_tail", "diode", "vss"), cells))
+    parts += stack("diode", "diode", "diode", cells, cascode_n, switch_n)
     parts.append(Element("resistor", "filter", (chosen["resistor_w"], chosen["resistor_l"]), ("diode", "vbn", "vss")))
     parts.append(Element("fet", "filter_capacitor", CAPACITOR, ("vss", "vbn", "vss", "vss"), filter_count))
 
     # pmos diode behind its switch, fed by as many nmos cells
-    parts.append(Element("cell", "feed", "unit_n", ("feed_tail", "vbn", "vss"), PMOS_DIODE_CELLS))
-    parts.append(Element("fet", "feed_switch", switch_n, ("vbp", "vswn", "feed_tail", "vss"), PMOS_DIODE_CELLS))
+    parts += stack("feed", "vbp", "vbn", PMOS_DIODE_CELLS, cascode_n, switch_n)
     parts.append(Element("fet", "pmos_switch", switch_p, ("vbp", "vswp", "pmos_tail", "vdd"), PMOS_DIODE_CELLS))
     parts.append(Element("cell", "pmos_diode", "unit_p", ("pmos_tail", "vbp", "vdd"), PMOS_DIODE_CELLS))
 
-    # vswn from a replica of a cell and its switch
-    parts.append(Element("cell", "replica_n", "unit_n", ("replica_n", "vbn", "vss")))
+    # vcn and vswn from a replica of a cell, its cascode and its switch
+    parts.append(Element("cell", "replica_n", "unit_n", ("replica_drain", "vbn", "vss")))
+    parts.append(Element("fet", "replica_cascode", cascode_n, ("replica_n", "vcn", "replica_drain", "vss")))
     parts.append(Element("fet", "replica_switch_n", switch_n, ("vdd", "vswn", "replica_n", "vss")))
-    parts.append(Element("ota", "vswn", "buffer_vswn", (f"reference{DRAIN_TAP_N}", "replica_n", "vswn", "pb", "vdd", "vss")))
+    parts.append(Element("ota", "vcn", "buffer_vswn", (f"reference{DRAIN_TAP_N}", "replica_drain", "vcn", "pb", "vdd", "vss")))
+    parts.append(Element("fet", "vcn_capacitor", CAPACITOR, ("vss", "vcn", "vss", "vss"), VCN_CAPACITORS))
+    parts.append(Element("ota", "vswn", "buffer_vswn", (f"reference{TAIL_TAP_N}", "replica_n", "vswn", "pb", "vdd", "vss")))
     parts.append(Element("fet", "vswn_capacitor", CAPACITOR, ("vss", "vswn", "vss", "vss"), VSWN_CAPACITORS))
 
     # vswp from a replica, its target below vdd by the drop of a string carried by nmos cells
     parts += string("target", "vdd", "target_p", DRAIN_UNITS_P, unit)
-    parts.append(Element("fet", "target_switch", switch_n, ("target_p", "vswn", "target_tail", "vss"), DRAIN_CELLS_P))
-    parts.append(Element("cell", "target", "unit_n", ("target_tail", "vbn", "vss"), DRAIN_CELLS_P))
+    parts += stack("target", "target_p", "vbn", DRAIN_CELLS_P, cascode_n, switch_n)
     parts.append(Element("cell", "replica_p", "unit_p", ("replica_p", "vbp", "vdd")))
     parts.append(Element("fet", "replica_switch_p", switch_p, ("vss", "vswp", "replica_p", "vdd")))
     parts.append(Element("ota", "vswp", "ota_vswp", ("target_p", "replica_p", "vswp", *biases)))
     parts.append(Element("fet", "vswp_capacitor", CAPACITOR, ("vss", "vswp", "vss", "vss"), VSWP_CAPACITORS))
     return parts
+
+
+def stack(name, top, gate, count, cascode, switch):
+    """NMOS unit cells with their gates on gate, under a cascode for each cell on VCN and a switch on VSWN into top,
+    as a line of the array is."""
+    return [Element("fet", f"{name}_switch", switch, (top, "vswn", f"{name}_tail", "vss"), count),
+            Element("fet", f"{name}_cascode", cascode, (f"{name}_tail", "vcn", f"{name}_drain", "vss"), count),
+            Element("cell", name, "unit_n", (f"{name}_drain", gate, "vss"), count)]
 
 
 def filter_capacitors(capacitance):
@@ -250,10 +263,12 @@ def filter_capacitors(capacitance):
 
 
 def drain_targets(vref):
-    """The drain voltages that the rails hold: the NMOS cell's above VSS, the PMOS cell's below VDD."""
+    """The voltages that the rails hold: the NMOS cell's drain and its switch pair's common node above VSS, and the
+    PMOS cell's drain below VDD."""
     table = sizing.load()["load"]
     units, cells = table["reference_units"], table["reference_cells"]
-    return vref * DRAIN_TAP_N / units, vref * DRAIN_UNITS_P * DRAIN_CELLS_P / (units * cells)
+    return (vref * DRAIN_TAP_N / units, vref * TAIL_TAP_N / units,
+            vref * DRAIN_UNITS_P * DRAIN_CELLS_P / (units * cells))
 
 
 def spice_line(element):

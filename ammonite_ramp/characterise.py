@@ -25,12 +25,30 @@ def _polarity(device):
     return device.kind == "nfet"
 
 
-def _cells(cell, switch, drain, current, vdd):
+def _cells(cell, switch, drain, current, vdd, cascode=None):
     """Reference diode, replica that sets the switch rail, and the cell under test with OUT on a source.
 
     The replica's drain is held at its target by a controlled source of high gain, which
-    stands in for the buffered replica of the bias block.
+    stands in for the buffered replica of the bias block. With cascode, (device, tail) of an NMOS cell, a cascode
+    stands between each cell and its switch, a second source holds the replica cell's drain at drain through the
+    cascodes' gate, and the rail holds the common node of the switch at tail.
     """
+    if _polarity(cell) and cascode:
+        device, tail = cascode
+        return "\n".join([
+            f"iref vdd bias {current:g}",
+            fet("diode", "bias", "bias", "0", "0", cell),
+            fet("replica", "replica", "bias", "0", "0", cell),
+            fet("replicacascode", "replicatail", "cascode", "replica", "0", device),
+            fet("replicaswitch", "vdd", "rail", "replicatail", "0", switch),
+            f"vtarget target 0 {drain:g}",
+            f"vtailtarget tailtarget 0 {tail:g}",
+            "ecascode cascode 0 target replica 1000",
+            "erail rail 0 tailtarget replicatail 1000",
+            fet("cell", "drain", "bias", "0", "0", cell),
+            fet("cascode", "tail", "cascode", "drain", "0", device),
+            fet("switch", "out", "rail", "tail", "0", switch),
+        ])
     if _polarity(cell):
         return "\n".join([
             f"iref vdd bias {current:g}",
@@ -42,6 +60,8 @@ def _cells(cell, switch, drain, current, vdd):
             fet("cell", "tail", "bias", "0", "0", cell),
             fet("switch", "out", "rail", "tail", "0", switch),
         ])
+    if cascode:
+        raise spice.SpiceError("only an NMOS cell takes a cascode")
     return "\n".join([
         f"iref bias 0 {current:g}",
         fet("diode", "bias", "bias", "vdd", "vdd", cell),
@@ -54,15 +74,18 @@ def _cells(cell, switch, drain, current, vdd):
     ])
 
 
-def operating(cell, switch, drain, current, corner, levels, folder):
+def operating(cell, switch, drain, current, corner, levels, folder, cascode=None):
     """The cell and its steered switch at each OUT level: current, rail, bias, saturation margins and impedance.
 
     levels maps a name to an OUT voltage. Figures are named by that name, such as i_bottom_a, zout_bottom_ohm,
-    margin_cell_bottom_v (V_DS less V_DSsat of the cell) and margin_switch_bottom_v.
+    margin_cell_bottom_v (V_DS less V_DSsat of the cell) and margin_switch_bottom_v, and with cascode, (device,
+    tail) of an NMOS cell, margin_cascode_bottom_v and the cascodes' gate cascode_v.
     """
     nmos = _polarity(cell)
     sign = 1 if nmos else -1
-    lines, names = [], ["rail_v", "bias_v", "gm_cell_s", "id_diode_a"]
+    drain_node = "drain" if cascode else "tail"
+    cell_drain = f"{sign} * v({drain_node}) {'- 0' if nmos else f'+ {corner.vdd:g}'}"
+    lines, names = [], ["rail_v", "bias_v", "gm_cell_s", "id_diode_a"] + (["cascode_v"] if cascode else [])
     for name, level in levels.items():
         if not re.fullmatch(r"[a-z]\w*", name):
             raise spice.SpiceError(f"level name {name!r} is not a plain word")
@@ -70,21 +93,23 @@ def operating(cell, switch, drain, current, corner, levels, folder):
             f"alter vout dc = {level:g}",
             "op",
             f"let i_{name}_a = {-sign} * i(vout)",
-            f"let margin_cell_{name}_v = {sign} * v(tail) {'- 0' if nmos else f'+ {corner.vdd:g}'} - abs(@m.xcell.m{cell.model}[vdsat])",
+            f"let margin_cell_{name}_v = {cell_drain} - abs(@m.xcell.m{cell.model}[vdsat])",
             f"let margin_switch_{name}_v = {sign} * (v(out) - v(tail)) - abs(@m.xswitch.m{switch.model}[vdsat])",
-            f"let drain_cell_{name}_v = {sign} * v(tail) {'- 0' if nmos else f'+ {corner.vdd:g}'}",
+            f"let drain_cell_{name}_v = {cell_drain}",
             f"print i_{name}_a margin_cell_{name}_v margin_switch_{name}_v drain_cell_{name}_v",
-            "ac lin 1 1 1",
-            f"let zout_{name}_ohm = 1 / abs(i(vout))",
-            f"print zout_{name}_ohm",
         ]
-        names += [f"i_{name}_a", f"margin_cell_{name}_v", f"margin_switch_{name}_v", f"drain_cell_{name}_v",
-                  f"zout_{name}_ohm"]
+        names += [f"i_{name}_a", f"margin_cell_{name}_v", f"margin_switch_{name}_v", f"drain_cell_{name}_v"]
+        if cascode:
+            lines += [f"let margin_cascode_{name}_v = v(tail) - v(drain) - abs(@m.xcascode.m{cascode[0].model}[vdsat])",
+                      f"print margin_cascode_{name}_v"]
+            names.append(f"margin_cascode_{name}_v")
+        lines += ["ac lin 1 1 1", f"let zout_{name}_ohm = 1 / abs(i(vout))", f"print zout_{name}_ohm"]
+        names.append(f"zout_{name}_ohm")
     first = next(iter(levels.values()))
     deck = f"""one unit cell with its switch
 {spice.header(corner)}
 vdd vdd 0 {corner.vdd:g}
-{_cells(cell, switch, drain, current, corner.vdd)}
+{_cells(cell, switch, drain, current, corner.vdd, cascode)}
 vout out 0 dc {first:g} ac 1
 .control
 op
@@ -93,6 +118,7 @@ let bias_v = v(bias)
 let gm_cell_s = @m.xcell.m{cell.model}[gm]
 let id_diode_a = abs(@m.xdiode.m{cell.model}[id])
 print rail_v bias_v gm_cell_s id_diode_a
+{"let cascode_v = v(cascode)" + chr(10) + "print cascode_v" if cascode else ""}
 {chr(10).join(lines)}
 .endc
 .end
@@ -100,7 +126,7 @@ print rail_v bias_v gm_cell_s id_diode_a
     return spice.run(deck, folder, names)
 
 
-def current_table(cell, switch, drain, current, corner, start, stop, folder):
+def current_table(cell, switch, drain, current, corner, start, stop, folder, cascode=None):
     """The cell's current into OUT against the OUT voltage, from a DC sweep: (volts, amperes)."""
     nmos = _polarity(cell)
     if not start < stop:
@@ -108,7 +134,7 @@ def current_table(cell, switch, drain, current, corner, start, stop, folder):
     deck = f"""current of one unit cell against OUT
 {spice.header(corner)}
 vdd vdd 0 {corner.vdd:g}
-{_cells(cell, switch, drain, current, corner.vdd)}
+{_cells(cell, switch, drain, current, corner.vdd, cascode)}
 vout out 0 dc {start:g}
 .control
 dc vout {start:g} {stop + SWEEP_STEP / 2:g} {SWEEP_STEP:g}
@@ -126,20 +152,26 @@ print points
     return table[:, 0], table[:, 1]
 
 
-def cell_noise(cell, switch, bias, rail, out, corner, folder):
+def cell_noise(cell, switch, bias, rail, out, corner, folder, cascode=None):
     """Drain current noise of one steered cell with its switch into OUT held at out: (hertz, A^2/Hz).
 
     The bias and the rail come from ideal sources at their operating values, so that only the cell and its
-    switch are counted.
+    switch are counted. With cascode, (device, gate voltage), a cascode stands between them on an ideal gate too.
     """
     nmos = _polarity(cell)
     body = "0" if nmos else "vdd"
+    if cascode:
+        device, gate = cascode
+        stack = "\n".join([f"vcascode cascode 0 {gate:g}", fet("cell", "drain", "bias", body, body, cell),
+                           fet("cascode", "tail", "cascode", "drain", body, device)])
+    else:
+        stack = fet("cell", "tail", "bias", body, body, cell)
     deck = f"""noise of one unit cell with its switch
 {spice.header(corner)}
 vdd vdd 0 {corner.vdd:g}
 vbias bias 0 {bias:g}
 vrail rail 0 {rail:g}
-{fet("cell", "tail", "bias", body, body, cell)}
+{stack}
 {fet("switch", "out", "rail", "tail", body, switch)}
 vout out 0 dc {out:g} ac 1
 hsense sense 0 vout 1

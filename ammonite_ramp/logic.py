@@ -62,7 +62,7 @@ SIZES = {
         "invert_p": {"kind": "pfet", "w": 1.0, "l": 0.4},
         "buffer_n": {"kind": "nfet", "w": 1.0, "l": 0.35},
         "buffer_p": {"kind": "pfet", "w": 2.0, "l": 0.4},
-        "boost_n": {"kind": "nfet_standard", "w": 6.0, "l": 0.35},
+        "boost_n": {"kind": "nfet", "w": 6.0, "l": 0.35},
         "level_p": {"kind": "pfet", "w": 1.5, "l": 0.35},
         "park_n": {"kind": "nfet", "w": 1.2, "l": 0.35},
     },
@@ -129,8 +129,9 @@ SLAVE = (
     ("keep_n", "set set_bar vss vss"),
     ("keep_p", "set set_bar vdd vdd"),
 )
-# A standard-threshold NMOS follower from VDD lifts each output, and stops below VSWN at every corner, so that the
-# switch gates' charge comes from VDD and only the rest from VSWN through the PMOS that sets the final level. That
+# An NMOS follower from VDD lifts each output to near VSWN, so that most of the switch gates' charge comes from VDD
+# and only the rest from VSWN through the PMOS that sets the final level. Where it stops above VSWN, at the fast
+# corners, it gives the held gate up to about 0.1 uA, which the PMOS returns to the rail whatever the code. That
 # PMOS turns on with the other output's boost node, as this output's park NMOS turns off, so that the two never
 # conduct together. Each output is pulled down from the other output's chain, so that both outputs switch on the
 # same stage and the crossing is set by boost against park.

@@ -300,8 +300,8 @@ def steer(kind, device):
     return cell, {"tail": tail, "tap": tap, "out": out, "dump": dump}
 
 
-def slice_cell(kind, unit_device, switch_device):
-    """One unit source joined to its switch pair inside a closed guard ring tied to the source supply."""
+def slice_cell(kind, unit_device, switch_device, cascode_device=None):
+    """One unit source joined to its switch pair, through a cascode when given, inside a closed guard ring."""
     polarity = "n" if kind == "nfet" else "p"
     cell = Cell(f"slice_{polarity}")
     supply, bias = ("VSS", "VBN") if kind == "nfet" else ("VDD", "VBP")
@@ -309,10 +309,25 @@ def slice_cell(kind, unit_device, switch_device):
     steer_cell, steer_parts = steer(kind, switch_device)
     source, unit_tap = unit_parts["source"], unit_parts["tap"]
 
-    cell.step("unit and switch pair")
-    x_steer = source.diffusion.x1 + SLICE_GAP - steer_parts["out"].diffusion.x0
-    y_steer = 0
+    cell.step("unit")
     cell.instance(unit_cell.name, "x1", 0, 0)
+    drain = source.right
+    right = source.diffusion.x1
+
+    cascode = None
+    if cascode_device is not None:
+        cell.step("cascode")
+        x_cascode = right + SLICE_GAP + cascode_device.l / 2 + DIFFUSION_BEYOND_GATE
+        cascode = cell.device("M1", cascode_device, x_cascode, 0)
+        cell.gate_pads(cascode)
+        cell_drain = bar(drain, cascode.left, min(bar_half(unit_device), bar_half(cascode_device)))
+        cell.paint("m1", cell_drain)
+        drain = cascode.right
+        right = cascode.diffusion.x1
+
+    cell.step("switch pair")
+    x_steer = right + SLICE_GAP - steer_parts["out"].diffusion.x0
+    y_steer = 0
     cell.instance(steer_cell.name, "x2", x_steer, y_steer)
     tail = steer_parts["tail"].moved(x_steer, y_steer)
     steer_tap = steer_parts["tap"].moved(x_steer, y_steer)
@@ -320,7 +335,6 @@ def slice_cell(kind, unit_device, switch_device):
     dump = Placed("M2", switch_device, steer_parts["dump"].x + x_steer, y_steer)
 
     cell.step("tail")
-    drain = source.right
     x_via = drain.x0 + VIA_SIZE / 2 + 0.07
     cell.via(x_via, 0)
     x_tail, y_tail = tail.centre
@@ -329,8 +343,12 @@ def slice_cell(kind, unit_device, switch_device):
     cell.paint("m2", Rect(min(x_via, x_tail) - WIRE / 2, y_tail - WIRE / 2, max(x_via, x_tail) + WIRE / 2, y_tail + WIRE / 2))
 
     cell.step("guard ring")
-    content = Rect(unit_tap.x0, min(source.extent.y0, steer_tap.y0, unit_tap.y0), max(steer_tap.x1, dump.outline.x1),
-                   max(source.extent.y1, out.extent.y1 + GATE_PAD))
+    bottom = min(source.extent.y0, steer_tap.y0, unit_tap.y0)
+    top = max(source.extent.y1, out.extent.y1 + GATE_PAD)
+    if cascode:
+        bottom = min(bottom, cascode.gate("bottom").y0 - GATE_PAD)
+        top = max(top, cascode.extent.y1 + GATE_PAD)
+    content = Rect(unit_tap.x0, bottom, max(steer_tap.x1, dump.outline.x1), top)
     inner = content.grown(CLEARANCE)
     outer = cell.ring("n" if kind == "pfet" else "p", inner)
     if kind == "pfet":
@@ -347,8 +365,12 @@ def slice_cell(kind, unit_device, switch_device):
     cell.label("SW_OUT", "m1", out.gate("top"), port=True)
     cell.label("SW_DUMP", "m1", dump.gate("top"), port=True)
     cell.label(bias, "m1", source.gate("top"), port=True)
+    if cascode:
+        cell.label("VCN", "m1", cascode.gate("top"), port=True)
     cell.label(supply, "m1", Rect(outer.x0, inner.y0, inner.x0, inner.y1), port=True)
     cell.label("TAIL", "m2", square(x_tail, y_tail, WIRE))
+    if cascode:
+        cell.label("DRAIN", "m1", cell_drain)
     return cell, unit_cell, steer_cell
 
 
@@ -356,7 +378,7 @@ def cells(table=None, kit=sizing.KIT):
     """Every cell of this release in the order Magic must draw them: children first."""
     sizing.check_kit(kit)
     devices = sizing.devices(table)
-    slice_n, unit_n, steer_n = slice_cell("nfet", devices["unit_n"], devices["switch_n"])
+    slice_n, unit_n, steer_n = slice_cell("nfet", devices["unit_n"], devices["switch_n"], devices["cascode_n"])
     slice_p, unit_p, steer_p = slice_cell("pfet", devices["unit_p"], devices["switch_p"])
     return [unit_n, steer_n, slice_n, unit_p, steer_p, slice_p]
 

@@ -12,8 +12,7 @@ from ammonite_ramp import bias, logic, sizing
 
 HEADER = "v {xschem version=3.4.7 file_version=1.2}"
 NOTE = "Written by python3 -m ammonite_ramp.schematic from the sizing table. Rerun it rather than editing this file."
-KIT_SYMBOLS = {"nfet": "sky130_fd_pr/nfet_01v8_lvt.sym", "pfet": "sky130_fd_pr/pfet_01v8_lvt.sym",
-               "nfet_standard": "sky130_fd_pr/nfet_01v8.sym"}
+KIT_SYMBOLS = {"nfet": "sky130_fd_pr/nfet_01v8_lvt.sym", "pfet": "sky130_fd_pr/pfet_01v8_lvt.sym"}
 # drain, gate, source and body of the kit's symbols, with the direction in which each wire leaves
 KIT_PINS = {
     "nfet": ((20, -30, 0, -1), (-20, 0, -1, 0), (20, 30, 0, 1), (20, 0, 1, 0)),
@@ -30,13 +29,13 @@ PORT_NAMES = {"pin": "CK", "clock": "CLK", "clock_bar": "CLK_B", "vdd": "VDD", "
               **{f"t{index}": f"T{index}" for index in range(1, 8)}}
 OUTPUTS = {"clock_buffer": {"CLK", "CLK_B"}, "flop_n": {"Q", "Q_B"}, "flop_p": {"Q", "Q_B"},
            "decoder": {f"T{index}" for index in range(1, 8)}, "dac_unit": set(),
-           "ota_reference": {"OUT"}, "buffer_vswn": {"OUT"}, "ota_vswp": {"OUT"}, "bias": {"VBN", "VBP"},
+           "ota_reference": {"OUT"}, "buffer_vswn": {"OUT"}, "ota_vswp": {"OUT"}, "bias": {"VBN", "VBP", "VCN"},
            "ramp_gen": {"OUT"}}
 SUPPLIES = {"VDD", "VSS", "VSWN", "VSWP", "OUT"}
 RESISTOR_SYMBOL = "sky130_fd_pr/res_high_po.sym"
 # plus, minus and body of the kit's resistor symbol, with the direction in which each wire leaves
 RESISTOR_PINS = ((0, -30, 0, -1), (0, 30, 0, 1), (-20, 0, -1, 0))
-UNIT_PORTS = ("VDD", "VSS", "VBN", "VBP", "VSWN", "VSWP", "CK", "D[7:0]", "OUT")
+UNIT_PORTS = ("VDD", "VSS", "VBN", "VBP", "VSWN", "VSWP", "VCN", "CK", "D[7:0]", "OUT")
 GENERATOR_PORTS = ("VDD", "VSS", "VREF", "CK0", "CK1", "CK2", "CK3", "D0[7:0]", "D1[7:0]", "D2[7:0]", "D3[7:0]", "OUT")
 
 
@@ -180,12 +179,13 @@ def instance(symbol_name, name, connections, x, y, folder):
 
 
 def unit_schematic(folder, entries=None):
-    """The 8-bit DAC unit: clock buffer, decoder, 12 flip-flops, a switch pair per line and its unit cells.
+    """The 8-bit DAC unit: clock buffer, decoder, 12 flip-flops, a switch pair per line and its unit cells, with a
+    cascode for each NMOS cell between the cells and the pair.
 
     entries are the [devices] of a sizing table, the committed table's by default.
     """
     devices = sizing.devices(entries)
-    switch_n, switch_p = devices["switch_n"], devices["switch_p"]
+    switch_n, switch_p, cascode_n = devices["switch_n"], devices["switch_p"], devices["cascode_n"]
     lines = [HEADER, "G {}", "K {}", "V {}", "S {}", "E {}", text(-200, -120, NOTE)]
     lines += ports_block("dac_unit", UNIT_PORTS)
     lines += instance("clock_buffer.sym", "xclock", {"CK": "CK", "CLK": "clock", "CLK_B": "clock_bar",
@@ -211,10 +211,14 @@ def unit_schematic(folder, entries=None):
             out = [("OUT", f"{line}_q", tail, "VDD"), ("VSS", f"{line}_q_bar", tail, "VDD")]
         lines += transistor(f"{line}_out", pair, out[0], 600, y, cells)
         lines += transistor(f"{line}_dump", pair, out[1], 800, y, cells)
+        drain = tail
+        if kind == "nfet":
+            drain = f"{line}_drain"
+            lines += transistor(f"{line}_cascode", cascode_n, (tail, "VCN", drain, "VSS"), 1000, y, cells)
         cell = "unit_n" if kind == "nfet" else "unit_p"
         bias = {"unit_n": {"VBN": "VBN", "VSS": "VSS"}, "unit_p": {"VBP": "VBP", "VDD": "VDD"}}[cell]
         name = f"x{line}_cell[{cells - 1}:0]" if cells > 1 else f"x{line}_cell"
-        lines += instance(f"{cell}.sym", name, {"D": tail, **bias}, 1100, y, folder)
+        lines += instance(f"{cell}.sym", name, {"D": drain, **bias}, 1300, y, folder)
     return "\n".join(lines) + "\n"
 
 
@@ -260,7 +264,7 @@ def generator_schematic(folder, table=None):
     unit = (load["resistor_w"], load["resistor_l"])
     lines = [HEADER, "G {}", "K {}", "V {}", "S {}", "E {}", text(-200, -120, NOTE)]
     lines += ports_block("ramp_gen", GENERATOR_PORTS)
-    rails = {"VDD": "VDD", "VSS": "VSS", "VBN": "vbn", "VBP": "vbp", "VSWN": "vswn", "VSWP": "vswp"}
+    rails = {"VDD": "VDD", "VSS": "VSS", "VBN": "vbn", "VBP": "vbp", "VSWN": "vswn", "VSWP": "vswp", "VCN": "vcn"}
     lines += instance("bias.sym", "xbias", {**rails, "VREF": "VREF"}, 200, 0, folder)
     for index in range(4):
         lines += instance("dac_unit.sym", f"xunit{index}", {**rails, "CK": f"CK{index}", "D[7:0]": f"D{index}[7:0]",

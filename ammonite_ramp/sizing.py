@@ -18,11 +18,8 @@ from pathlib import Path
 import numpy as np
 
 KIT = "sky130"
-# The standard-threshold NMOS is used only for the boost followers of the NMOS output stage, whose threshold stops
-# them below VSWN at every corner (design review, switch drive of the settling repair, S1).
-MODELS = {"nfet": "sky130_fd_pr__nfet_01v8_lvt", "pfet": "sky130_fd_pr__pfet_01v8_lvt",
-          "nfet_standard": "sky130_fd_pr__nfet_01v8"}
-POLARITIES = {"nfet": "nfet", "pfet": "pfet", "nfet_standard": "nfet"}
+MODELS = {"nfet": "sky130_fd_pr__nfet_01v8_lvt", "pfet": "sky130_fd_pr__pfet_01v8_lvt"}
+POLARITIES = {"nfet": "nfet", "pfet": "pfet"}
 MINIMUM_W = 0.42
 MINIMUM_L = 0.35
 ROOT = Path(__file__).resolve().parent.parent
@@ -45,8 +42,10 @@ LOAD_CAPACITANCE = 2e-12
 OUT_PARASITICS = 0.6e-12
 STEP_PERIOD = 5e-9
 SETTLE_FRACTION = 0.25
-# the bias block holds the NMOS cell's drain at a tap of R_REF, 34 of its 46 units: VREF 34 / 46
-CELL_DRAIN_N = 0.3696
+# The bias block holds the NMOS cell's drain at a tap of R_REF, 28 of its 46 units, VREF 28 / 46, through the
+# cascodes' gate, and the switch pair's common node at tap 39 through VSWN (design review, cascoded lines).
+CELL_DRAIN_N = 0.3043
+TAIL_N = 0.4239
 CELL_DRAIN_P = 0.27
 ZOUT_MINIMUM = 0.6e9
 ZOUT_CORNER = "ss_hot_low"
@@ -59,7 +58,8 @@ CLOCK_CORNER = "ss_hot_low"
 LOGIC_MAXIMUM = 200e-6
 LOGIC_CORNER = "fs_hot_high"
 BIAS_NOISE_MAXIMUM = 30e-6
-OTHER_BIAS_CURRENT = 60e-6
+# the amplifiers, the three rail buffers and their bias, with the VCN buffer of the cascoded lines
+OTHER_BIAS_CURRENT = 80e-6
 
 # the load divider in units of one resistor, R_BOT = 2.5 R_TOP as in the plan
 RESISTOR_WIDTH = 2.85
@@ -70,7 +70,9 @@ REFERENCE_CELLS = 32
 FILTER_RESISTOR_WIDTH = 0.35
 
 NMOS_CELL_CANDIDATES = [(w, l) for w in (1.0, 1.5, 2.0, 2.5, 3.0) for l in (12.0, 16.0, 20.0)]
-NMOS_SWITCH_CANDIDATES = [(w, l) for w in (1.0, 2.0, 4.0) for l in (0.35, 0.5, 0.7, 1.0)]
+NMOS_SWITCH_CANDIDATES = [(w, l) for w in (0.42, 1.0, 2.0, 4.0) for l in (0.35, 0.5, 0.7, 1.0)]
+# one cascode for each NMOS cell, as small as keeps it saturated at the bottom of the ramp at ss_hot_low
+CASCODE_N = (1.0, 0.5)
 # W/L of 4 as in design review R11 sets the PMOS cell's headroom, and scaling W and L together keeps it
 PMOS_CELL_CANDIDATES = [(8.0, 2.0), (12.0, 3.0), (16.0, 4.0), (20.0, 5.0)]
 SIGMA_P_MAXIMUM = 0.025
@@ -109,7 +111,7 @@ SCHEMATIC_DEVICES = {
     "unit_p": {"M1": "unit_p"},
     "steer_n": {"M1": "switch_n", "M2": "switch_n"},
     "steer_p": {"M1": "switch_p", "M2": "switch_p"},
-    "slice_n": {},
+    "slice_n": {"M1": "cascode_n"},
     "slice_p": {},
 }
 
@@ -312,6 +314,11 @@ def supply_parts(load_sizes, corner_name, vdd, logic_current):
             "logic": logic_current}
 
 
+def cascode_of(cell):
+    """(cascode device, common-node target) of an NMOS cell's line, None for a PMOS cell."""
+    return (Device("nfet", *CASCODE_N), TAIL_N) if cell.polarity == "nfet" else None
+
+
 def _operating_all(job, pairs, corner_names, drain, load_sizes, tag):
     from . import characterise, spice
 
@@ -320,7 +327,8 @@ def _operating_all(job, pairs, corner_names, drain, load_sizes, tag):
         for name in corner_names:
             corner = {**job.corners, **job.crossings}[name]
             calls.append((cell, switch, drain, load_sizes["unit_currents"][name], corner,
-                          levels(corner.vdd, load_sizes["span"]), job.run_folder(tag, f"{index}_{name}")))
+                          levels(corner.vdd, load_sizes["span"]), job.run_folder(tag, f"{index}_{name}"),
+                          cascode_of(cell)))
             keys.append((index, name))
     results = _parallel(characterise.operating, calls)
     return {key: result for key, result in zip(keys, results)}
@@ -385,7 +393,8 @@ def current_tables(job, load_sizes, cell, switch, drain, tag):
         corner = job.corners[name]
         at = levels(corner.vdd, load_sizes["span"])
         calls.append((cell, switch, drain, load_sizes["unit_currents"][name], corner,
-                      round(at["bottom"] - 0.05, 2), round(at["top"] + 0.05, 2), job.run_folder(tag, name)))
+                      round(at["bottom"] - 0.05, 2), round(at["top"] + 0.05, 2), job.run_folder(tag, name),
+                      cascode_of(cell)))
     tables = {}
     for name, (volts, amperes) in zip(names, _parallel(characterise.current_table, calls)):
         middle = levels(job.corners[name].vdd, load_sizes["span"])["middle"]
@@ -431,10 +440,17 @@ class Budget:
         return f"{self.name}: {self.value:.4g} {self.unit} at {self.where} against {bound} {self.limit:g} {self.unit}, {verdict}"
 
 
-def saturated(operating, parts=("cell", "switch"), ends=("top", "bottom")):
-    """Refuse a cell whose cell or switch leaves saturation at either end of the ramp at any corner."""
-    margins = {f"the {part} at the {end} of the ramp at {name}": figures[f"margin_{part}_{end}_v"]
-               for name, figures in operating.items() for part in parts for end in ends}
+# the devices of a line that must stay saturated, by the polarity of its cells
+LINE_PARTS = {"nfet": ("cell", "cascode", "switch"), "pfet": ("cell", "switch")}
+
+
+def saturated(operating, parts, ends=("top", "bottom")):
+    """Refuse a cell whose cell, cascode or switch leaves saturation at either end of the ramp at any corner."""
+    try:
+        margins = {f"the {part} at the {end} of the ramp at {name}": figures[f"margin_{part}_{end}_v"]
+                   for name, figures in operating.items() for part in parts for end in ends}
+    except KeyError as error:
+        raise SizingError(f"the operating points give no {error.args[0]}") from error
     where, least = worst(margins, greatest=False)
     if least <= 0:
         raise SizingError(f"{where} is {-least * 1e3:.1f} mV short of saturation")
@@ -519,7 +535,7 @@ def compute(folder):
                                f"nmos_{cell_n.w:g}_{cell_n.l:g}_{switch_n.w:g}_{switch_n.l:g}")
         ops_n = {name: found[(0, name)] for name in every}
         try:
-            saturated(ops_n)
+            saturated(ops_n, LINE_PARTS["nfet"])
         except SizingError as error:
             attempts.append((cell_n, switch_n, str(error)))
             continue
@@ -545,7 +561,8 @@ def compute(folder):
     else:
         raise SizingError("no NMOS candidate meets the yield: " + "; ".join(
             f"W {cell.w:g} L {cell.l:g} with switch W {switch.w:g} L {switch.l:g}: {why}" for cell, switch, why in attempts))
-    results["cells"] = {"unit_n": cell_n, "switch_n": switch_n, "unit_p": cell_p, "switch_p": switch_p}
+    results["cells"] = {"unit_n": cell_n, "cascode_n": Device("nfet", *CASCODE_N), "switch_n": switch_n,
+                        "unit_p": cell_p, "switch_p": switch_p}
     results["search"] = {"pairs": pairs, "found": search, "attempts": attempts}
     results["operating"] = {"nfet": ops_n, "pfet": ops_p}
     results["sigma"] = {"nfet": sigma_n, "pfet": sigma_p}
@@ -599,7 +616,8 @@ def compute(folder):
         middle = levels(corner.vdd, load_sizes["span"])["middle"]
         frequency_n, density_n = characterise.cell_noise(cell_n, switch_n, ops_n[name]["bias_v"],
                                                          ops_n[name]["rail_v"], middle, corner,
-                                                         job.run_folder("noise_n", name))
+                                                         job.run_folder("noise_n", name),
+                                                         (results["cells"]["cascode_n"], ops_n[name]["cascode_v"]))
         frequency_p, density_p = characterise.cell_noise(cell_p, switch_p, ops_p[name]["bias_v"],
                                                          ops_p[name]["rail_v"], middle, corner,
                                                          job.run_folder("noise_p", name))
@@ -689,7 +707,7 @@ def check(folder, table=TABLE, report=REPORT):
     every = results["corners"] + results["crossings"]
     for polarity in ("nfet", "pfet"):
         try:
-            saturated({name: results["operating"][polarity][name] for name in every})
+            saturated({name: results["operating"][polarity][name] for name in every}, LINE_PARTS[polarity])
         except SizingError as error:
             problems.append(f"{polarity}: {error}")
 

@@ -39,7 +39,7 @@ def table_text(results):
     corners = results["corners"] + results["crossings"]
     lines = [f"# Written by {GENERATOR} from the kit's models. Rerun it rather than editing this file.",
              f'kit = "{sizing.KIT}"', ""]
-    for name in ("unit_n", "unit_p", "switch_n", "switch_p"):
+    for name in ("unit_n", "unit_p", "cascode_n", "switch_n", "switch_p"):
         device = cells[name]
         lines += _section(f"devices.{name}", {"kind": device.kind, "w": device.w, "l": device.l})
     for group in ("logic", "bias"):
@@ -54,8 +54,10 @@ def table_text(results):
         "reference_current": load["reference_current_tt"], "vref_v": sizing.VREF,
     })
     operating = results["operating"]
-    lines += _section("rails", {"cell_drain_n_v": sizing.CELL_DRAIN_N, "cell_drain_p_v": sizing.CELL_DRAIN_P})
+    lines += _section("rails", {"cell_drain_n_v": sizing.CELL_DRAIN_N, "tail_n_v": sizing.TAIL_N,
+                                "cell_drain_p_v": sizing.CELL_DRAIN_P})
     lines += _section("rails.switch_n_v", {name: operating["nfet"][name]["rail_v"] for name in corners})
+    lines += _section("rails.cascode_n_v", {name: operating["nfet"][name]["cascode_v"] for name in corners})
     lines += _section("rails.switch_p_v", {name: operating["pfet"][name]["rail_v"] for name in corners})
     chosen = results["filter"]
     lines += _section("filter", {"resistance_ohm": chosen["resistance"], "capacitance_f": chosen["capacitance"],
@@ -152,12 +154,15 @@ def report_text(results):
               "The PMOS cell keeps the W/L of 4 of design review R11, which sets its headroom, and is the smallest "
               f"scaling of it whose sigma(I)/I is at most {sizing.SIGMA_P_MAXIMUM:.1%} at every corner, since its "
               "three cells enter every segment carry. "
-              f"The NMOS cell drain is held at {sizing.CELL_DRAIN_N} V and the PMOS cell drain "
-              f"{sizing.CELL_DRAIN_P} V below VDD by the replicas that set VSWN and VSWP. "
+              "Each NMOS cell has a cascode of its own between it and its switch, and the cascode sets the output "
+              "impedance, so that the switch can be the smallest that keeps the rule. "
+              f"The NMOS cell drain is held at {sizing.CELL_DRAIN_N} V by VCN, the cascodes' gate, the NMOS switch "
+              f"pair's common node at {sizing.TAIL_N} V by VSWN, and the PMOS cell drain "
+              f"{sizing.CELL_DRAIN_P} V below VDD by VSWP, each from a replica. "
               "sigma(I)/I is gm/Id times the kit's threshold matching constant over the square root of the area.\n",
               list_table("Chosen sizes", ["Device", "Model", "W (um)", "L (um)"],
                          [[name, cells[name].model, f"{cells[name].w:g}", f"{cells[name].l:g}"]
-                          for name in ("unit_n", "switch_n", "unit_p", "switch_p")]),
+                          for name in ("unit_n", "cascode_n", "switch_n", "unit_p", "switch_p")]),
               list_table("Matching of the unit cells", ["Corner", "NMOS gm/Id (1/V)", "NMOS sigma(I)/I",
                                                         "PMOS gm/Id (1/V)", "PMOS sigma(I)/I"],
                          [[name, f"{operating['nfet'][name]['gm_cell_s'] / operating['nfet'][name]['id_diode_a']:.2f}",
@@ -174,7 +179,8 @@ def report_text(results):
     rows = []
     for name in every:
         n, p = operating["nfet"][name], operating["pfet"][name]
-        rows.append([name, f"{n['rail_v']:.3f}", f"{n['drain_cell_bottom_v']:.3f}", f"{n['margin_cell_bottom_v']:.3f}",
+        rows.append([name, f"{n['rail_v']:.3f}", f"{n['cascode_v']:.3f}", f"{n['drain_cell_bottom_v']:.3f}",
+                     f"{n['margin_cell_bottom_v']:.3f}", f"{n['margin_cascode_bottom_v']:.3f}",
                      f"{n['margin_switch_bottom_v']:.3f}", f"{n['zout_bottom_ohm'] / 1e9:.3f}",
                      f"{p['rail_v']:.3f}", f"{p['drain_cell_top_v']:.3f}", f"{p['margin_cell_top_v']:.3f}",
                      f"{p['margin_switch_top_v']:.3f}", f"{p['zout_top_ohm'] / 1e9:.3f}"])
@@ -183,7 +189,8 @@ def report_text(results):
               "at each corner's supply. A margin is V_DS less the model's V_DSsat and must be positive for the "
               "device to stay saturated. The output impedance is the inverse of the small-signal OUT current.\n",
               list_table("Headroom at the end of the ramp where each polarity has the least",
-                         ["Corner", "VSWN (V)", "NMOS cell V_DS (V)", "NMOS cell margin (V)", "NMOS switch margin (V)",
+                         ["Corner", "VSWN (V)", "VCN (V)", "NMOS cell V_DS (V)", "NMOS cell margin (V)",
+                          "NMOS cascode margin (V)", "NMOS switch margin (V)",
                           "NMOS Z (Gohm)", "VSWP (V)", "PMOS cell V_SD (V)", "PMOS cell margin (V)",
                           "PMOS switch margin (V)", "PMOS Z (Gohm)"], rows)]
 
@@ -365,7 +372,7 @@ def read(table_path=sizing.TABLE, report_path=sizing.REPORT):
 
     # sizes of the same run
     cells = sizing.devices(table["devices"])
-    names = ("unit_n", "switch_n", "unit_p", "switch_p")
+    names = ("unit_n", "cascode_n", "switch_n", "unit_p", "switch_p")
     chosen = _rows(tables, "Chosen sizes", "Device", names, report_path)
     for name in names:
         printed = [chosen[name].get(key) for key in ("Model", "W (um)", "L (um)")]

@@ -5,17 +5,18 @@ bias block rails under the gate charge of the four units: a ramp, the reset from
 .param ramp_top={0.714*vdd+0.006}
 .param span=0.495
 * the mean currents of the load over one ramp, from python3 -m ammonite_ramp.bias
-.param load_n=4.3197u
+.param load_n=0.40173u
 .param load_p=1.4980u
 
 vdd vdd 0 {vdd}
 vref vref 0 {vref}
-xdut vdd 0 vref vbn vbp vswn vswp bias
+xdut vdd 0 vref vbn vbp vswn vswp vcn bias
 
-* one cell of each polarity steered by its switch, the NMOS one at the bottom of the ramp and the PMOS one at its top
+* one cell of each polarity steered by its switch, the NMOS one under its cascode, the NMOS one at the bottom of the ramp and the PMOS one at its top
 vcells cells 0 {vdd}
-xsensen tail_n vbn 0 unit_n
-xswitchn bottom vswn tail_n 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 nf=1
+xsensen drain_n vbn 0 unit_n
+xcascoden tail_n vcn drain_n 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 nf=1
+xswitchn bottom vswn tail_n 0 sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35 nf=1
 vbottom bottom 0 {ramp_top-span}
 xsensep tail_p vbp cells unit_p
 xswitchp top vswp tail_p cells sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1

@@ -6,11 +6,11 @@ bias block start-up: an operating point begun with no current anywhere, then the
 * the operating point takes the DC value, the transient the ramp
 vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 vref vref 0 {vref}
-xdut vdd 0 vref vbn vbp vswn vswp bias
+xdut vdd 0 vref vbn vbp vswn vswp vcn bias
 
 * the state without current: pass device off, bias generator, diode, VBN and rails at 0; the transient's uic
 * ignores these
-.nodeset v(xdut.gate)={vdd} v(xdut.reference)=0 v(xdut.nb)=0 v(xdut.pb)={vdd} v(vbn)=0 v(xdut.diode)=0 v(vswn)=0 v(vswp)=0
+.nodeset v(xdut.gate)={vdd} v(xdut.reference)=0 v(xdut.nb)=0 v(xdut.pb)={vdd} v(vbn)=0 v(xdut.diode)=0 v(vswn)=0 v(vswp)=0 v(vcn)=0
 
 .control
 set num_threads=1

@@ -2,7 +2,8 @@ dac_unit transfer: all 256 codes clocked in by a counter at 50 MHz, OUT held at 
 
 .param vdd=1.5
 .param unit_current=606.5n
-.param cell_n=0.3696
+.param cell_n=0.3043
+.param tail_n=0.4239
 .param cell_p=0.27
 .param span=0.495
 .param ramp_top={0.714*vdd+0.006}
@@ -18,10 +19,14 @@ irefp refp 0 {unit_current}
 xrefp refp refp vdd unit_p
 evbp vbp 0 refp 0 1
 
-* switch rails from replicas that hold each cell at its drain target
-xrepun tailn vbn 0 unit_n
-xrepsn vdd vswn tailn 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 nf=1
-vsetn setn 0 {cell_n}
+* switch and cascode rails from a replica that holds the NMOS cell's drain and its pair's common node at their
+* targets, and the PMOS cell's drain at its own
+xrepun drainn vbn 0 unit_n
+xrepcn tailn vcn drainn 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 nf=1
+xrepsn vdd vswn tailn 0 sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35 nf=1
+vsetc setc 0 {cell_n}
+erepc vcn 0 setc drainn 1000
+vsetn setn 0 {tail_n}
 erepn vswn 0 setn tailn 1000
 xrepup tailp vbp vdd unit_p
 xrepsp 0 vswp tailp vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1
@@ -57,7 +62,7 @@ abridge [ck_d q7 q6 q5 q4 q3 q2 q1 q0] [ck d7 d6 d5 d4 d3 d2 d1 d0] volts
 .model volts dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
 
 * OUT held at the middle of the ramp
-xdut vdd 0 vbn vbp vswn vswp ck d7 d6 d5 d4 d3 d2 d1 d0 out dac_unit
+xdut vdd 0 vbn vbp vswn vswp vcn ck d7 d6 d5 d4 d3 d2 d1 d0 out dac_unit
 vout out 0 {ramp_top-span/2}
 
 * the slaves start at 0, since a latch on its own has a balanced operating point that the first edge cannot leave

@@ -10,7 +10,10 @@ Set-up
 ======
 
 The bench feeds the unit current of the sizing table, 606.5 nA, into a diode-connected unit_n and a diode-connected unit_p to make VBN and VBP.
-VSWN and VSWP come from a replica of a unit cell and its steering cell, closed by a controlled source that holds the NMOS cell drain at 0.3696 V and the PMOS cell drain at 0.27 V below VDD, the drain targets of the sizing table and of the bias block (doc/bias.rst).
+VCN and VSWN come from a replica of the NMOS line, a unit_n, a cascode of the kit's nfet_01v8_lvt of W 1 um and L 0.5 um, and a steer_n with OUT and DUMP on VDD.
+One controlled source drives VCN so that the replica cell's drain sits at 0.3043 V, and another drives VSWN so that the replica's common node sits at 0.4239 V.
+VSWP comes from a replica of a unit_p and a steer_p, closed by a controlled source that holds the PMOS cell's drain 0.27 V below VDD.
+These are the drain and common-node targets of the sizing table and of the bias block (doc/bias.rst).
 The controlled sources and the reference currents are bench elements and stand in for the bias block, so that the cells are measured on their own.
 
 .. list-table::
@@ -25,13 +28,20 @@ The controlled sources and the reference currents are bench elements and stand i
    * - leak_n_ppm, leak_p_ppm
      - current into OUT with the pair steered to the dump, as a share of the unit current, OUT at 1.02 V (slice_n) or 0.53 V (slice_p)
    * - swing_n_mv, swing_p_mv
-     - peak-to-peak voltage of TAIL from 2 ns to 20 ns while the pair switches at 5 ns and 12 ns with 100 ps edges that cross at mid-swing, OUT held at 0.714 VDD + 6 mV, the top of the ramp
+     - peak-to-peak voltage of TAIL, the pair's common node, from 2 ns to 20 ns while the pair switches at 5 ns and 12 ns with 100 ps edges that cross at mid-swing, OUT held at 0.714 VDD + 6 mV, the top of the ramp
+   * - drain_swing_n_mv
+     - peak-to-peak voltage of DRAIN, the NMOS cell's drain below the cascode, in the same run as swing_n_mv
+   * - vbn_v, vcn_v, vswn_v, vswp_v
+     - the bench's rails at the operating point
+   * - drain_n_v, tail_n_v
+     - DRAIN and TAIL of slice_n steered to OUT at 0.53 V, at the operating point
 
 Results
 =======
 
-The figures below come from the signoff run of commit 3e54774 in ``.ci/run`` on a clean clone, at the CI corners, on the extracted netlists. That commit moved the NMOS cell's drain target from 0.35 V to 0.3696 V.
-The cells have the sizes of the sizing table (doc/sizing.rst): unit_n W 1.5 um, L 16 um with an NMOS switch of W 1 um, L 0.5 um, and unit_p W 16 um, L 4 um with a PMOS switch of W 1 um, L 0.35 um.
+The figures below come from ``signoff sim signoff/ramp.toml slice --corner CORNER`` for each of the five CI corners, after ``make layouts`` and ``signoff run signoff/ramp.toml --only drc,lvs``, on the extracted netlists.
+The runs were made on the uncommitted change above commit caf36e3 that adds the cascode to slice_n and takes the NMOS switch of W 0.42 um and L 0.35 um.
+The cells have the sizes of the sizing table (doc/sizing.rst): unit_n W 1 um, L 12 um with a cascode of W 1 um, L 0.5 um and an NMOS switch of W 0.42 um, L 0.35 um, and unit_p W 16 um, L 4 um with a PMOS switch of W 1 um, L 0.35 um.
 
 .. list-table::
    :header-rows: 1
@@ -45,11 +55,11 @@ The cells have the sizes of the sizing table (doc/sizing.rst): unit_n W 1.5 um, 
      - fs_hot_high
    * - i_n_na
      - 540 to 660
-     - 595.4
-     - 595.4
-     - 594.9
-     - 595.2
-     - 595.3
+     - 590.2
+     - 587.1
+     - 590.7
+     - 590.9
+     - 587.7
    * - i_p_na
      - 540 to 660
      - 588.1
@@ -59,18 +69,18 @@ The cells have the sizes of the sizing table (doc/sizing.rst): unit_n W 1.5 um, 
      - 592.5
    * - zout_n_530mv_gohm
      - at least 0.6
-     - 0.925
-     - 0.637
-     - 1.070
-     - 1.057
-     - 0.667
+     - 2.377
+     - 0.588
+     - 5.578
+     - 4.993
+     - 0.790
    * - zout_n_1020mv_gohm
      - printed
-     - 2.343
-     - 1.966
-     - 2.365
-     - 2.373
-     - 1.989
+     - 13.733
+     - 3.959
+     - 24.450
+     - 22.332
+     - 6.232
    * - zout_p_530mv_gohm
      - printed
      - 0.186
@@ -88,10 +98,10 @@ The cells have the sizes of the sizing table (doc/sizing.rst): unit_n W 1.5 um, 
    * - leak_n_ppm
      - at most 1000
      - 1.7
-     - 2.6
+     - 2.2
      - 1.7
      - 1.7
-     - 2.6
+     - 2.2
    * - leak_p_ppm
      - at most 1000
      - 1.9
@@ -101,11 +111,11 @@ The cells have the sizes of the sizing table (doc/sizing.rst): unit_n W 1.5 um, 
      - 2243.6
    * - swing_n_mv
      - at most 50
-     - 33.1
-     - 27.2
-     - 38.4
-     - 38.6
-     - 27.4
+     - 47.9
+     - 46.6
+     - 50.5
+     - 51.6
+     - 44.5
    * - swing_p_mv
      - at most 50
      - 64.2
@@ -113,22 +123,53 @@ The cells have the sizes of the sizing table (doc/sizing.rst): unit_n W 1.5 um, 
      - 64.9
      - 62.7
      - 62.8
+   * - drain_swing_n_mv
+     - printed
+     - 1.17
+     - 1.35
+     - 1.19
+     - 1.26
+     - 1.17
+   * - drain_n_v
+     - printed
+     - 0.3025
+     - 0.3017
+     - 0.3028
+     - 0.3028
+     - 0.3021
+   * - tail_n_v
+     - printed
+     - 0.4061
+     - 0.4014
+     - 0.4065
+     - 0.4074
+     - 0.4043
 
 Findings
 ========
 
-The sized cells meet the unit current, the output impedance and the slice_n targets, and miss two targets of slice_p, which stand as stretch rows of signoff/ramp.toml, which signoff prints on every run. The locked pending list takes no new rows, so they are not in signoff/pending.
+The cascoded slice_n meets the unit current and the leakage targets at every CI corner, and its output impedance at the top of the ramp is 4.0 to 24.5 Gohm, against 2.0 to 2.4 Gohm without the cascode in the CI run of commit 3e54774.
+It misses two targets, which stand as stretch rows of signoff/ramp.toml, which signoff prints on every run.
 
-The output impedance of slice_n at the bottom of the ramp is 0.637 Gohm at ss_hot_low, against the 0.6 Gohm that the bow of the INL budget assumes (design review R8). It was 0.621 Gohm with the cell's drain at 0.35 V.
-The first sizes, unit_n W 1 um, L 12 um with a switch of W 2 um, L 0.35 um, gave 0.394 Gohm there.
-The sizing computation predicts 0.659 Gohm for the same point from single-device runs without the extracted wiring.
+The output impedance of slice_n at the bottom of the ramp is 0.588 Gohm at ss_hot_low, against the 0.6 Gohm that the bow of the INL budget assumes (design review R8).
+The bench feeds the unit current of tt, 606.5 nA, at every corner, where the sizing feeds each corner's own, 593.0 nA at ss_hot_low (doc/sizing.rst).
+Single-device runs of the same line with ``characterise.operating`` at ss_hot_low with OUT at 0.53 V give 0.588 Gohm at 606.5 nA and 0.643 Gohm at 593.0 nA, so the extracted wiring costs nothing here and the miss comes from the higher current.
+At that point the line keeps 11 mV on its cascode and 28 mV on its switch above saturation.
+
+The common node of slice_n swings 44.5 to 51.6 mV when its pair switches, against the project's target of 50 mV, and misses it by 0.5 and 1.6 mV at ff_cold_high and sf_cold_low.
+In the run of commit 3e54774 it swung 27 to 39 mV, when the node also carried the drain of the unit cell, W 1.5 um and L 16 um, and the switches were W 1 um, L 0.5 um.
+The cell's own drain below the cascode moves only 1.2 to 1.4 mV in the same runs.
+The same bench on the schematic (``--schematic``) gives 65.4 mV at tt and 63.5 mV at ss_hot_low, since the extracted wiring adds capacitance to the node.
+Both drives of this bench cross at mid-swing, which leaves both switches partly off at the crossing.
+
+The common node of slice_n sits at 0.401 to 0.407 V with OUT at 0.53 V, below the replica's 0.4239 V, because the replica's switch has its drain on VDD and the slice's has it on OUT, and the threshold of a switch of L 0.35 um rises as its drain falls (drain-induced barrier lowering).
+The cell's drain sits within 3 mV of its 0.3043 V target.
 
 The PMOS cell of W/L 4 needs less headroom than the plan's W 3 um, L 9 um, which needed about 0.35 V and left its switch in triode at the top of the ramp.
 The replica now holds it 0.27 V below VDD, and slice_p carries 578 to 593 nA into OUT at 1.02 V with an output impedance of 35 to 98 Mohm there.
 Only 12 of the 1,020 cells are PMOS, so this impedance costs little INL, and the sizing's behavioural Monte Carlo counts it through the cell-and-switch I(V) table.
 
-The common node of slice_p swings 63 to 65 mV when its pair switches, against the project's target of 50 mV, and that of slice_n 27 to 39 mV.
-Both drives of this bench cross at mid-swing, which leaves both switches partly off at the crossing.
+The common node of slice_p swings 63 to 65 mV when its pair switches, against the project's target of 50 mV.
 The flip-flop of ``ammonite_ramp.logic`` crosses its PMOS pair at 0.10 to 0.47 of its swing above VSWP over the CI corners in the DAC unit's bench (doc/dac_unit.rst), so both PMOS switches are on at the crossing of the real drive, and the unit's bit 1 pair still swings 63 to 83 mV.
 The bench keeps its mid-swing drive until the flip-flop is drawn as a cell that it can use.
 

@@ -363,3 +363,267 @@ What must still hold
 Every other row stays met: DNL, INL and span on the static bench, noise at most 120 uV at every CI corner, supply current, and the unit's clock path, setup and hold.
 The change adds no device, and so does not change CI's run time. The standard-threshold follower is the one device of the generator that is not an lvt device.
 The unit's crossing must stay above half the swing at every CI corner. If the carries still leave more than the budget, the next levers are the segment pair's crossing and common-node swing for the carry's own residue (S5), and more decoupling on VSWN and more drain margin on the NMOS cells for the rail, each an attempt of its own.
+
+Cascoded lines of the second attempt
+====================================
+
+This part writes down the second attempt of the settling repair of issue 14 before it is built, so that it can be reviewed on its own.
+It follows findings R18 to R24 of the team's review of the first attempt, which are summarised first.
+
+The failing case
+----------------
+
+The first attempt's carry bench at the five CI corners (signoff sim on the schematic of commit caf36e3) settles in 6.80 to 9.62 ns against 5 ns.
+Two errors remain, and they have opposite signs.
+The lines that turn on at a carry are lifted through their last 0.3 to 0.4 V by the level PMOS from VSWN, which takes 3 to 4 ns at the slow PMOS corners.
+While a line's gates are both low its common node, the tail, dips, and the charge that refills the tail comes from OUT late in the slot.
+The major carries therefore end 2.4 to 2.8 LSB below their levels at ss_hot_low and 4.4 to 4.7 LSB below at sf_cold_low.
+The level PMOS also draws the last part of each gate's charge from VSWN, which falls by about 4.3 mV over the four bottom carries, and every NMOS cell's drain follows VSWN, so the slots after the bottom carries end 1.2 LSB above their levels at ss_hot_low.
+A stiffer rail alone would need 3 to 5 nF or a buffer of 1.3 to 1.6 mA (team review R18), so the lines themselves must follow the rail less.
+
+Hand runs
+---------
+
+Each variant below is a copy of the generator's netlist of commit caf36e3 with the change edited in, run through the carry bench's own code for the major window (codes 505 to 516) and the bottom window (codes 889 to 900), with the static deck on the same copy for the levels.
+They are diagnostics and no part of the design.
+The cascode of each variant is one nfet_01v8_lvt of W 1 um and L 0.5 um for each cell of a line, with its gate on a new rail VCN.
+VCN comes from a second buffer_vswn that holds a replica cell's drain at tap 28 of R_REF (0.3043 V), and VSWN then holds the replica's common node at tap 39 (0.4239 V).
+The bias block's reference diode, its feed of the VBP diode and the VSWP target get the same cascode, so that their cells sit at the array's drain voltage.
+
+.. list-table:: Hand runs at ss_hot_low: end of slot against the static level (LSB) and settling
+   :header-rows: 1
+
+   * - Variant
+     - Settling (ns) at code
+     - Major carries, 509 to 512
+     - Bottom carries, 893 to 896
+     - After them, 897 to 900
+     - VSWN droop (mV)
+   * - first attempt, as built
+     - 8.94 at 509
+     - -2.78 to -2.39
+     - -0.19 to +0.74
+     - +1.15 to +1.23
+     - 4.32
+   * - A: cascode, switch W 1 um L 0.5 um
+     - 8.42 at 510
+     - -2.02 to -1.75
+     - -0.57 to -0.45
+     - +0.17 to +0.34
+     - 4.85
+   * - B: cascode, switch W 0.42 um L 0.35 um
+     - 5.95 at 896
+     - -0.33 to -0.30
+     - +0.29 to +0.45
+     - +0.19 to +0.24
+     - 2.47
+   * - B with VSWN, VCN and VBN held by ideal sources
+     - 6.52 at 512
+     - -0.63 to -0.52
+     - -0.21 to -0.11
+     - -0.05 to +0.03
+     - 0
+   * - B with a level PMOS of W 3 um
+     - 7.28 at 896
+     - +0.17 to +0.23
+     - +0.77 to +1.01
+     - +0.21 to +0.32
+     - 2.87
+   * - C: B with an lvt follower and 28 pF on VCN
+     - 6.24 at 896
+     - -0.13 to -0.12
+     - +0.43 to +0.53
+     - +0.20 to +0.23
+     - 1.83
+   * - C with 80 pF on VSWN
+     - 5.69 at 896
+     - -0.20 to -0.17
+     - +0.32 to +0.38
+     - +0.16 to +0.17
+     - 0.93
+   * - C with a park NMOS of W 0.6 um
+     - 6.29 at 896
+     - -0.09 to -0.08
+     - +0.44 to +0.55
+     - +0.18 to +0.22
+     - 1.78
+
+.. list-table:: Variant C at the five CI corners
+   :header-rows: 1
+
+   * - Corner
+     - Settling (ns) at code
+     - Major carries (LSB)
+     - Bottom carries (LSB)
+     - Carry DNL (LSB)
+   * - tt
+     - 3.65 at 895
+     - -0.01 to 0.00
+     - +0.11 to +0.13
+     - 0.08
+   * - ss_hot_low
+     - 6.24 at 896
+     - -0.13 to -0.12
+     - +0.43 to +0.53
+     - 0.34
+   * - ff_cold_high
+     - 3.52 at 893
+     - +0.03 to +0.06
+     - +0.10 to +0.11
+     - 0.06
+   * - sf_cold_low
+     - 4.88 at 510
+     - -0.23 to -0.22
+     - -0.08
+     - 0.31
+   * - fs_hot_high
+     - 3.92 at 893
+     - -0.15 to 0.00
+     - +0.05 to +0.14
+     - 0.11
+
+The cascode alone (A) holds the cells' drains still, so the error after the bottom carries falls from +1.2 to +0.3 LSB, but the carry's own residue stays, since the switch of W 1 um is as slow to lift as before.
+Once the cascode sets the output impedance, the switch no longer has to, and the smallest switch (B) has 0.147 um2 of gate against 0.5 um2.
+Its gates lift three times faster on the same output stage, the major carries' residue falls from -2.8 to -0.3 LSB, and the charge from VSWN halves.
+Single-device runs of one line at ss_hot_low with OUT at code 896 give a line current that moves by 1.9%/V of VSWN with the cascode, against 9.0%/V without it (0.73 and 7.3%/V at tt).
+A standard-threshold follower is no longer needed. With VSWN about 0.09 V higher, an lvt follower of W 6 um and L 0.35 um with its gate at VDD stops close to VSWN, takes more of each gate's charge from VDD and leaves less for the level PMOS (C).
+At rest it gives 111 nA into the held gate at ff_cold_high and 7 nA at ss_hot_low (single-device runs at the rail's level), and every NMOS line always has one gate high, so the rail carries a constant 4.4 uA at ff_cold_high whatever the code.
+A wider level PMOS lifts faster but takes more from VSWN, and a narrower park NMOS changes little.
+
+The change
+----------
+
+.. list-table:: NMOS lines and rails, as built in the first attempt and as written for review
+   :header-rows: 1
+
+   * - Part
+     - First attempt
+     - Second attempt
+   * - NMOS line
+     - cells, then the switch pair
+     - cells, a cascode of nfet_01v8_lvt W 1 um L 0.5 um for each cell with its gate on VCN, then the switch pair
+   * - NMOS switch
+     - W 1 um, L 0.5 um
+     - W 0.42 um, L 0.35 um, the kit's smallest lvt device
+   * - NMOS cell drain target
+     - tap 34 of R_REF, 0.3696 V
+     - tap 28, 0.3043 V, held by VCN
+   * - switch pair's common node target
+     - the cell's drain
+     - tap 39, 0.4239 V, held by VSWN
+   * - VCN
+     -
+     - a second buffer_vswn from the replica cell's drain, 20 MOS capacitors of W 10 um L 10 um (14 pF) beside the cascodes' own gates
+   * - bias block's NMOS cells (reference diode, VBP feed, VSWP target, replica)
+     - behind their switches
+     - behind a cascode of the same size, then their switches
+   * - boost follower of flop_n
+     - nfet_01v8, W 6 um, L 0.35 um
+     - nfet_01v8_lvt, W 6 um, L 0.35 um
+   * - level PMOS and park NMOS
+     - W 1.5 um and W 1.2 um
+     - unchanged
+
+The sizing code keeps its rule of the smallest switch that holds 0.6 Gohm at the bottom of the ramp at ss_hot_low, now with the cascode in the line; single-line runs give 0.78 Gohm for the switch of W 0.42 um and L 0.35 um, against 0.63 Gohm for the first attempt's line.
+
+What must still hold
+--------------------
+
+Headroom at the bottom of the ramp at ss_hot_low: at OUT of 0.533 V the line keeps 0.11 V on its cascode and 0.13 V on its switch, and must keep 0.6 Gohm.
+Noise at code 510 within 120 uV at every CI corner: the cascode's own noise is degenerated by the cell, and VCN's noise reaches OUT through the cells' drain conductance, about 25%/V of the cell current at 0.30 V at ss_hot_low, about 11 uV at OUT for 100 uV on VCN.
+Span, DNL and INL on the static bench, with the reference diode at the array's drain voltage.
+The two loops share one replica and must both start from a dead supply and keep 60 degrees of phase margin, the VCN loop on its smaller load.
+The reset burst and the first codes after it, in the carry bench's top window, which none of the hand runs above holds.
+The lift at ss_cold_low and fs_cold_low, where VSWN is highest and an lvt follower stops furthest below it (team review R24).
+The clock path within 1 ns at ss_hot_low, supply current, and the unit's setup and hold.
+The change adds 48 cascodes to the units and four to the bias block, a buffer and 20 capacitors, and puts every device of the generator back into the plan's set.
+The hand runs leave ss_hot_low at 6.24 ns. If the built change misses there too, the next levers are more decoupling on VSWN (80 pF gave 5.69 ns), and the tail's dip while a pair's gates cross, which the held run shows as the carry's own residue.
+
+Review of the second attempt
+----------------------------
+
+One reviewer was given the specification and the write-up above, and no other part of the project, and worked each case with single devices and small circuits on the kit's models.
+Where the write-up left a detail open the reviewer assumed one, and two of the findings rest on an assumption that the design does not share, as the fix column says.
+
+.. list-table:: Findings of the review of the second attempt
+   :header-rows: 1
+   :widths: 5 9 38 28 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - T1
+     - serious
+     - Variant C settles in 6.24 ns at ss_hot_low by the write-up's own table, and the bottom carries end +0.43 to +0.53 LSB from their levels. No variant meets 5 ns there, 80 pF on VSWN included.
+     - The second attempt is built and recorded as an attempt, and the settling row stays open. The third attempt works on the bottom window at ss_hot_low.
+     - The carry bench at ss_hot_low with the rails real and held, on the netlist that is built.
+   * - T2
+     - moderate
+     - With all rails held, variant B's major carries end -0.63 to -0.52 LSB and it settles in 6.52 ns, later than with real rails. The corners that pass do so partly because the rails' error has the opposite sign to the carry's own residue.
+     - The carry's own residue is to be removed at its source, the tail's dip while a pair's gates cross, and not left to cancel.
+     - The held-rail split at each attempt, written in the generator's reference.
+   * - T3
+     - moderate
+     - The replica's switch has VDD on its drain, so a line at the bottom of the ramp needs more gate voltage than the replica and its common node sits 13 to 25 mV below tap 39 at ss_hot_low. Its cascode then keeps 6 to 17 mV above its saturation voltage, and 2 sigma of the switch's threshold mismatch takes the line below 0.6 Gohm.
+     - The cell has 36 to 42 mV to spare at ss_hot_low, so the cell's drain target moves down to give the cascode more, in the third attempt.
+     - The sizing's operating points with the cascode's margin, which ``saturated`` now refuses below zero, and the static bench's 20 mismatch samples.
+   * - T4
+     - moderate
+     - A line of two or four cells under one switch of W 0.42 um puts the cascode in triode at the bottom, 0.13 Gohm at ss_hot_low for two cells.
+     - Not a fault of the design, whose write-up did not say it. Every cell has its own switch pair and its own cascode, so a line of k cells has k of each in parallel at one cell's current density.
+     - ``test_unit_lines``, which checks the multiplier of every line's switches and cascodes against its cell count.
+   * - T5
+     - moderate
+     - The lvt follower's stopping point moves one to one with VDD while VSWN moves about 0.28 to one. At sf_hot_high and ff_hot_high, corners outside CI, a held gate sits 22 to 108 mV above VSWN and each line gives 0.7 to 3.2 uA into the rail, 29 to 127 uA in all, which buffer_vswn must sink.
+     - Measured on the built netlist at sf_hot_high in the third attempt's hand runs, where the rail's current and the held gates are read.
+     - A hand run of the bottom window at sf_hot_high, and ``make corners`` for the bias block.
+   * - T6
+     - moderate
+     - A level PMOS of pfet_01v8 at L 0.15 um is below its threshold at sf_cold_low and takes 7.8 ns to bring a gate within 5 mV.
+     - Not a fault of the design, whose level PMOS is already pfet_01v8_lvt of W 1.5 um and L 0.35 um, the reviewer's own fix.
+     - The carry bench at sf_cold_low, 4.30 ns with the change as built.
+   * - T7
+     - moderate
+     - Variant C ran with 28 pF on VCN where the change builds 14 pF, and the VCN loop's phase margin on the smaller load is not shown.
+     - The carry bench runs on the change as built with 14 pF, and bias_dc prints the VCN loop's phase margin as a stretch row of its own.
+     - The carry bench and bias_dc at the five CI corners.
+   * - T8
+     - minor
+     - 11 uV at OUT for 100 uV on VCN needs about 880 cells on at code 510, where 504 are on.
+     - The figure used the 896 cells on at the bottom window. At code 510 it is about 6 uV.
+     - The noise bench at the five CI corners.
+   * - T9
+     - minor
+     - The cascode's noise is degenerated by the cell only below about 10 MHz, and above 100 MHz it gives more than the cell, 3.3 of a line's 4.4 uV over the band at ss_hot_low.
+     - The reasoning is corrected here. The line's total is no more than the first attempt's 4.56 uV.
+     - The noise bench at the five CI corners.
+   * - T10
+     - minor
+     - W 0.42 um at L 0.35 um is not the kit's smallest lvt device, whose bins start at L 0.15 um.
+     - It is the smallest that the plan's set allows, whose devices have L of 0.35 um or more.
+     - None needed.
+   * - T11
+     - concern
+     - The reset lifts about 40 gates in one slot, 0.19 to 0.30 pC from VSWN, which no hand run held.
+     - The carry bench's top window runs the reset at every CI corner.
+     - The carry bench's top window.
+   * - T12
+     - concern
+     - VCN runs to VDD during start-up when its loop is faster than the VSWN loop, and VSWN must now reach 1.10 V at fs_cold_low.
+     - The bias block's start-up bench runs with both buffers.
+     - bias_start at the five CI corners and by ``make corners``.
+   * - T13
+     - concern
+     - The headroom figures depend on the replica switch's drain, which the write-up does not state.
+     - It is VDD, as in the first attempt.
+     - None needed.
+
+The change as built
+-------------------
+
+The second attempt is built as variant C with 14 pF on VCN, with one difference that the write-up did not foresee.
+Once the cascode sets the output impedance, the sizing code's rule picks a smaller NMOS cell, W 1 um and L 12 um in place of W 1.5 um and L 16 um, since it is the smallest of the candidates that holds 0.6 Gohm at the bottom of the ramp at ss_hot_low, stays saturated at every corner and crossing, and meets the INL target of the behavioural Monte Carlo (doc/sizing.rst).
+The hand runs above used the larger cell. The cell's smaller area raises its mismatch, and the behavioural Monte Carlo's DNL at the 99.9th percentile is 0.489 LSB against 0.5 LSB.
+The sizing code also picks a VBN filter of 200 kohm in place of 1 Mohm, the first of its candidates whose bias share of the noise is at most 30 uV with the new cell.

@@ -574,6 +574,91 @@ The carry DNL at sf_cold_low grows from 1.12 to 4.70 LSB. The likely cause, not 
 The second attempt must make the last part of the lift fast at the slow PMOS corners, for example with a wider level PMOS or a follower that stops closer to VSWN, and then take more decoupling on VSWN or more drain margin for the rail's remaining error.
 The bias bench's rail load and the unit's swing rows were not run again with the new stage.
 
+The second attempt puts a cascode of its own under every NMOS cell, between the cells of a line and its switch pair, with its gate on a new rail VCN, shrinks the NMOS switch to W 0.42 um and L 0.35 um, and lifts the switch gates with an lvt follower (design review, section *Cascoded lines of the second attempt*).
+VCN holds the cells' drains at 0.3043 V and VSWN the pairs' common nodes at 0.4239 V.
+The sizing code then chose a smaller NMOS cell, W 1 um and L 12 um.
+Its figures come from ``signoff sim signoff/ramp.toml static carry noise --schematic`` on the working tree of the second attempt, with AMMONITE_RAMP_STORE set, at the five CI corners with the static bench's 20 mismatch samples.
+
+.. list-table:: Attempt 2 against attempt 1
+   :header-rows: 1
+
+   * - Figure
+     - ss_hot_low, attempt 1
+     - ss_hot_low, attempt 2
+     - fs_hot_high, attempt 1
+     - fs_hot_high, attempt 2
+   * - settling (ns) at code
+     - 8.94 at 509
+     - 6.03 at 896
+     - 7.05 at 896
+     - 5.91 at 16
+   * - worst slot-end error (LSB) at code
+     - -2.78 at 509
+     - +0.47 at 896
+     - +0.87 at 896
+     - -0.43 at 16
+   * - VSWN droop in the bottom window, and what is left at its end (mV)
+     - 4.31, 4.05
+     - 1.83, 1.70
+     - 3.52, 3.15
+     - 1.52, 1.32
+   * - VBN low at the end of the bottom window (mV)
+     - 0.144
+     - 0.019
+     - 0.092
+     - 0.009
+   * - noise at code 510 (uV)
+     - 115.0
+     - 108.6
+     - 110.8
+     - 107.1
+   * - DNL and INL on the static bench (LSB)
+     - 0.020, 0.170
+     - 0.019, 0.138
+     - 0.112, 0.280
+     - 0.112, 0.228
+
+.. list-table:: Attempt 2 at the five CI corners
+   :header-rows: 1
+
+   * - Corner
+     - Settling (ns) at code
+     - Worst slot-end error (LSB) at code
+     - Carry DNL (LSB) at code
+     - Supply current (mA)
+   * - tt
+     - 3.63 at 896
+     - +0.13 at 896
+     - 0.08 at 1017
+     - 1.151
+   * - ss_hot_low
+     - 6.03 at 896
+     - +0.47 at 896
+     - 0.33 at 893
+     - 1.101
+   * - ff_cold_high
+     - 3.49 at 894
+     - +0.11 at 894
+     - 0.06 at 1
+     - 1.195
+   * - sf_cold_low
+     - 4.30 at 510
+     - +0.16 at 512
+     - 0.24 at 509
+     - 1.133
+   * - fs_hot_high
+     - 5.91 at 16
+     - -0.43 at 16
+     - 0.27 at 16
+     - 1.219
+
+The second attempt meets the carry DNL row at every CI corner and the settling row at three of them.
+Over the 20 mismatch samples at tt the static bench gives DNL of 0.17 to 0.41 LSB and INL of 0.21 to 0.57 LSB, against 0.215 and 0.474 LSB at worst with the larger cell of attempt 1.
+Two corners still miss settling, each for its own rail.
+At ss_hot_low the bottom carries end +0.35 to +0.47 LSB above their levels, and a hand run of the same window on variant C of the design review, with the larger cell and VSWN held by an ideal source, settled within 4.56 ns, so most of the remaining error comes from the rails.
+At fs_hot_high the steps into codes 13 to 19 of the top window, where each unit steps from 3 to 4 and its PMOS cells leave OUT, end 0.26 to 0.43 LSB low, since VSWP rises by 9.5 mV at the reset and by another 17 mV over the first 20 codes on its 4.5 pF.
+That error is older than the repair. A hand run of the top window at fs_hot_high on the sources of commit caf36e3 settles in 5.51 ns at code 17, where the carry bench of attempt 1 scored its worst at the bottom window.
+
 Whole ramp
 ----------
 

@@ -18,45 +18,45 @@ Each budget is its worst over the corners named in its own section. The limits o
      - Bound
      - Margin
    * - span
-     - 0.4855 V at ff_cold_high
+     - 0.4794 V at ss_hot_low
      - at least 0.45 V
-     - +8%
+     - +7%
    * - INL at the 99.9th percentile
-     - 0.6406 LSB at sf_cold_low
+     - 0.725 LSB at fs_hot_high
      - at most 0.8 LSB
-     - +20%
+     - +9%
    * - DNL at the 99.9th percentile
-     - 0.4238 LSB at sf_cold_low
+     - 0.4889 LSB at fs_hot_high
      - at most 0.5 LSB
-     - +15%
+     - +2%
    * - settling
      - 4.556 ns at sf_hot_low_rchigh
      - at most 5 ns
      - +9%
    * - clock path
-     - 0.9472 ns at ss_hot_low
+     - 0.8959 ns at ss_hot_low
      - at most 1 ns
-     - +5%
+     - +10%
    * - noise at code 510
-     - 100.3 uV at fs_hot_high
+     - 94.28 uV at fs_hot_high
      - at most 120 uV
-     - +16%
+     - +21%
    * - bias share of the noise
-     - 28.5 uV at ff_cold_high
+     - 28.44 uV at ff_cold_high
      - at most 30 uV
      - +5%
    * - supply current
-     - 1.43 mA at fs_cold_high_rclow
+     - 1.449 mA at fs_cold_high_rclow
      - at most 1.5 mA
-     - +5%
+     - +3%
    * - logic current
-     - 181.4 uA at fs_hot_high
+     - 182.8 uA at fs_hot_high
      - at most 200 uA
      - +9%
    * - NMOS output impedance at the bottom
-     - 0.6589 Gohm at ss_hot_low
+     - 0.6264 Gohm at ss_hot_low
      - at least 0.6 Gohm
-     - +10%
+     - +4%
    * - CI run time of the benches
      - 57.22 single-thread minutes at the stand-in's costs
      - at most 120 single-thread minutes
@@ -156,7 +156,7 @@ The load divider and the reference resistor are strings of one unit res_high_po 
 Unit cells and switches
 =======================
 
-The NMOS cell is the smallest of the candidates that, with the smallest switch that gives it 0.6 Gohm at the bottom of the ramp at ss_hot_low (design review R8), stays saturated at every corner and crossing and meets the INL target in the behavioural Monte Carlo. The PMOS cell keeps the W/L of 4 of design review R11, which sets its headroom, and is the smallest scaling of it whose sigma(I)/I is at most 2.5% at every corner, since its three cells enter every segment carry. The NMOS cell drain is held at 0.3696 V and the PMOS cell drain 0.27 V below VDD by the replicas that set VSWN and VSWP. sigma(I)/I is gm/Id times the kit's threshold matching constant over the square root of the area.
+The NMOS cell is the smallest of the candidates that, with the smallest switch that gives it 0.6 Gohm at the bottom of the ramp at ss_hot_low (design review R8), stays saturated at every corner and crossing and meets the INL target in the behavioural Monte Carlo. The PMOS cell keeps the W/L of 4 of design review R11, which sets its headroom, and is the smallest scaling of it whose sigma(I)/I is at most 2.5% at every corner, since its three cells enter every segment carry. Each NMOS cell has a cascode of its own between it and its switch, and the cascode sets the output impedance, so that the switch can be the smallest that keeps the rule. The NMOS cell drain is held at 0.3043 V by VCN, the cascodes' gate, the NMOS switch pair's common node at 0.4239 V by VSWN, and the PMOS cell drain 0.27 V below VDD by VSWP, each from a replica. sigma(I)/I is gm/Id times the kit's threshold matching constant over the square root of the area.
 
 .. list-table:: Chosen sizes
    :header-rows: 1
@@ -167,12 +167,16 @@ The NMOS cell is the smallest of the candidates that, with the smallest switch t
      - L (um)
    * - unit_n
      - sky130_fd_pr__nfet_01v8_lvt
-     - 1.5
-     - 16
-   * - switch_n
+     - 1
+     - 12
+   * - cascode_n
      - sky130_fd_pr__nfet_01v8_lvt
      - 1
      - 0.5
+   * - switch_n
+     - sky130_fd_pr__nfet_01v8_lvt
+     - 0.42
+     - 0.35
    * - unit_p
      - sky130_fd_pr__pfet_01v8_lvt
      - 16
@@ -191,35 +195,30 @@ The NMOS cell is the smallest of the candidates that, with the smallest switch t
      - PMOS gm/Id (1/V)
      - PMOS sigma(I)/I
    * - tt
-     - 7.92
-     - 0.88%
+     - 7.16
+     - 1.13%
      - 14.32
      - 1.95%
    * - ss_hot_low
-     - 6.93
-     - 0.77%
+     - 6.11
+     - 0.96%
      - 13.38
      - 1.82%
    * - ff_cold_high
-     - 9.07
-     - 1.01%
+     - 8.32
+     - 1.31%
      - 15.51
      - 2.11%
    * - sf_cold_low
-     - 8.92
-     - 0.99%
+     - 8.10
+     - 1.28%
      - 16.47
      - 2.24%
    * - fs_hot_high
-     - 7.06
-     - 0.79%
+     - 6.31
+     - 0.99%
      - 12.62
      - 1.72%
-
-Smaller NMOS cells that reached the impedance were tried first and refused:
-
-- W 1 um, L 12 um with a switch of W 2 um, L 0.5 um: INL 0.768 LSB and DNL 0.506 LSB at the 99.9th percentile.
-- W 1.5 um, L 12 um with a switch of W 1 um, L 0.35 um: INL 0.786 LSB and DNL 0.513 LSB at the 99.9th percentile.
 
 Headroom and switch rails
 =========================
@@ -231,8 +230,10 @@ Each cell is steered to OUT with OUT on a source at the bottom of the ramp (NMOS
 
    * - Corner
      - VSWN (V)
+     - VCN (V)
      - NMOS cell V_DS (V)
      - NMOS cell margin (V)
+     - NMOS cascode margin (V)
      - NMOS switch margin (V)
      - NMOS Z (Gohm)
      - VSWP (V)
@@ -241,121 +242,143 @@ Each cell is steered to OUT with OUT on a source at the bottom of the ramp (NMOS
      - PMOS switch margin (V)
      - PMOS Z (Gohm)
    * - tt
-     - 0.951
-     - 0.360
-     - 0.154
-     - 0.150
-     - 1.288
+     - 1.033
+     - 0.887
+     - 0.303
+     - 0.082
+     - 0.033
+     - 0.093
+     - 4.910
      - 0.892
      - 0.212
      - 0.124
      - 0.095
      - 0.058
    * - ss_hot_low
-     - 0.945
-     - 0.360
-     - 0.117
-     - 0.082
-     - 0.659
+     - 1.038
+     - 0.881
+     - 0.302
+     - 0.041
+     - 0.012
+     - 0.028
+     - 0.626
      - 0.803
      - 0.213
      - 0.118
      - 0.056
      - 0.046
    * - ff_cold_high
-     - 0.952
-     - 0.360
-     - 0.184
-     - 0.215
-     - 1.620
+     - 1.020
+     - 0.889
+     - 0.303
+     - 0.115
+     - 0.046
+     - 0.160
+     - 13.102
      - 0.998
      - 0.212
      - 0.130
      - 0.128
      - 0.067
    * - sf_cold_low
-     - 0.943
-     - 0.360
-     - 0.180
-     - 0.107
-     - 1.026
+     - 1.003
+     - 0.880
+     - 0.303
+     - 0.110
+     - 0.042
+     - 0.051
+     - 4.681
      - 0.554
      - 0.214
      - 0.144
      - 0.096
      - 0.066
    * - fs_hot_high
-     - 0.953
-     - 0.360
-     - 0.122
-     - 0.192
-     - 1.293
+     - 1.059
+     - 0.891
+     - 0.302
+     - 0.048
+     - 0.021
+     - 0.133
+     - 3.119
      - 1.251
      - 0.211
      - 0.101
      - 0.086
      - 0.046
    * - ss_cold_low
-     - 1.016
-     - 0.360
-     - 0.177
-     - 0.106
-     - 1.015
+     - 1.104
+     - 0.952
+     - 0.302
+     - 0.105
+     - 0.036
+     - 0.053
+     - 3.654
      - 0.606
      - 0.216
      - 0.143
      - 0.086
      - 0.066
    * - ff_hot_low
-     - 0.881
-     - 0.360
-     - 0.126
-     - 0.086
-     - 0.726
+     - 0.954
+     - 0.818
+     - 0.302
+     - 0.055
+     - 0.021
+     - 0.029
+     - 1.086
      - 1.040
      - 0.209
      - 0.104
      - 0.053
      - 0.037
    * - ss_cold_low_rclow
-     - 1.023
-     - 0.360
-     - 0.163
-     - 0.103
-     - 0.831
+     - 1.112
+     - 0.959
+     - 0.302
+     - 0.090
+     - 0.033
+     - 0.049
+     - 2.345
      - 0.596
      - 0.216
      - 0.138
      - 0.079
      - 0.053
    * - ff_hot_low_rchigh
-     - 0.875
-     - 0.360
-     - 0.139
-     - 0.089
-     - 0.913
+     - 0.947
+     - 0.811
+     - 0.303
+     - 0.069
+     - 0.023
+     - 0.032
+     - 1.708
      - 1.050
      - 0.210
      - 0.110
      - 0.059
      - 0.046
    * - sf_hot_low_rchigh
-     - 0.865
-     - 0.360
-     - 0.136
-     - 0.087
-     - 0.882
+     - 0.929
+     - 0.802
+     - 0.302
+     - 0.064
+     - 0.021
+     - 0.030
+     - 1.397
      - 0.762
      - 0.212
      - 0.124
      - 0.073
      - 0.059
    * - fs_cold_high_rclow
-     - 1.031
-     - 0.360
-     - 0.167
-     - 0.212
-     - 1.365
+     - 1.133
+     - 0.969
+     - 0.303
+     - 0.096
+     - 0.041
+     - 0.155
+     - 8.176
      - 1.043
      - 0.213
      - 0.121
@@ -376,32 +399,32 @@ The ramp is built by ``ammonite_ramp.transfer`` from the cell-and-switch I(V) ta
      - Largest DNL (LSB)
      - PMOS to NMOS current
    * - tt
-     - 0.4859
-     - 0.149
-     - 0.043
-     - 0.9905
-   * - ss_hot_low
-     - 0.4859
-     - 0.163
+     - 0.4816
      - 0.039
-     - 0.9925
+     - 0.015
+     - 0.9995
+   * - ss_hot_low
+     - 0.4794
+     - 0.136
+     - 0.028
+     - 1.0062
    * - ff_cold_high
-     - 0.4855
-     - 0.143
-     - 0.042
-     - 0.9904
+     - 0.4820
+     - 0.043
+     - 0.020
+     - 0.9977
    * - sf_cold_low
-     - 0.4856
-     - 0.248
-     - 0.090
-     - 0.9742
+     - 0.4820
+     - 0.141
+     - 0.067
+     - 0.9816
    * - fs_hot_high
-     - 0.4860
-     - 0.172
-     - 0.044
-     - 1.0110
+     - 0.4801
+     - 0.193
+     - 0.081
+     - 1.0237
 
-The Monte Carlo draws every unit cell of 10,000 dies (seed 20260) with the worst sigma(I)/I of each polarity over the corners (1.01% NMOS at ff_cold_high, 2.24% PMOS at sf_cold_low) and applies the I(V) tables and the PMOS to NMOS current ratio (0.9742) of the corner with the largest bow, sf_cold_low.
+The Monte Carlo draws every unit cell of 10,000 dies (seed 20260) with the worst sigma(I)/I of each polarity over the corners (1.31% NMOS at ff_cold_high, 2.24% PMOS at sf_cold_low) and applies the I(V) tables and the PMOS to NMOS current ratio (1.0237) of the corner with the largest bow, fs_hot_high.
 
 .. list-table:: Behavioural Monte Carlo
    :header-rows: 1
@@ -410,13 +433,13 @@ The Monte Carlo draws every unit cell of 10,000 dies (seed 20260) with the worst
      - Median
      - 99.9th percentile
    * - largest DNL (LSB)
-     - 0.233
-     - 0.424
+     - 0.268
+     - 0.489
    * - largest best-fit INL (LSB)
-     - 0.377
-     - 0.641
+     - 0.414
+     - 0.725
    * - largest sigma of one step's DNL (LSB)
-     - 0.088
+     - 0.110
      - 
 
 Clock path and logic current
@@ -432,48 +455,48 @@ The clock path and the logic current come from ``ammonite_ramp.logic``, which dr
      - Logic current (uA)
      - Leakage (uA)
    * - tt
-     - 0.697
-     - 102.6
-     - 0.4
+     - 0.651
+     - 102.1
+     - 1.1
    * - ss_hot_low
-     - 0.947
-     - 97.8
-     - 0.6
-   * - ff_cold_high
-     - 0.522
-     - 108.5
+     - 0.896
+     - 97.4
      - 0.7
+   * - ff_cold_high
+     - 0.480
+     - 114.8
+     - 7.7
    * - sf_cold_low
      - 0.962
-     - 92.9
-     - 0.0
+     - 92.5
+     - 0.1
    * - fs_hot_high
-     - 0.712
-     - 181.4
-     - 59.3
+     - 0.654
+     - 182.8
+     - 60.7
    * - ss_cold_low
      - 0.971
-     - 93.4
+     - 93.0
      - 0.0
    * - ff_hot_low
-     - 0.744
-     - 130.0
-     - 24.6
+     - 0.676
+     - 138.8
+     - 33.3
    * - ss_cold_low_rclow
      - 0.977
-     - 93.5
+     - 93.2
      - 0.0
    * - ff_hot_low_rchigh
-     - 0.742
-     - 130.5
-     - 25.1
+     - 0.675
+     - 140.9
+     - 35.5
    * - sf_hot_low_rchigh
      - 0.863
-     - 101.2
-     - 5.6
+     - 120.7
+     - 25.1
    * - fs_cold_high_rclow
-     - 0.593
-     - 110.5
+     - 0.543
+     - 110.1
      - 0.7
 
 Noise at code 510
@@ -481,7 +504,7 @@ Noise at code 510
 
 At code 510 each unit is at code 127 or 128, so 504 NMOS and 6 PMOS cells are steered to OUT. Each on-cell's drain current noise comes from the kit's .noise of one cell with its switch, with its bias and rail from noiseless sources. The cells' own noise adds in power. The bias chain reaches all on-cells at once through VBN, so its share is the noise at VBN times the sum of their gm. The load is the thermal noise of R_TOP and R_BOT. Every density is integrated over R_TH parallel with 2.6 pF (the 2 pF load and 0.6 pF of OUT parasitics) from 1 kHz to 1 GHz.
 
-The bias share comes from a .noise run of the reference resistor, a PMOS master and its copy of 32 PMOS unit cells each, the NMOS diode of 32 unit cells and the VBN filter, with the amplifier's input noise taken as the thermal noise of 50 kohm in series with VREF, which is the allowance that the bias block must hold. The filter is the first of the candidates, smallest capacitance first, whose bias share is at most 30 uV at every corner and crossing: 1000 kohm of res_high_po (W 0.35 um, L 1004.12 um) and 20 pF.
+The bias share comes from a .noise run of the reference resistor, a PMOS master and its copy of 32 PMOS unit cells each, the NMOS diode of 32 unit cells and the VBN filter, with the amplifier's input noise taken as the thermal noise of 50 kohm in series with VREF, which is the allowance that the bias block must hold. The filter is the first of the candidates, smallest capacitance first, whose bias share is at most 30 uV at every corner and crossing: 200 kohm of res_high_po (W 0.35 um, L 200.05 um) and 20 pF.
 
 .. list-table:: Output noise at code 510 in uV
    :header-rows: 1
@@ -496,44 +519,44 @@ The bias share comes from a .noise run of the reference resistor, a PMOS master 
      - Cell density over 4kT(2/3)gm
    * - tt
      - 38.9
-     - 79.9
+     - 74.6
      - 6.5
-     - 27.2
-     - 93.2
-     - 1.4e-25
-     - 2.64
+     - 27.0
+     - 88.6
+     - 1.21e-25
+     - 2.53
    * - ss_hot_low
      - 42.6
-     - 86.5
+     - 78.7
      - 7.0
-     - 26.1
-     - 100.1
-     - 1.47e-25
-     - 2.71
+     - 25.6
+     - 93.3
+     - 1.22e-25
+     - 2.56
    * - ff_cold_high
      - 35.8
-     - 75.2
+     - 71.0
      - 6.2
-     - 28.5
-     - 88.3
-     - 1.35e-25
-     - 2.59
+     - 28.4
+     - 84.6
+     - 1.19e-25
+     - 2.50
    * - sf_cold_low
      - 35.7
-     - 74.9
+     - 70.3
      - 6.2
-     - 28.1
-     - 87.8
-     - 1.33e-25
-     - 2.59
+     - 27.8
+     - 83.9
+     - 1.16e-25
+     - 2.49
    * - fs_hot_high
      - 42.6
-     - 86.6
+     - 79.6
      - 7.0
-     - 26.5
-     - 100.3
-     - 1.5e-25
-     - 2.72
+     - 26.3
+     - 94.3
+     - 1.27e-25
+     - 2.58
 
 Settling in the staircase
 =========================
@@ -551,18 +574,18 @@ Each step of the 200 MHz staircase must come within 0.25 LSB of its level 5 ns a
    * - tt
      - 800.1
      - 2.080
-     - 0.697
-     - 3.778
+     - 0.651
+     - 3.732
    * - ss_hot_low
      - 818.3
      - 2.128
-     - 0.947
-     - 4.110
+     - 0.896
+     - 4.059
    * - ff_cold_high
      - 789.7
      - 2.053
-     - 0.522
-     - 3.557
+     - 0.480
+     - 3.515
    * - sf_cold_low
      - 786.7
      - 2.045
@@ -571,8 +594,8 @@ Each step of the 200 MHz staircase must come within 0.25 LSB of its level 5 ns a
    * - fs_hot_high
      - 821.5
      - 2.136
-     - 0.712
-     - 3.889
+     - 0.654
+     - 3.831
    * - ss_cold_low
      - 783.7
      - 2.038
@@ -581,8 +604,8 @@ Each step of the 200 MHz staircase must come within 0.25 LSB of its level 5 ns a
    * - ff_hot_low
      - 824.6
      - 2.144
-     - 0.744
-     - 3.935
+     - 0.676
+     - 3.867
    * - ss_cold_low_rclow
      - 671.7
      - 1.746
@@ -591,8 +614,8 @@ Each step of the 200 MHz staircase must come within 0.25 LSB of its level 5 ns a
    * - ff_hot_low_rchigh
      - 936.6
      - 2.435
-     - 0.742
-     - 4.452
+     - 0.675
+     - 4.385
    * - sf_hot_low_rchigh
      - 933.0
      - 2.426
@@ -601,13 +624,13 @@ Each step of the 200 MHz staircase must come within 0.25 LSB of its level 5 ns a
    * - fs_cold_high_rclow
      - 674.2
      - 1.753
-     - 0.593
-     - 3.127
+     - 0.543
+     - 3.077
 
 Supply current
 ==============
 
-Every cell draws its current from VDD whether it is steered to OUT or dumped, so the VDD current is the cells, the current of R_BOT at the top of the ramp (the larger end), the bias and the logic. The bias is twice I_REF (the master and its copy) and an allowance of 60 uA for the amplifier and the VSWN and VSWP buffers.
+Every cell draws its current from VDD whether it is steered to OUT or dumped, so the VDD current is the cells, the current of R_BOT at the top of the ramp (the larger end), the bias and the logic. The bias is twice I_REF (the master and its copy) and an allowance of 80 uA for the amplifier and the VSWN and VSWP buffers.
 
 .. list-table:: Supply current
    :header-rows: 1
@@ -621,69 +644,69 @@ Every cell draws its current from VDD whether it is steered to OUT or dumped, so
    * - tt
      - 619
      - 385
-     - 99
-     - 103
-     - 1.205
+     - 119
+     - 102
+     - 1.224
    * - ss_hot_low
      - 605
      - 357
-     - 98
-     - 98
-     - 1.158
+     - 118
+     - 97
+     - 1.178
    * - ff_cold_high
      - 627
      - 409
-     - 99
-     - 108
-     - 1.244
+     - 119
+     - 115
+     - 1.270
    * - sf_cold_low
      - 629
      - 372
-     - 99
+     - 119
      - 93
-     - 1.193
+     - 1.213
    * - fs_hot_high
      - 603
      - 393
-     - 98
-     - 181
-     - 1.275
+     - 118
+     - 183
+     - 1.296
    * - ss_cold_low
      - 632
      - 373
-     - 100
+     - 120
      - 93
-     - 1.198
+     - 1.217
    * - ff_hot_low
      - 600
      - 355
-     - 98
-     - 130
-     - 1.183
+     - 118
+     - 139
+     - 1.211
    * - ss_cold_low_rclow
      - 737
      - 435
-     - 106
-     - 94
-     - 1.372
+     - 126
+     - 93
+     - 1.392
    * - ff_hot_low_rchigh
      - 528
      - 312
-     - 93
-     - 131
-     - 1.064
+     - 113
+     - 141
+     - 1.095
    * - sf_hot_low_rchigh
      - 530
      - 313
-     - 93
-     - 101
-     - 1.038
+     - 113
+     - 121
+     - 1.078
    * - fs_cold_high_rclow
      - 734
      - 479
-     - 106
-     - 111
-     - 1.430
+     - 126
+     - 110
+     - 1.449
 
 Run-time budget
 ===============

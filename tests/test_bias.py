@@ -57,7 +57,7 @@ def test_block_ports_and_cells(netlists):
     assert subcircuit.ports == list(bias.PORTS)
     cells = [device for device in subcircuit.devices.values() if device.model in ("unit_n", "unit_p")]
     table = sizing.load()["load"]
-    diode = [device for device in cells if device.nodes[0] == "diode_tail"]
+    diode = [device for device in cells if device.nodes[0] == "diode_drain"]
     assert len(diode) == table["reference_cells"]
     resistors = [device for device in subcircuit.devices.values() if device.name.startswith("XRreference_")]
     assert len(resistors) == table["reference_units"]
@@ -76,9 +76,11 @@ def test_copies_share_the_generator_size():
 
 
 def test_drain_targets_are_the_tables():
-    drain_n, drain_p = bias.drain_targets(sizing.VREF)
+    drain_n, tail_n, drain_p = bias.drain_targets(sizing.VREF)
     assert sizing.CELL_DRAIN_N == round(drain_n, 4)
     assert sizing.load()["rails"]["cell_drain_n_v"] == round(drain_n, 4)
+    assert sizing.TAIL_N == round(tail_n, 4)
+    assert sizing.load()["rails"]["tail_n_v"] == round(tail_n, 4)
     assert abs(drain_p - sizing.CELL_DRAIN_P) < 2e-3
 
 
@@ -262,11 +264,11 @@ XM1 d g s s {devices['unit_p'].model} W={devices['unit_p'].w:g} L={devices['unit
 .ends
 vdd vdd 0 {corner.vdd:g}
 vref vref 0 0.5 ac 1
-xdut vdd 0 vref vbn vbp vswn vswp bias
+xdut vdd 0 vref vbn vbp vswn vswp vcn bias
 egate gate_follow 0 vbn 0 1
 vstep gate_step gate_follow 0
 xgm gm_drain gate_step 0 unit_n
-vgm gm_drain 0 0.37
+vgm gm_drain 0 0.3043
 xunit unit 0 0 {bias.RESISTOR_MODEL} W={sizing.load()['load']['resistor_w']:g} L={sizing.load()['load']['resistor_l']:g}
 vunit unit 0 0.5
 .control

@@ -8,7 +8,7 @@ from ammonite_ramp import logic, schematic, sizing
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["clock_buffer", "flop_n", "flop_p", "decoder", "dac_unit"]
-UNIT_PORTS = ["VDD", "VSS", "VBN", "VBP", "VSWN", "VSWP", "CK"] + [f"D[{bit}]" for bit in range(7, -1, -1)] + ["OUT"]
+UNIT_PORTS = ["VDD", "VSS", "VBN", "VBP", "VSWN", "VSWP", "VCN", "CK"] + [f"D[{bit}]" for bit in range(7, -1, -1)] + ["OUT"]
 
 
 @pytest.fixture(scope="module")
@@ -45,8 +45,9 @@ def test_unit_lines(netlists):
     switches = sizing.devices()
     for line, kind, cells in logic.LINES:
         tail = f"{line}_tail"
+        drain = f"{line}_drain" if kind == "nfet" else tail
         cell = "unit_n" if kind == "nfet" else "unit_p"
-        members = [device for device in devices.values() if device.model == cell and device.nodes[0] == tail]
+        members = [device for device in devices.values() if device.model == cell and device.nodes[0] == drain]
         assert len(members) == cells, line
         bias, rail = ("VBN", "VSS") if kind == "nfet" else ("VBP", "VDD")
         assert all(device.nodes[1:] == [bias, rail] for device in members), line
@@ -55,8 +56,13 @@ def test_unit_lines(netlists):
         for device in (out, dump):
             assert (device.number("w"), device.number("l"), device.number("m")) == (switch.w, switch.l, cells), line
             assert device.model == switch.model and device.nodes[2] == tail, line
-        # nmos cells go to OUT on a 1 and dump into VDD, pmos cells go to OUT on a 0 and dump into VSS
+        # nmos cells go to OUT on a 1 and dump into VDD, under a cascode of their own; pmos cells go to OUT on a 0
+        # and dump into VSS
         if kind == "nfet":
+            cascode, size = devices[f"XM{line}_cascode"], switches["cascode_n"]
+            assert cascode.nodes == [tail, "VCN", drain, "VSS"], line
+            assert (cascode.number("w"), cascode.number("l"), cascode.number("m")) == (size.w, size.l, cells), line
+            assert cascode.model == size.model, line
             assert (out.nodes[:2], dump.nodes[:2]) == (["OUT", f"{line}_q"], ["VDD", f"{line}_q_bar"]), line
         else:
             assert (out.nodes[:2], dump.nodes[:2]) == (["OUT", f"{line}_q"], ["VSS", f"{line}_q_bar"]), line

@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+from ammonite_ramp import sizing
+
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -35,10 +37,12 @@ def test_patch_says_it_is_a_deliberate_test_bug(patch):
 def test_msb_double_w_changes_one_cell_of_unit_0(tmp_path):
     folder = planted(tmp_path, "msb_double_w.patch")
     found = changed(ROOT / "xschem" / "dac_unit.sch", folder / "dac_unit_double.sch")
-    assert "-C {unit_n.sym} 1100 3700 0 0 {name=xsegment7_cell[31:0]}" in found
-    assert "+C {unit_n.sym} 1100 3700 0 0 {name=xsegment7_cell[30:0]}" in found
-    assert "+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 3700 0 0 {name=Msegment7_double" in found
-    assert "+W=3" in found and "+L=16" in found
+    unit_n = sizing.devices()["unit_n"]
+    assert "-C {unit_n.sym} 1300 3700 0 0 {name=xsegment7_cell[31:0]}" in found
+    assert "+C {unit_n.sym} 1300 3700 0 0 {name=xsegment7_cell[30:0]}" in found
+    assert "+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 3700 0 0 {name=Msegment7_double" in found
+    assert f"+W={2 * unit_n.w:g}" in found and f"+L={unit_n.l:g}" in found
+    assert "+N 1520 3640 1520 3670 {lab=segment7_drain}" in found
     assert not [line for line in found if line.startswith("-")][2:]
     generator = (folder / "ramp_gen.sch").read_text()
     assert "{dac_unit_double.sym} 200 400 0 0 {name=xunit0}" in generator
@@ -51,7 +55,7 @@ def test_tail_open_moves_the_nmos_cells_of_unit_3(tmp_path):
     removed = [line for line in found if line.startswith("-")]
     added = [line for line in found if line.startswith("+")]
     assert len(removed) == len(added) == 10
-    assert all("lab=VSS}" in line and "name=l_vss_1100_" in line for line in removed)
+    assert all("lab=VSS}" in line and "name=l_vss_1300_" in line for line in removed)
     assert all(line.endswith("lab=strap_open}") for line in added)
     generator = (folder / "ramp_gen.sch").read_text()
     assert "{name=xunit3}" in generator and "{dac_unit_open.sym} 1400 400 0 0 {name=xunit3}" in generator
@@ -63,8 +67,8 @@ def test_phase_short_joins_the_clock_buffers_of_units_1_and_2(tmp_path):
     found = changed(ROOT / "xschem" / "dac_unit.sch", folder / "dac_unit_shorted.sch")
     assert not [line for line in found if line.startswith("-")]
     assert [line for line in found if line.startswith("+")] == [
-        "+C {devices/opin.sym} -200 270 0 1 {name=p10 lab=clock}",
-        "+C {devices/opin.sym} -200 300 0 1 {name=p11 lab=clock_bar}"]
+        "+C {devices/opin.sym} -200 300 0 1 {name=p11 lab=clock}",
+        "+C {devices/opin.sym} -200 330 0 1 {name=p12 lab=clock_bar}"]
     generator = (folder / "ramp_gen.sch").read_text()
     for unit in (1, 2):
         assert f"{{name=xunit{unit}}}" in generator

@@ -25,16 +25,17 @@ def table(**changes):
     ({"kind": "resistor", "w": 1.0, "l": 12.0}, "kind"),
     ({"kind": "nfet", "w": float("nan"), "l": 12.0}, "not a number"),
 ])
-def test_refused_size_writes_nothing(tmp_path, entry, words):
+@pytest.mark.parametrize("name", ["unit_n", "cascode_n"])
+def test_refused_size_writes_nothing(tmp_path, entry, words, name):
     path = tmp_path / "cells.tcl"
     with pytest.raises(sizing.SizingError, match=words):
-        magic.write(path, table(unit_n=entry))
+        magic.write(path, table(**{name: entry}))
     assert list(tmp_path.iterdir()) == []
 
 
 def test_smallest_legal_size_is_written(tmp_path):
-    path = magic.write(tmp_path / "cells.tcl", table(switch_n={"kind": "nfet", "w": 0.42, "l": 0.35}))
-    assert "w 0.42 l 0.35" in path.read_text()
+    path = magic.write(tmp_path / "cells.tcl", table(cascode_n={"kind": "nfet", "w": 0.42, "l": 0.35}))
+    assert "sky130_fd_pr__nfet_01v8_lvt M1 w 0.42 l 0.35" in path.read_text().split("load slice_n -silent")[1]
 
 
 def test_other_kit_is_refused(tmp_path):
@@ -51,9 +52,35 @@ def test_script_draws_every_cell_before_its_parent():
 
 def test_ports_are_labelled_in_order():
     ports = {cell.name: cell.ports for cell in magic.cells()}
-    assert ports["slice_n"] == ["OUT", "DUMP", "SW_OUT", "SW_DUMP", "VBN", "VSS"]
+    assert ports["slice_n"] == ["OUT", "DUMP", "SW_OUT", "SW_DUMP", "VBN", "VCN", "VSS"]
+    assert ports["slice_p"] == ["OUT", "DUMP", "SW_OUT", "SW_DUMP", "VBP", "VDD"]
+    assert ports["steer_n"] == ["OUT", "DUMP", "SW_OUT", "SW_DUMP", "TAIL", "VSS"]
     assert ports["steer_p"] == ["OUT", "DUMP", "SW_OUT", "SW_DUMP", "TAIL", "VDD"]
     assert ports["unit_n"] == ["D", "VBN", "VSS"]
+
+
+# each cell draws the devices of its schematic under the same names, so that the two take one sizing entry
+def test_devices_take_the_sizes_of_their_schematics():
+    drawn = {cell.name: cell for cell in magic.cells()}
+    sizes = sizing.devices()
+    for name, devices in sizing.SCHEMATIC_DEVICES.items():
+        assert set(drawn[name].devices) == set(devices), name
+        for device, entry in devices.items():
+            assert drawn[name].devices[device].device == sizes[entry], f"{device} of {name}"
+
+
+def test_nmos_cascode_lies_between_the_cell_and_the_pair():
+    cell = next(cell for cell in magic.cells() if cell.name == "slice_n")
+    sizes = sizing.devices()
+    _, unit = magic.unit("nfet", sizes["unit_n"])
+    _, steer = magic.steer("nfet", sizes["switch_n"])
+    box = cell.lines[cell.lines.index("getcell steer_n child 0 0") - 1]
+    x_steer = float(box.split()[1].removesuffix("um"))
+    cascode = cell.devices["M1"]
+    assert cascode.diffusion.x0 - unit["source"].diffusion.x1 == pytest.approx(magic.SLICE_GAP)
+    assert steer["out"].diffusion.x0 + x_steer - cascode.diffusion.x1 == pytest.approx(magic.SLICE_GAP, abs=0.001)
+    assert cascode.y == 0
+    assert "label DRAIN FreeSans" in cell.tcl()
 
 
 def metal1(path, cell_name):

@@ -14,7 +14,7 @@ PORTS = {
     "unit_p": ["D", "VBP", "VDD"],
     "steer_n": ["OUT", "DUMP", "SW_OUT", "SW_DUMP", "TAIL", "VSS"],
     "steer_p": ["OUT", "DUMP", "SW_OUT", "SW_DUMP", "TAIL", "VDD"],
-    "slice_n": ["OUT", "DUMP", "SW_OUT", "SW_DUMP", "VBN", "VSS"],
+    "slice_n": ["OUT", "DUMP", "SW_OUT", "SW_DUMP", "VBN", "VCN", "VSS"],
     "slice_p": ["OUT", "DUMP", "SW_OUT", "SW_DUMP", "VBP", "VDD"],
 }
 
@@ -28,7 +28,8 @@ CONNECTIONS = {
                 "XM2": (["DUMP", "SW_DUMP", "TAIL", "VSS"], sizing.MODELS["nfet"])},
     "steer_p": {"XM1": (["OUT", "SW_OUT", "TAIL", "VDD"], sizing.MODELS["pfet"]),
                 "XM2": (["DUMP", "SW_DUMP", "TAIL", "VDD"], sizing.MODELS["pfet"])},
-    "slice_n": {"x1": (["TAIL", "VBN", "VSS"], "unit_n"),
+    "slice_n": {"x1": (["DRAIN", "VBN", "VSS"], "unit_n"),
+                "XM1": (["TAIL", "VCN", "DRAIN", "VSS"], sizing.MODELS["nfet"]),
                 "x2": (["OUT", "DUMP", "SW_OUT", "SW_DUMP", "TAIL", "VSS"], "steer_n")},
     "slice_p": {"x1": (["TAIL", "VBP", "VDD"], "unit_p"),
                 "x2": (["OUT", "DUMP", "SW_OUT", "SW_DUMP", "TAIL", "VDD"], "steer_p")},

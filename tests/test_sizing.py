@@ -58,7 +58,7 @@ def margins(top=0.1, bottom=0.1):
 
 
 def test_saturation_just_held_passes():
-    where, least = sizing.saturated({"tt": margins(), "ss_hot_low": margins(bottom=0.001)})
+    where, least = sizing.saturated({"tt": margins(), "ss_hot_low": margins(bottom=0.001)}, ("cell", "switch"))
     assert least == 0.001 and "ss_hot_low" in where and "bottom" in where
 
 
@@ -68,7 +68,15 @@ def test_saturation_just_held_passes():
 ])
 def test_headroom_just_short_fails(operating):
     with pytest.raises(sizing.SizingError, match="at the bottom of the ramp at ss_hot_low is 1.0 mV short"):
-        sizing.saturated(operating)
+        sizing.saturated(operating, ("cell", "switch"))
+
+
+def test_cascode_just_short_fails_and_a_missing_cascode_margin_fails():
+    short = {**margins(), "margin_cascode_top_v": 0.1, "margin_cascode_bottom_v": -0.001}
+    with pytest.raises(sizing.SizingError, match="the cascode at the bottom of the ramp at tt is 1.0 mV short"):
+        sizing.saturated({"tt": short}, sizing.LINE_PARTS["nfet"])
+    with pytest.raises(sizing.SizingError, match="margin_cascode_top_v"):
+        sizing.saturated({"tt": margins()}, sizing.LINE_PARTS["nfet"])
 
 
 @pytest.mark.parametrize("value, holds", [(4.999, True), (5.001, False)])
@@ -291,4 +299,15 @@ def test_cell_bench_takes_the_table():
     table = sizing.load()
     assert netlist.number(parameters["unit_current"]) == pytest.approx(table["load"]["unit_current"], rel=1e-3)
     assert netlist.number(parameters["cell_n"]) == table["rails"]["cell_drain_n_v"]
+    assert netlist.number(parameters["tail_n"]) == table["rails"]["tail_n_v"]
     assert netlist.number(parameters["cell_p"]) == table["rails"]["cell_drain_p_v"]
+
+
+@pytest.mark.parametrize("bench", ["dac_unit_lines", "dac_unit_path", "dac_unit_setup", "dac_unit_step",
+                                   "dac_unit_transfer"])
+def test_unit_benches_take_the_tables_targets(bench):
+    text = (sizing.ROOT / "benches" / f"{bench}.sp").read_text()
+    parameters = dict(re.findall(r"^\.param (\w+)=(\S+)$", text, re.M))
+    table = sizing.load()["rails"]
+    assert netlist.number(parameters["cell_n"]) == table["cell_drain_n_v"]
+    assert netlist.number(parameters["tail_n"]) == table["tail_n_v"]

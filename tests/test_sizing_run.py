@@ -79,7 +79,7 @@ def test_r9_cell_noise_is_the_kits_not_the_textbooks(committed):
 
 def test_r11_both_polarities_saturated_at_both_ends(operating):
     for polarity in ("nfet", "pfet"):
-        where, least = sizing.saturated(operating[polarity])
+        where, least = sizing.saturated(operating[polarity], sizing.LINE_PARTS[polarity])
         assert least > 0, where
 
 
@@ -192,7 +192,8 @@ def table_cases():
         pytest.param(None, "cannot read the sizing table", id="missing"),
         pytest.param(first_half(text), "has no \\[load\\]", id="truncated"),
         pytest.param(text.replace("[load]", "[load", 1), "cannot read the sizing table", id="garbled"),
-        pytest.param(text.replace("w = 1.5\n", "w = 2.0\n", 1), "rerun python3 -m ammonite_ramp.sizing", id="resized"),
+        pytest.param(re.sub(r"(\[devices\.unit_n\]\nkind = \"nfet\"\nw = )\S+", r"\g<1>2.0", text),
+                     "rerun python3 -m ammonite_ramp.sizing", id="resized"),
         pytest.param(text.replace("reference_units = 46\n", ""), "no load.reference_units", id="no_units"),
         pytest.param(text.replace("bottom_units = 5\n", 'bottom_units = "5"\n'), "load.bottom_units", id="text"),
     ]
@@ -238,7 +239,7 @@ def test_garbled_report_fails_the_budgets(tmp_path, text, words):
 def rerun(committed, monkeypatch):
     """A stand-in for the rerun that gives the committed results and writes copies of the committed files."""
     results = copy.deepcopy(committed)
-    held = {f"margin_{part}_{end}_v": 0.1 for part in ("cell", "switch") for end in ("top", "bottom")}
+    held = {f"margin_{part}_{end}_v": 0.1 for part in ("cell", "cascode", "switch") for end in ("top", "bottom")}
     for polarity in ("nfet", "pfet"):
         for name in results["corners"] + results["crossings"]:
             results["operating"].setdefault(polarity, {}).setdefault(name, {}).update(held)

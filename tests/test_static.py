@@ -203,7 +203,7 @@ def test_generator_parts(generator):
     assert sorted(units) == [f"xunit{index}" for index in range(4)]
     for index in range(4):
         nodes = units[f"xunit{index}"].nodes
-        assert nodes[6] == f"CK{index}" and nodes[7] == f"D{index}[7]" and nodes[-1] == "OUT"
+        assert nodes[6] == "vcn" and nodes[7] == f"CK{index}" and nodes[8] == f"D{index}[7]" and nodes[-1] == "OUT"
     assert [device.model for device in generator.devices.values()].count("bias") == 1
     resistors = [device for device in generator.devices.values() if device.name.startswith("XR")]
     assert len(resistors) == load["top_units"] + load["bottom_units"]

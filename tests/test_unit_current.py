@@ -49,9 +49,3 @@ def test_deck_error_fails(tmp_path):
     with pytest.raises(spice.SpiceError, match="ngspice failed"):
         spice.run("broken\nxm1 a b c d no_such_model w=1 l=1\n.control\nop\nprint v(a)\n.endc\n.end\n", tmp_path, ["v(a)"])
 
-
-def test_standard_threshold_nmos_is_biased_as_an_nmos(tmp_path):
-    """The boost follower's model conducts at a positive gate voltage, and less than the lvt device of its size."""
-    standard = spice.operating_point(sizing.Device("nfet_standard", 6.0, 0.35), 0.6, 0.5, tmp_path / "standard")
-    low = spice.operating_point(sizing.Device("nfet", 6.0, 0.35), 0.6, 0.5, tmp_path / "low")
-    assert 0 < standard["id_a"] < low["id_a"]

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 0 80 0 {}
-L 4 80 0 80 140 {}
-L 4 -80 140 80 140 {}
-L 4 -80 0 -80 140 {}
+L 4 80 0 80 160 {}
+L 4 -80 160 80 160 {}
+L 4 -80 0 -80 160 {}
 L 4 80 20 100 20 {}
 B 5 97.5 17.5 102.5 22.5 {name=VDD dir=inout}
 T {VDD} 75 14 0 1 0.2 0.2 {}
@@ -32,5 +32,8 @@ T {VSWN} 75 94 0 1 0.2 0.2 {}
 L 4 80 120 100 120 {}
 B 5 97.5 117.5 102.5 122.5 {name=VSWP dir=inout}
 T {VSWP} 75 114 0 1 0.2 0.2 {}
-T {@symname} 0 60 0 0 0.3 0.3 {hcenter=true}
+L 4 80 140 100 140 {}
+B 5 97.5 137.5 102.5 142.5 {name=VCN dir=out}
+T {VCN} 75 134 0 1 0.2 0.2 {}
+T {@symname} 0 70 0 0 0.3 0.3 {hcenter=true}
 T {@name} 85 -20 0 0 0.25 0.25 {}

@@ -11,9 +11,10 @@ C {devices/ipin.sym} -200 60 0 0 {name=p3 lab=VBN}
 C {devices/ipin.sym} -200 90 0 0 {name=p4 lab=VBP}
 C {devices/iopin.sym} -200 120 0 1 {name=p5 lab=VSWN}
 C {devices/iopin.sym} -200 150 0 1 {name=p6 lab=VSWP}
-C {devices/ipin.sym} -200 180 0 0 {name=p7 lab=CK}
-C {devices/ipin.sym} -200 210 0 0 {name=p8 lab=D[7:0]}
-C {devices/iopin.sym} -200 240 0 1 {name=p9 lab=OUT}
+C {devices/ipin.sym} -200 180 0 0 {name=p7 lab=VCN}
+C {devices/ipin.sym} -200 210 0 0 {name=p8 lab=CK}
+C {devices/ipin.sym} -200 240 0 0 {name=p9 lab=D[7:0]}
+C {devices/iopin.sym} -200 270 0 1 {name=p10 lab=OUT}
 C {clock_buffer.sym} 200 0 0 0 {name=xclock}
 N 70 20 100 20 {lab=CK}
 C {devices/lab_pin.sym} 70 20 0 0 {name=l_ck_100_20 lab=CK}
@@ -111,13 +112,13 @@ N 820 340 820 370 {lab=bit0_tail}
 C {devices/lab_pin.sym} 820 340 0 0 {name=l_bit0_tail_820_370 lab=bit0_tail}
 N 820 400 850 400 {lab=VDD}
 C {devices/lab_pin.sym} 850 400 0 1 {name=l_vdd_820_400 lab=VDD}
-C {unit_p.sym} 1100 400 0 0 {name=xbit0_cell}
-N 1100 460 1100 490 {lab=bit0_tail}
-C {devices/lab_pin.sym} 1100 490 0 0 {name=l_bit0_tail_1100_460 lab=bit0_tail}
-N 1010 400 1040 400 {lab=VBP}
-C {devices/lab_pin.sym} 1010 400 0 0 {name=l_vbp_1040_400 lab=VBP}
-N 1100 310 1100 340 {lab=VDD}
-C {devices/lab_pin.sym} 1100 310 0 0 {name=l_vdd_1100_340 lab=VDD}
+C {unit_p.sym} 1300 400 0 0 {name=xbit0_cell}
+N 1300 460 1300 490 {lab=bit0_tail}
+C {devices/lab_pin.sym} 1300 490 0 0 {name=l_bit0_tail_1300_460 lab=bit0_tail}
+N 1210 400 1240 400 {lab=VBP}
+C {devices/lab_pin.sym} 1210 400 0 0 {name=l_vbp_1240_400 lab=VBP}
+N 1300 310 1300 340 {lab=VDD}
+C {devices/lab_pin.sym} 1300 310 0 0 {name=l_vdd_1300_340 lab=VDD}
 C {flop_p.sym} 200 700 0 0 {name=xbit1}
 N 70 720 100 720 {lab=D[1]}
 C {devices/lab_pin.sym} 70 720 0 0 {name=l_d_1_100_720 lab=D[1]}
@@ -179,13 +180,13 @@ N 820 640 820 670 {lab=bit1_tail}
 C {devices/lab_pin.sym} 820 640 0 0 {name=l_bit1_tail_820_670 lab=bit1_tail}
 N 820 700 850 700 {lab=VDD}
 C {devices/lab_pin.sym} 850 700 0 1 {name=l_vdd_820_700 lab=VDD}
-C {unit_p.sym} 1100 700 0 0 {name=xbit1_cell[1:0]}
-N 1100 760 1100 790 {lab=bit1_tail}
-C {devices/lab_pin.sym} 1100 790 0 0 {name=l_bit1_tail_1100_760 lab=bit1_tail}
-N 1010 700 1040 700 {lab=VBP}
-C {devices/lab_pin.sym} 1010 700 0 0 {name=l_vbp_1040_700 lab=VBP}
-N 1100 610 1100 640 {lab=VDD}
-C {devices/lab_pin.sym} 1100 610 0 0 {name=l_vdd_1100_640 lab=VDD}
+C {unit_p.sym} 1300 700 0 0 {name=xbit1_cell[1:0]}
+N 1300 760 1300 790 {lab=bit1_tail}
+C {devices/lab_pin.sym} 1300 790 0 0 {name=l_bit1_tail_1300_760 lab=bit1_tail}
+N 1210 700 1240 700 {lab=VBP}
+C {devices/lab_pin.sym} 1210 700 0 0 {name=l_vbp_1240_700 lab=VBP}
+N 1300 610 1300 640 {lab=VDD}
+C {devices/lab_pin.sym} 1300 610 0 0 {name=l_vdd_1300_640 lab=VDD}
 C {flop_n.sym} 200 1000 0 0 {name=xbit2}
 N 70 1020 100 1020 {lab=D[2]}
 C {devices/lab_pin.sym} 70 1020 0 0 {name=l_d_2_100_1020 lab=D[2]}
@@ -204,8 +205,8 @@ C {devices/lab_pin.sym} 330 1080 0 1 {name=l_vss_300_1080 lab=VSS}
 N 300 1100 330 1100 {lab=VSWN}
 C {devices/lab_pin.sym} 330 1100 0 1 {name=l_vswn_300_1100 lab=VSWN}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1000 0 0 {name=Mbit2_out
-W=1
-L=0.5
+W=0.42
+L=0.35
 nf=1
 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -226,8 +227,8 @@ C {devices/lab_pin.sym} 620 1060 0 0 {name=l_bit2_tail_620_1030 lab=bit2_tail}
 N 620 1000 650 1000 {lab=VSS}
 C {devices/lab_pin.sym} 650 1000 0 1 {name=l_vss_620_1000 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 1000 0 0 {name=Mbit2_dump
-W=1
-L=0.5
+W=0.42
+L=0.35
 nf=1
 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -247,13 +248,35 @@ N 820 1030 820 1060 {lab=bit2_tail}
 C {devices/lab_pin.sym} 820 1060 0 0 {name=l_bit2_tail_820_1030 lab=bit2_tail}
 N 820 1000 850 1000 {lab=VSS}
 C {devices/lab_pin.sym} 850 1000 0 1 {name=l_vss_820_1000 lab=VSS}
-C {unit_n.sym} 1100 1000 0 0 {name=xbit2_cell[3:0]}
-N 1100 910 1100 940 {lab=bit2_tail}
-C {devices/lab_pin.sym} 1100 910 0 0 {name=l_bit2_tail_1100_940 lab=bit2_tail}
-N 1010 1000 1040 1000 {lab=VBN}
-C {devices/lab_pin.sym} 1010 1000 0 0 {name=l_vbn_1040_1000 lab=VBN}
-N 1100 1060 1100 1090 {lab=VSS}
-C {devices/lab_pin.sym} 1100 1090 0 0 {name=l_vss_1100_1060 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 1000 0 0 {name=Mbit2_cascode
+W=1
+L=0.5
+nf=1
+mult=4
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 1020 940 1020 970 {lab=bit2_tail}
+C {devices/lab_pin.sym} 1020 940 0 0 {name=l_bit2_tail_1020_970 lab=bit2_tail}
+N 950 1000 980 1000 {lab=VCN}
+C {devices/lab_pin.sym} 950 1000 0 0 {name=l_vcn_980_1000 lab=VCN}
+N 1020 1030 1020 1060 {lab=bit2_drain}
+C {devices/lab_pin.sym} 1020 1060 0 0 {name=l_bit2_drain_1020_1030 lab=bit2_drain}
+N 1020 1000 1050 1000 {lab=VSS}
+C {devices/lab_pin.sym} 1050 1000 0 1 {name=l_vss_1020_1000 lab=VSS}
+C {unit_n.sym} 1300 1000 0 0 {name=xbit2_cell[3:0]}
+N 1300 910 1300 940 {lab=bit2_drain}
+C {devices/lab_pin.sym} 1300 910 0 0 {name=l_bit2_drain_1300_940 lab=bit2_drain}
+N 1210 1000 1240 1000 {lab=VBN}
+C {devices/lab_pin.sym} 1210 1000 0 0 {name=l_vbn_1240_1000 lab=VBN}
+N 1300 1060 1300 1090 {lab=VSS}
+C {devices/lab_pin.sym} 1300 1090 0 0 {name=l_vss_1300_1060 lab=VSS}
 C {flop_n.sym} 200 1300 0 0 {name=xbit3}
 N 70 1320 100 1320 {lab=D[3]}
 C {devices/lab_pin.sym} 70 1320 0 0 {name=l_d_3_100_1320 lab=D[3]}
@@ -272,8 +295,8 @@ C {devices/lab_pin.sym} 330 1380 0 1 {name=l_vss_300_1380 lab=VSS}
 N 300 1400 330 1400 {lab=VSWN}
 C {devices/lab_pin.sym} 330 1400 0 1 {name=l_vswn_300_1400 lab=VSWN}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1300 0 0 {name=Mbit3_out
-W=1
-L=0.5
+W=0.42
+L=0.35
 nf=1
 mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -294,8 +317,8 @@ C {devices/lab_pin.sym} 620 1360 0 0 {name=l_bit3_tail_620_1330 lab=bit3_tail}
 N 620 1300 650 1300 {lab=VSS}
 C {devices/lab_pin.sym} 650 1300 0 1 {name=l_vss_620_1300 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 1300 0 0 {name=Mbit3_dump
-W=1
-L=0.5
+W=0.42
+L=0.35
 nf=1
 mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -315,13 +338,35 @@ N 820 1330 820 1360 {lab=bit3_tail}
 C {devices/lab_pin.sym} 820 1360 0 0 {name=l_bit3_tail_820_1330 lab=bit3_tail}
 N 820 1300 850 1300 {lab=VSS}
 C {devices/lab_pin.sym} 850 1300 0 1 {name=l_vss_820_1300 lab=VSS}
-C {unit_n.sym} 1100 1300 0 0 {name=xbit3_cell[7:0]}
-N 1100 1210 1100 1240 {lab=bit3_tail}
-C {devices/lab_pin.sym} 1100 1210 0 0 {name=l_bit3_tail_1100_1240 lab=bit3_tail}
-N 1010 1300 1040 1300 {lab=VBN}
-C {devices/lab_pin.sym} 1010 1300 0 0 {name=l_vbn_1040_1300 lab=VBN}
-N 1100 1360 1100 1390 {lab=VSS}
-C {devices/lab_pin.sym} 1100 1390 0 0 {name=l_vss_1100_1360 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 1300 0 0 {name=Mbit3_cascode
+W=1
+L=0.5
+nf=1
+mult=8
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 1020 1240 1020 1270 {lab=bit3_tail}
+C {devices/lab_pin.sym} 1020 1240 0 0 {name=l_bit3_tail_1020_1270 lab=bit3_tail}
+N 950 1300 980 1300 {lab=VCN}
+C {devices/lab_pin.sym} 950 1300 0 0 {name=l_vcn_980_1300 lab=VCN}
+N 1020 1330 1020 1360 {lab=bit3_drain}
+C {devices/lab_pin.sym} 1020 1360 0 0 {name=l_bit3_drain_1020_1330 lab=bit3_drain}
+N 1020 1300 1050 1300 {lab=VSS}
+C {devices/lab_pin.sym} 1050 1300 0 1 {name=l_vss_1020_1300 lab=VSS}
+C {unit_n.sym} 1300 1300 0 0 {name=xbit3_cell[7:0]}
+N 1300 1210 1300 1240 {lab=bit3_drain}
+C {devices/lab_pin.sym} 1300 1210 0 0 {name=l_bit3_drain_1300_1240 lab=bit3_drain}
+N 1210 1300 1240 1300 {lab=VBN}
+C {devices/lab_pin.sym} 1210 1300 0 0 {name=l_vbn_1240_1300 lab=VBN}
+N 1300 1360 1300 1390 {lab=VSS}
+C {devices/lab_pin.sym} 1300 1390 0 0 {name=l_vss_1300_1360 lab=VSS}
 C {flop_n.sym} 200 1600 0 0 {name=xbit4}
 N 70 1620 100 1620 {lab=D[4]}
 C {devices/lab_pin.sym} 70 1620 0 0 {name=l_d_4_100_1620 lab=D[4]}
@@ -340,8 +385,8 @@ C {devices/lab_pin.sym} 330 1680 0 1 {name=l_vss_300_1680 lab=VSS}
 N 300 1700 330 1700 {lab=VSWN}
 C {devices/lab_pin.sym} 330 1700 0 1 {name=l_vswn_300_1700 lab=VSWN}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1600 0 0 {name=Mbit4_out
-W=1
-L=0.5
+W=0.42
+L=0.35
 nf=1
 mult=16
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -362,8 +407,8 @@ C {devices/lab_pin.sym} 620 1660 0 0 {name=l_bit4_tail_620_1630 lab=bit4_tail}
 N 620 1600 650 1600 {lab=VSS}
 C {devices/lab_pin.sym} 650 1600 0 1 {name=l_vss_620_1600 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 1600 0 0 {name=Mbit4_dump
-W=1
-L=0.5
+W=0.42
+L=0.35
 nf=1
 mult=16
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -383,13 +428,35 @@ N 820 1630 820 1660 {lab=bit4_tail}
 C {devices/lab_pin.sym} 820 1660 0 0 {name=l_bit4_tail_820_1630 lab=bit4_tail}
 N 820 1600 850 1600 {lab=VSS}
 C {devices/lab_pin.sym} 850 1600 0 1 {name=l_vss_820_1600 lab=VSS}
-C {unit_n.sym} 1100 1600 0 0 {name=xbit4_cell[15:0]}
-N 1100 1510 1100 1540 {lab=bit4_tail}
-C {devices/lab_pin.sym} 1100 1510 0 0 {name=l_bit4_tail_1100_1540 lab=bit4_tail}
-N 1010 1600 1040 1600 {lab=VBN}
-C {devices/lab_pin.sym} 1010 1600 0 0 {name=l_vbn_1040_1600 lab=VBN}
-N 1100 1660 1100 1690 {lab=VSS}
-C {devices/lab_pin.sym} 1100 1690 0 0 {name=l_vss_1100_1660 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 1600 0 0 {name=Mbit4_cascode
+W=1
+L=0.5
+nf=1
+mult=16
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 1020 1540 1020 1570 {lab=bit4_tail}
+C {devices/lab_pin.sym} 1020 1540 0 0 {name=l_bit4_tail_1020_1570 lab=bit4_tail}
+N 950 1600 980 1600 {lab=VCN}
+C {devices/lab_pin.sym} 950 1600 0 0 {name=l_vcn_980_1600 lab=VCN}
+N 1020 1630 1020 1660 {lab=bit4_drain}
+C {devices/lab_pin.sym} 1020 1660 0 0 {name=l_bit4_drain_1020_1630 lab=bit4_drain}
+N 1020 1600 1050 1600 {lab=VSS}
+C {devices/lab_pin.sym} 1050 1600 0 1 {name=l_vss_1020_1600 lab=VSS}
+C {unit_n.sym} 1300 1600 0 0 {name=xbit4_cell[15:0]}
+N 1300 1510 1300 1540 {lab=bit4_drain}
+C {devices/lab_pin.sym} 1300 1510 0 0 {name=l_bit4_drain_1300_1540 lab=bit4_drain}
+N 1210 1600 1240 1600 {lab=VBN}
+C {devices/lab_pin.sym} 1210 1600 0 0 {name=l_vbn_1240_1600 lab=VBN}
+N 1300 1660 1300 1690 {lab=VSS}
+C {devices/lab_pin.sym} 1300 1690 0 0 {name=l_vss_1300_1660 lab=VSS}
 C {flop_n.sym} 200 1900 0 0 {name=xsegment1}
 N 70 1920 100 1920 {lab=segment1_d}
 C {devices/lab_pin.sym} 70 1920 0 0 {name=l_segment1_d_100_1920 lab=segment1_d}
@@ -408,8 +475,8 @@ C {devices/lab_pin.sym} 330 1980 0 1 {name=l_vss_300_1980 lab=VSS}
 N 300 2000 330 2000 {lab=VSWN}
 C {devices/lab_pin.sym} 330 2000 0 1 {name=l_vswn_300_2000 lab=VSWN}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1900 0 0 {name=Msegment1_out
-W=1
-L=0.5
+W=0.42
+L=0.35
 nf=1
 mult=32
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -430,8 +497,8 @@ C {devices/lab_pin.sym} 620 1960 0 0 {name=l_segment1_tail_620_1930 lab=segment1
 N 620 1900 650 1900 {lab=VSS}
 C {devices/lab_pin.sym} 650 1900 0 1 {name=l_vss_620_1900 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 1900 0 0 {name=Msegment1_dump
-W=1
-L=0.5
+W=0.42
+L=0.35
 nf=1
 mult=32
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -451,13 +518,35 @@ N 820 1930 820 1960 {lab=segment1_tail}
 C {devices/lab_pin.sym} 820 1960 0 0 {name=l_segment1_tail_820_1930 lab=segment1_tail}
 N 820 1900 850 1900 {lab=VSS}
 C {devices/lab_pin.sym} 850 1900 0 1 {name=l_vss_820_1900 lab=VSS}
-C {unit_n.sym} 1100 1900 0 0 {name=xsegment1_cell[31:0]}
-N 1100 1810 1100 1840 {lab=segment1_tail}
-C {devices/lab_pin.sym} 1100 1810 0 0 {name=l_segment1_tail_1100_1840 lab=segment1_tail}
-N 1010 1900 1040 1900 {lab=VBN}
-C {devices/lab_pin.sym} 1010 1900 0 0 {name=l_vbn_1040_1900 lab=VBN}
-N 1100 1960 1100 1990 {lab=VSS}
-C {devices/lab_pin.sym} 1100 1990 0 0 {name=l_vss_1100_1960 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 1900 0 0 {name=Msegment1_cascode
+W=1
+L=0.5
+nf=1
+mult=32
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 1020 1840 1020 1870 {lab=segment1_tail}
+C {devices/lab_pin.sym} 1020 1840 0 0 {name=l_segment1_tail_1020_1870 lab=segment1_tail}
+N 950 1900 980 1900 {lab=VCN}
+C {devices/lab_pin.sym} 950 1900 0 0 {name=l_vcn_980_1900 lab=VCN}
+N 1020 1930 1020 1960 {lab=segment1_drain}
+C {devices/lab_pin.sym} 1020 1960 0 0 {name=l_segment1_drain_1020_1930 lab=segment1_drain}
+N 1020 1900 1050 1900 {lab=VSS}
+C {devices/lab_pin.sym} 1050 1900 0 1 {name=l_vss_1020_1900 lab=VSS}
+C {unit_n.sym} 1300 1900 0 0 {name=xsegment1_cell[31:0]}
+N 1300 1810 1300 1840 {lab=segment1_drain}
+C {devices/lab_pin.sym} 1300 1810 0 0 {name=l_segment1_drain_1300_1840 lab=segment1_drain}
+N 1210 1900 1240 1900 {lab=VBN}
+C {devices/lab_pin.sym} 1210 1900 0 0 {name=l_vbn_1240_1900 lab=VBN}
+N 1300 1960 1300 1990 {lab=VSS}
+C {devices/lab_pin.sym} 1300 1990 0 0 {name=l_vss_1300_1960 lab=VSS}
 C {flop_n.sym} 200 2200 0 0 {name=xsegment2}
 N 70 2220 100 2220 {lab=segment2_d}
 C {devices/lab_pin.sym} 70 2220 0 0 {name=l_segment2_d_100_2220 lab=segment2_d}
@@ -476,8 +565,8 @@ C {devices/lab_pin.sym} 330 2280 0 1 {name=l_vss_300_2280 lab=VSS}
 N 300 2300 330 2300 {lab=VSWN}
 C {devices/lab_pin.sym} 330 2300 0 1 {name=l_vswn_300_2300 lab=VSWN}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 2200 0 0 {name=Msegment2_out
-W=1
-L=0.5
+W=0.42
+L=0.35
 nf=1
 mult=32
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -498,8 +587,8 @@ C {devices/lab_pin.sym} 620 2260 0 0 {name=l_segment2_tail_620_2230 lab=segment2
 N 620 2200 650 2200 {lab=VSS}
 C {devices/lab_pin.sym} 650 2200 0 1 {name=l_vss_620_2200 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 2200 0 0 {name=Msegment2_dump
-W=1
-L=0.5
+W=0.42
+L=0.35
 nf=1
 mult=32
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -519,13 +608,35 @@ N 820 2230 820 2260 {lab=segment2_tail}
 C {devices/lab_pin.sym} 820 2260 0 0 {name=l_segment2_tail_820_2230 lab=segment2_tail}
 N 820 2200 850 2200 {lab=VSS}
 C {devices/lab_pin.sym} 850 2200 0 1 {name=l_vss_820_2200 lab=VSS}
-C {unit_n.sym} 1100 2200 0 0 {name=xsegment2_cell[31:0]}
-N 1100 2110 1100 2140 {lab=segment2_tail}
-C {devices/lab_pin.sym} 1100 2110 0 0 {name=l_segment2_tail_1100_2140 lab=segment2_tail}
-N 1010 2200 1040 2200 {lab=VBN}
-C {devices/lab_pin.sym} 1010 2200 0 0 {name=l_vbn_1040_2200 lab=VBN}
-N 1100 2260 1100 2290 {lab=VSS}
-C {devices/lab_pin.sym} 1100 2290 0 0 {name=l_vss_1100_2260 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 2200 0 0 {name=Msegment2_cascode
+W=1
+L=0.5
+nf=1
+mult=32
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 1020 2140 1020 2170 {lab=segment2_tail}
+C {devices/lab_pin.sym} 1020 2140 0 0 {name=l_segment2_tail_1020_2170 lab=segment2_tail}
+N 950 2200 980 2200 {lab=VCN}
+C {devices/lab_pin.sym} 950 2200 0 0 {name=l_vcn_980_2200 lab=VCN}
+N 1020 2230 1020 2260 {lab=segment2_drain}
+C {devices/lab_pin.sym} 1020 2260 0 0 {name=l_segment2_drain_1020_2230 lab=segment2_drain}
+N 1020 2200 1050 2200 {lab=VSS}
+C {devices/lab_pin.sym} 1050 2200 0 1 {name=l_vss_1020_2200 lab=VSS}
+C {unit_n.sym} 1300 2200 0 0 {name=xsegment2_cell[31:0]}
+N 1300 2110 1300 2140 {lab=segment2_drain}
+C {devices/lab_pin.sym} 1300 2110 0 0 {name=l_segment2_drain_1300_2140 lab=segment2_drain}
+N 1210 2200 1240 2200 {lab=VBN}
+C {devices/lab_pin.sym} 1210 2200 0 0 {name=l_vbn_1240_2200 lab=VBN}
+N 1300 2260 1300 2290 {lab=VSS}
+C {devices/lab_pin.sym} 1300 2290 0 0 {name=l_vss_1300_2260 lab=VSS}
 C {flop_n.sym} 200 2500 0 0 {name=xsegment3}
 N 70 2520 100 2520 {lab=segment3_d}
 C {devices/lab_pin.sym} 70 2520 0 0 {name=l_segment3_d_100_2520 lab=segment3_d}
@@ -544,8 +655,8 @@ C {devices/lab_pin.sym} 330 2580 0 1 {name=l_vss_300_2580 lab=VSS}
 N 300 2600 330 2600 {lab=VSWN}
 C {devices/lab_pin.sym} 330 2600 0 1 {name=l_vswn_300_2600 lab=VSWN}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 2500 0 0 {name=Msegment3_out
-W=1
-L=0.5
+W=0.42
+L=0.35
 nf=1
 mult=32
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -566,8 +677,8 @@ C {devices/lab_pin.sym} 620 2560 0 0 {name=l_segment3_tail_620_2530 lab=segment3
 N 620 2500 650 2500 {lab=VSS}
 C {devices/lab_pin.sym} 650 2500 0 1 {name=l_vss_620_2500 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 2500 0 0 {name=Msegment3_dump
-W=1
-L=0.5
+W=0.42
+L=0.35
 nf=1
 mult=32
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -587,13 +698,35 @@ N 820 2530 820 2560 {lab=segment3_tail}
 C {devices/lab_pin.sym} 820 2560 0 0 {name=l_segment3_tail_820_2530 lab=segment3_tail}
 N 820 2500 850 2500 {lab=VSS}
 C {devices/lab_pin.sym} 850 2500 0 1 {name=l_vss_820_2500 lab=VSS}
-C {unit_n.sym} 1100 2500 0 0 {name=xsegment3_cell[31:0]}
-N 1100 2410 1100 2440 {lab=segment3_tail}
-C {devices/lab_pin.sym} 1100 2410 0 0 {name=l_segment3_tail_1100_2440 lab=segment3_tail}
-N 1010 2500 1040 2500 {lab=VBN}
-C {devices/lab_pin.sym} 1010 2500 0 0 {name=l_vbn_1040_2500 lab=VBN}
-N 1100 2560 1100 2590 {lab=VSS}
-C {devices/lab_pin.sym} 1100 2590 0 0 {name=l_vss_1100_2560 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 2500 0 0 {name=Msegment3_cascode
+W=1
+L=0.5
+nf=1
+mult=32
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 1020 2440 1020 2470 {lab=segment3_tail}
+C {devices/lab_pin.sym} 1020 2440 0 0 {name=l_segment3_tail_1020_2470 lab=segment3_tail}
+N 950 2500 980 2500 {lab=VCN}
+C {devices/lab_pin.sym} 950 2500 0 0 {name=l_vcn_980_2500 lab=VCN}
+N 1020 2530 1020 2560 {lab=segment3_drain}
+C {devices/lab_pin.sym} 1020 2560 0 0 {name=l_segment3_drain_1020_2530 lab=segment3_drain}
+N 1020 2500 1050 2500 {lab=VSS}
+C {devices/lab_pin.sym} 1050 2500 0 1 {name=l_vss_1020_2500 lab=VSS}
+C {unit_n.sym} 1300 2500 0 0 {name=xsegment3_cell[31:0]}
+N 1300 2410 1300 2440 {lab=segment3_drain}
+C {devices/lab_pin.sym} 1300 2410 0 0 {name=l_segment3_drain_1300_2440 lab=segment3_drain}
+N 1210 2500 1240 2500 {lab=VBN}
+C {devices/lab_pin.sym} 1210 2500 0 0 {name=l_vbn_1240_2500 lab=VBN}
+N 1300 2560 1300 2590 {lab=VSS}
+C {devices/lab_pin.sym} 1300 2590 0 0 {name=l_vss_1300_2560 lab=VSS}
 C {flop_n.sym} 200 2800 0 0 {name=xsegment4}
 N 70 2820 100 2820 {lab=segment4_d}
 C {devices/lab_pin.sym} 70 2820 0 0 {name=l_segment4_d_100_2820 lab=segment4_d}
@@ -612,8 +745,8 @@ C {devices/lab_pin.sym} 330 2880 0 1 {name=l_vss_300_2880 lab=VSS}
 N 300 2900 330 2900 {lab=VSWN}
 C {devices/lab_pin.sym} 330 2900 0 1 {name=l_vswn_300_2900 lab=VSWN}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 2800 0 0 {name=Msegment4_out
-W=1
-L=0.5
+W=0.42
+L=0.35
 nf=1
 mult=32
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -634,8 +767,8 @@ C {devices/lab_pin.sym} 620 2860 0 0 {name=l_segment4_tail_620_2830 lab=segment4
 N 620 2800 650 2800 {lab=VSS}
 C {devices/lab_pin.sym} 650 2800 0 1 {name=l_vss_620_2800 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 2800 0 0 {name=Msegment4_dump
-W=1
-L=0.5
+W=0.42
+L=0.35
 nf=1
 mult=32
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -655,13 +788,35 @@ N 820 2830 820 2860 {lab=segment4_tail}
 C {devices/lab_pin.sym} 820 2860 0 0 {name=l_segment4_tail_820_2830 lab=segment4_tail}
 N 820 2800 850 2800 {lab=VSS}
 C {devices/lab_pin.sym} 850 2800 0 1 {name=l_vss_820_2800 lab=VSS}
-C {unit_n.sym} 1100 2800 0 0 {name=xsegment4_cell[31:0]}
-N 1100 2710 1100 2740 {lab=segment4_tail}
-C {devices/lab_pin.sym} 1100 2710 0 0 {name=l_segment4_tail_1100_2740 lab=segment4_tail}
-N 1010 2800 1040 2800 {lab=VBN}
-C {devices/lab_pin.sym} 1010 2800 0 0 {name=l_vbn_1040_2800 lab=VBN}
-N 1100 2860 1100 2890 {lab=VSS}
-C {devices/lab_pin.sym} 1100 2890 0 0 {name=l_vss_1100_2860 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 2800 0 0 {name=Msegment4_cascode
+W=1
+L=0.5
+nf=1
+mult=32
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 1020 2740 1020 2770 {lab=segment4_tail}
+C {devices/lab_pin.sym} 1020 2740 0 0 {name=l_segment4_tail_1020_2770 lab=segment4_tail}
+N 950 2800 980 2800 {lab=VCN}
+C {devices/lab_pin.sym} 950 2800 0 0 {name=l_vcn_980_2800 lab=VCN}
+N 1020 2830 1020 2860 {lab=segment4_drain}
+C {devices/lab_pin.sym} 1020 2860 0 0 {name=l_segment4_drain_1020_2830 lab=segment4_drain}
+N 1020 2800 1050 2800 {lab=VSS}
+C {devices/lab_pin.sym} 1050 2800 0 1 {name=l_vss_1020_2800 lab=VSS}
+C {unit_n.sym} 1300 2800 0 0 {name=xsegment4_cell[31:0]}
+N 1300 2710 1300 2740 {lab=segment4_drain}
+C {devices/lab_pin.sym} 1300 2710 0 0 {name=l_segment4_drain_1300_2740 lab=segment4_drain}
+N 1210 2800 1240 2800 {lab=VBN}
+C {devices/lab_pin.sym} 1210 2800 0 0 {name=l_vbn_1240_2800 lab=VBN}
+N 1300 2860 1300 2890 {lab=VSS}
+C {devices/lab_pin.sym} 1300 2890 0 0 {name=l_vss_1300_2860 lab=VSS}
 C {flop_n.sym} 200 3100 0 0 {name=xsegment5}
 N 70 3120 100 3120 {lab=segment5_d}
 C {devices/lab_pin.sym} 70 3120 0 0 {name=l_segment5_d_100_3120 lab=segment5_d}
@@ -680,8 +835,8 @@ C {devices/lab_pin.sym} 330 3180 0 1 {name=l_vss_300_3180 lab=VSS}
 N 300 3200 330 3200 {lab=VSWN}
 C {devices/lab_pin.sym} 330 3200 0 1 {name=l_vswn_300_3200 lab=VSWN}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 3100 0 0 {name=Msegment5_out
-W=1
-L=0.5
+W=0.42
+L=0.35
 nf=1
 mult=32
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -702,8 +857,8 @@ C {devices/lab_pin.sym} 620 3160 0 0 {name=l_segment5_tail_620_3130 lab=segment5
 N 620 3100 650 3100 {lab=VSS}
 C {devices/lab_pin.sym} 650 3100 0 1 {name=l_vss_620_3100 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 3100 0 0 {name=Msegment5_dump
-W=1
-L=0.5
+W=0.42
+L=0.35
 nf=1
 mult=32
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -723,13 +878,35 @@ N 820 3130 820 3160 {lab=segment5_tail}
 C {devices/lab_pin.sym} 820 3160 0 0 {name=l_segment5_tail_820_3130 lab=segment5_tail}
 N 820 3100 850 3100 {lab=VSS}
 C {devices/lab_pin.sym} 850 3100 0 1 {name=l_vss_820_3100 lab=VSS}
-C {unit_n.sym} 1100 3100 0 0 {name=xsegment5_cell[31:0]}
-N 1100 3010 1100 3040 {lab=segment5_tail}
-C {devices/lab_pin.sym} 1100 3010 0 0 {name=l_segment5_tail_1100_3040 lab=segment5_tail}
-N 1010 3100 1040 3100 {lab=VBN}
-C {devices/lab_pin.sym} 1010 3100 0 0 {name=l_vbn_1040_3100 lab=VBN}
-N 1100 3160 1100 3190 {lab=VSS}
-C {devices/lab_pin.sym} 1100 3190 0 0 {name=l_vss_1100_3160 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 3100 0 0 {name=Msegment5_cascode
+W=1
+L=0.5
+nf=1
+mult=32
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 1020 3040 1020 3070 {lab=segment5_tail}
+C {devices/lab_pin.sym} 1020 3040 0 0 {name=l_segment5_tail_1020_3070 lab=segment5_tail}
+N 950 3100 980 3100 {lab=VCN}
+C {devices/lab_pin.sym} 950 3100 0 0 {name=l_vcn_980_3100 lab=VCN}
+N 1020 3130 1020 3160 {lab=segment5_drain}
+C {devices/lab_pin.sym} 1020 3160 0 0 {name=l_segment5_drain_1020_3130 lab=segment5_drain}
+N 1020 3100 1050 3100 {lab=VSS}
+C {devices/lab_pin.sym} 1050 3100 0 1 {name=l_vss_1020_3100 lab=VSS}
+C {unit_n.sym} 1300 3100 0 0 {name=xsegment5_cell[31:0]}
+N 1300 3010 1300 3040 {lab=segment5_drain}
+C {devices/lab_pin.sym} 1300 3010 0 0 {name=l_segment5_drain_1300_3040 lab=segment5_drain}
+N 1210 3100 1240 3100 {lab=VBN}
+C {devices/lab_pin.sym} 1210 3100 0 0 {name=l_vbn_1240_3100 lab=VBN}
+N 1300 3160 1300 3190 {lab=VSS}
+C {devices/lab_pin.sym} 1300 3190 0 0 {name=l_vss_1300_3160 lab=VSS}
 C {flop_n.sym} 200 3400 0 0 {name=xsegment6}
 N 70 3420 100 3420 {lab=segment6_d}
 C {devices/lab_pin.sym} 70 3420 0 0 {name=l_segment6_d_100_3420 lab=segment6_d}
@@ -748,8 +925,8 @@ C {devices/lab_pin.sym} 330 3480 0 1 {name=l_vss_300_3480 lab=VSS}
 N 300 3500 330 3500 {lab=VSWN}
 C {devices/lab_pin.sym} 330 3500 0 1 {name=l_vswn_300_3500 lab=VSWN}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 3400 0 0 {name=Msegment6_out
-W=1
-L=0.5
+W=0.42
+L=0.35
 nf=1
 mult=32
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -770,8 +947,8 @@ C {devices/lab_pin.sym} 620 3460 0 0 {name=l_segment6_tail_620_3430 lab=segment6
 N 620 3400 650 3400 {lab=VSS}
 C {devices/lab_pin.sym} 650 3400 0 1 {name=l_vss_620_3400 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 3400 0 0 {name=Msegment6_dump
-W=1
-L=0.5
+W=0.42
+L=0.35
 nf=1
 mult=32
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -791,13 +968,35 @@ N 820 3430 820 3460 {lab=segment6_tail}
 C {devices/lab_pin.sym} 820 3460 0 0 {name=l_segment6_tail_820_3430 lab=segment6_tail}
 N 820 3400 850 3400 {lab=VSS}
 C {devices/lab_pin.sym} 850 3400 0 1 {name=l_vss_820_3400 lab=VSS}
-C {unit_n.sym} 1100 3400 0 0 {name=xsegment6_cell[31:0]}
-N 1100 3310 1100 3340 {lab=segment6_tail}
-C {devices/lab_pin.sym} 1100 3310 0 0 {name=l_segment6_tail_1100_3340 lab=segment6_tail}
-N 1010 3400 1040 3400 {lab=VBN}
-C {devices/lab_pin.sym} 1010 3400 0 0 {name=l_vbn_1040_3400 lab=VBN}
-N 1100 3460 1100 3490 {lab=VSS}
-C {devices/lab_pin.sym} 1100 3490 0 0 {name=l_vss_1100_3460 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 3400 0 0 {name=Msegment6_cascode
+W=1
+L=0.5
+nf=1
+mult=32
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 1020 3340 1020 3370 {lab=segment6_tail}
+C {devices/lab_pin.sym} 1020 3340 0 0 {name=l_segment6_tail_1020_3370 lab=segment6_tail}
+N 950 3400 980 3400 {lab=VCN}
+C {devices/lab_pin.sym} 950 3400 0 0 {name=l_vcn_980_3400 lab=VCN}
+N 1020 3430 1020 3460 {lab=segment6_drain}
+C {devices/lab_pin.sym} 1020 3460 0 0 {name=l_segment6_drain_1020_3430 lab=segment6_drain}
+N 1020 3400 1050 3400 {lab=VSS}
+C {devices/lab_pin.sym} 1050 3400 0 1 {name=l_vss_1020_3400 lab=VSS}
+C {unit_n.sym} 1300 3400 0 0 {name=xsegment6_cell[31:0]}
+N 1300 3310 1300 3340 {lab=segment6_drain}
+C {devices/lab_pin.sym} 1300 3310 0 0 {name=l_segment6_drain_1300_3340 lab=segment6_drain}
+N 1210 3400 1240 3400 {lab=VBN}
+C {devices/lab_pin.sym} 1210 3400 0 0 {name=l_vbn_1240_3400 lab=VBN}
+N 1300 3460 1300 3490 {lab=VSS}
+C {devices/lab_pin.sym} 1300 3490 0 0 {name=l_vss_1300_3460 lab=VSS}
 C {flop_n.sym} 200 3700 0 0 {name=xsegment7}
 N 70 3720 100 3720 {lab=segment7_d}
 C {devices/lab_pin.sym} 70 3720 0 0 {name=l_segment7_d_100_3720 lab=segment7_d}
@@ -816,8 +1015,8 @@ C {devices/lab_pin.sym} 330 3780 0 1 {name=l_vss_300_3780 lab=VSS}
 N 300 3800 330 3800 {lab=VSWN}
 C {devices/lab_pin.sym} 330 3800 0 1 {name=l_vswn_300_3800 lab=VSWN}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 3700 0 0 {name=Msegment7_out
-W=1
-L=0.5
+W=0.42
+L=0.35
 nf=1
 mult=32
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -838,8 +1037,8 @@ C {devices/lab_pin.sym} 620 3760 0 0 {name=l_segment7_tail_620_3730 lab=segment7
 N 620 3700 650 3700 {lab=VSS}
 C {devices/lab_pin.sym} 650 3700 0 1 {name=l_vss_620_3700 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 3700 0 0 {name=Msegment7_dump
-W=1
-L=0.5
+W=0.42
+L=0.35
 nf=1
 mult=32
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -859,10 +1058,32 @@ N 820 3730 820 3760 {lab=segment7_tail}
 C {devices/lab_pin.sym} 820 3760 0 0 {name=l_segment7_tail_820_3730 lab=segment7_tail}
 N 820 3700 850 3700 {lab=VSS}
 C {devices/lab_pin.sym} 850 3700 0 1 {name=l_vss_820_3700 lab=VSS}
-C {unit_n.sym} 1100 3700 0 0 {name=xsegment7_cell[31:0]}
-N 1100 3610 1100 3640 {lab=segment7_tail}
-C {devices/lab_pin.sym} 1100 3610 0 0 {name=l_segment7_tail_1100_3640 lab=segment7_tail}
-N 1010 3700 1040 3700 {lab=VBN}
-C {devices/lab_pin.sym} 1010 3700 0 0 {name=l_vbn_1040_3700 lab=VBN}
-N 1100 3760 1100 3790 {lab=VSS}
-C {devices/lab_pin.sym} 1100 3790 0 0 {name=l_vss_1100_3760 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 3700 0 0 {name=Msegment7_cascode
+W=1
+L=0.5
+nf=1
+mult=32
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 1020 3640 1020 3670 {lab=segment7_tail}
+C {devices/lab_pin.sym} 1020 3640 0 0 {name=l_segment7_tail_1020_3670 lab=segment7_tail}
+N 950 3700 980 3700 {lab=VCN}
+C {devices/lab_pin.sym} 950 3700 0 0 {name=l_vcn_980_3700 lab=VCN}
+N 1020 3730 1020 3760 {lab=segment7_drain}
+C {devices/lab_pin.sym} 1020 3760 0 0 {name=l_segment7_drain_1020_3730 lab=segment7_drain}
+N 1020 3700 1050 3700 {lab=VSS}
+C {devices/lab_pin.sym} 1050 3700 0 1 {name=l_vss_1020_3700 lab=VSS}
+C {unit_n.sym} 1300 3700 0 0 {name=xsegment7_cell[31:0]}
+N 1300 3610 1300 3640 {lab=segment7_drain}
+C {devices/lab_pin.sym} 1300 3610 0 0 {name=l_segment7_drain_1300_3640 lab=segment7_drain}
+N 1210 3700 1240 3700 {lab=VBN}
+C {devices/lab_pin.sym} 1210 3700 0 0 {name=l_vbn_1240_3700 lab=VBN}
+N 1300 3760 1300 3790 {lab=VSS}
+C {devices/lab_pin.sym} 1300 3790 0 0 {name=l_vss_1300_3760 lab=VSS}

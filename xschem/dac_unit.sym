@@ -30,11 +30,14 @@ L 4 80 80 100 80 {}
 B 5 97.5 77.5 102.5 82.5 {name=VSWP dir=inout}
 T {VSWP} 75 74 0 1 0.2 0.2 {}
 L 4 -100 60 -80 60 {}
-B 5 -102.5 57.5 -97.5 62.5 {name=CK dir=in}
-T {CK} -75 54 0 0 0.2 0.2 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=VCN dir=in}
+T {VCN} -75 54 0 0 0.2 0.2 {}
 L 4 -100 80 -80 80 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=D[7:0] dir=in}
-T {D[7:0]} -75 74 0 0 0.2 0.2 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=CK dir=in}
+T {CK} -75 74 0 0 0.2 0.2 {}
+L 4 -100 100 -80 100 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=D[7:0] dir=in}
+T {D[7:0]} -75 94 0 0 0.2 0.2 {}
 L 4 80 100 100 100 {}
 B 5 97.5 97.5 102.5 102.5 {name=OUT dir=inout}
 T {OUT} 75 94 0 1 0.2 0.2 {}

@@ -453,7 +453,7 @@ N 620 440 620 470 {lab=VDD}
 C {devices/lab_pin.sym} 620 440 0 0 {name=l_vdd_620_470 lab=VDD}
 N 620 500 650 500 {lab=VDD}
 C {devices/lab_pin.sym} 650 500 0 1 {name=l_vdd_620_500 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 800 500 0 0 {name=Mboost_n
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 500 0 0 {name=Mboost_n
 W=6
 L=0.35
 nf=1
@@ -464,7 +464,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 N 820 440 820 470 {lab=VDD}
@@ -607,7 +607,7 @@ N 420 640 420 670 {lab=VDD}
 C {devices/lab_pin.sym} 420 640 0 0 {name=l_vdd_420_670 lab=VDD}
 N 420 700 450 700 {lab=VDD}
 C {devices/lab_pin.sym} 450 700 0 1 {name=l_vdd_420_700 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 600 700 0 0 {name=Mboost_n_bar
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 700 0 0 {name=Mboost_n_bar
 W=6
 L=0.35
 nf=1
@@ -618,7 +618,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 N 620 640 620 670 {lab=VDD}

@@ -32,6 +32,8 @@ N 300 100 330 100 {lab=vswn}
 C {devices/lab_pin.sym} 330 100 0 1 {name=l_vswn_300_100 lab=vswn}
 N 300 120 330 120 {lab=vswp}
 C {devices/lab_pin.sym} 330 120 0 1 {name=l_vswp_300_120 lab=vswp}
+N 300 140 330 140 {lab=vcn}
+C {devices/lab_pin.sym} 330 140 0 1 {name=l_vcn_300_140 lab=vcn}
 C {dac_unit.sym} 200 400 0 0 {name=xunit0}
 N 300 420 330 420 {lab=VDD}
 C {devices/lab_pin.sym} 330 420 0 1 {name=l_vdd_300_420 lab=VDD}
@@ -45,10 +47,12 @@ N 300 460 330 460 {lab=vswn}
 C {devices/lab_pin.sym} 330 460 0 1 {name=l_vswn_300_460 lab=vswn}
 N 300 480 330 480 {lab=vswp}
 C {devices/lab_pin.sym} 330 480 0 1 {name=l_vswp_300_480 lab=vswp}
-N 70 460 100 460 {lab=CK0}
-C {devices/lab_pin.sym} 70 460 0 0 {name=l_ck0_100_460 lab=CK0}
-N 70 480 100 480 {lab=D0[7:0]}
-C {devices/lab_pin.sym} 70 480 0 0 {name=l_d0_7_0_100_480 lab=D0[7:0]}
+N 70 460 100 460 {lab=vcn}
+C {devices/lab_pin.sym} 70 460 0 0 {name=l_vcn_100_460 lab=vcn}
+N 70 480 100 480 {lab=CK0}
+C {devices/lab_pin.sym} 70 480 0 0 {name=l_ck0_100_480 lab=CK0}
+N 70 500 100 500 {lab=D0[7:0]}
+C {devices/lab_pin.sym} 70 500 0 0 {name=l_d0_7_0_100_500 lab=D0[7:0]}
 N 300 500 330 500 {lab=OUT}
 C {devices/lab_pin.sym} 330 500 0 1 {name=l_out_300_500 lab=OUT}
 C {dac_unit.sym} 600 400 0 0 {name=xunit1}
@@ -64,10 +68,12 @@ N 700 460 730 460 {lab=vswn}
 C {devices/lab_pin.sym} 730 460 0 1 {name=l_vswn_700_460 lab=vswn}
 N 700 480 730 480 {lab=vswp}
 C {devices/lab_pin.sym} 730 480 0 1 {name=l_vswp_700_480 lab=vswp}
-N 470 460 500 460 {lab=CK1}
-C {devices/lab_pin.sym} 470 460 0 0 {name=l_ck1_500_460 lab=CK1}
-N 470 480 500 480 {lab=D1[7:0]}
-C {devices/lab_pin.sym} 470 480 0 0 {name=l_d1_7_0_500_480 lab=D1[7:0]}
+N 470 460 500 460 {lab=vcn}
+C {devices/lab_pin.sym} 470 460 0 0 {name=l_vcn_500_460 lab=vcn}
+N 470 480 500 480 {lab=CK1}
+C {devices/lab_pin.sym} 470 480 0 0 {name=l_ck1_500_480 lab=CK1}
+N 470 500 500 500 {lab=D1[7:0]}
+C {devices/lab_pin.sym} 470 500 0 0 {name=l_d1_7_0_500_500 lab=D1[7:0]}
 N 700 500 730 500 {lab=OUT}
 C {devices/lab_pin.sym} 730 500 0 1 {name=l_out_700_500 lab=OUT}
 C {dac_unit.sym} 1000 400 0 0 {name=xunit2}
@@ -83,10 +89,12 @@ N 1100 460 1130 460 {lab=vswn}
 C {devices/lab_pin.sym} 1130 460 0 1 {name=l_vswn_1100_460 lab=vswn}
 N 1100 480 1130 480 {lab=vswp}
 C {devices/lab_pin.sym} 1130 480 0 1 {name=l_vswp_1100_480 lab=vswp}
-N 870 460 900 460 {lab=CK2}
-C {devices/lab_pin.sym} 870 460 0 0 {name=l_ck2_900_460 lab=CK2}
-N 870 480 900 480 {lab=D2[7:0]}
-C {devices/lab_pin.sym} 870 480 0 0 {name=l_d2_7_0_900_480 lab=D2[7:0]}
+N 870 460 900 460 {lab=vcn}
+C {devices/lab_pin.sym} 870 460 0 0 {name=l_vcn_900_460 lab=vcn}
+N 870 480 900 480 {lab=CK2}
+C {devices/lab_pin.sym} 870 480 0 0 {name=l_ck2_900_480 lab=CK2}
+N 870 500 900 500 {lab=D2[7:0]}
+C {devices/lab_pin.sym} 870 500 0 0 {name=l_d2_7_0_900_500 lab=D2[7:0]}
 N 1100 500 1130 500 {lab=OUT}
 C {devices/lab_pin.sym} 1130 500 0 1 {name=l_out_1100_500 lab=OUT}
 C {dac_unit.sym} 1400 400 0 0 {name=xunit3}
@@ -102,10 +110,12 @@ N 1500 460 1530 460 {lab=vswn}
 C {devices/lab_pin.sym} 1530 460 0 1 {name=l_vswn_1500_460 lab=vswn}
 N 1500 480 1530 480 {lab=vswp}
 C {devices/lab_pin.sym} 1530 480 0 1 {name=l_vswp_1500_480 lab=vswp}
-N 1270 460 1300 460 {lab=CK3}
-C {devices/lab_pin.sym} 1270 460 0 0 {name=l_ck3_1300_460 lab=CK3}
-N 1270 480 1300 480 {lab=D3[7:0]}
-C {devices/lab_pin.sym} 1270 480 0 0 {name=l_d3_7_0_1300_480 lab=D3[7:0]}
+N 1270 460 1300 460 {lab=vcn}
+C {devices/lab_pin.sym} 1270 460 0 0 {name=l_vcn_1300_460 lab=vcn}
+N 1270 480 1300 480 {lab=CK3}
+C {devices/lab_pin.sym} 1270 480 0 0 {name=l_ck3_1300_480 lab=CK3}
+N 1270 500 1300 500 {lab=D3[7:0]}
+C {devices/lab_pin.sym} 1270 500 0 0 {name=l_d3_7_0_1300_500 lab=D3[7:0]}
 N 1500 500 1530 500 {lab=OUT}
 C {devices/lab_pin.sym} 1530 500 0 1 {name=l_out_1500_500 lab=OUT}
 C {sky130_fd_pr/res_high_po.sym} 200 800 0 0 {name=Rtop_0

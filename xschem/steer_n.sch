@@ -16,8 +16,8 @@ N 420 -130 520 -130 {lab=TAIL}
 N 520 -130 620 -130 {lab=TAIL}
 N 520 -130 520 -90 {lab=TAIL}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -200 0 0 {name=M1
-W=1
-L=0.5
+W=0.42
+L=0.35
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -30,8 +30,8 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -200 0 0 {name=M2
-W=1
-L=0.5
+W=0.42
+L=0.35
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

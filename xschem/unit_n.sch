@@ -9,8 +9,8 @@ N 340 -200 380 -200 {lab=VBN}
 N 420 -170 420 -130 {lab=VSS}
 N 420 -200 460 -200 {lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -200 0 0 {name=M1
-W=1.5
-L=16
+W=1
+L=12
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
