@@ -19,9 +19,9 @@ from ammonite_ramp import noise, sizing, transfer
 RESISTOR_MODEL = "sky130_fd_pr__res_high_po"
 # the bias generator's resistor, about 476 kohm: 2 uA into its diode at tt and 1.5 V
 GENERATOR_RESISTOR = (0.35, 476.0)
-# The NMOS cell's drain target is this tap of R_REF, counted in units from VSS, 0.3043 V, held through the
+# The NMOS cell's drain target is this tap of R_REF, counted in units from VSS, 0.2935 V, held through the
 # cascodes' gate VCN, and the switch pair's common node is held at the second tap, 0.4239 V, through VSWN.
-DRAIN_TAP_N = 28
+DRAIN_TAP_N = 27
 TAIL_TAP_N = 39
 # the PMOS cell's drain target is VDD less the drop of this many load units carried by as many NMOS unit cells
 DRAIN_UNITS_P = 100
@@ -31,11 +31,14 @@ PMOS_DIODE_CELLS = 4
 CAPACITOR = sizing.Device("nfet", 10.0, 10.0)
 # gate capacitance of CAPACITOR per um2 with its gate at VBN, 0.67 V, at tt; 7.0 to 7.3 fF at the CI corners
 GATE_CAPACITANCE = 7.1e-15
-# decoupling of the rails in devices of CAPACITOR: 40 pF on VSWN, 14 pF on VCN beside the cascodes' own gates,
-# and 4.5 pF on VSWP
-VSWN_CAPACITORS = 54
+# decoupling of the rails in devices of CAPACITOR: 80 pF on VSWN, 14 pF on VCN beside the cascodes' own gates,
+# and about 17 pF on VSWP
+VSWN_CAPACITORS = 108
 VCN_CAPACITORS = 20
-VSWP_CAPACITORS = 6
+VSWP_CAPACITORS = 24
+# VBN holds these beside its filter's capacitors, about 70 pF, since a carry's switching lines kick it through the
+# cells' gate-drain capacitance and the kick reaches every cell that is on (design review, rails of the third attempt)
+VBN_CAPACITORS = 99
 
 # Every device of the three amplifiers and of their bias generator, by block and entry. Devices that mirror
 # one another share an entry and differ in their multiplier, since the kit's models bin on the width.
@@ -222,6 +225,7 @@ def block(table=None, sizes=None):
     parts += stack("diode", "diode", "diode", cells, cascode_n, switch_n)
     parts.append(Element("resistor", "filter", (chosen["resistor_w"], chosen["resistor_l"]), ("diode", "vbn", "vss")))
     parts.append(Element("fet", "filter_capacitor", CAPACITOR, ("vss", "vbn", "vss", "vss"), filter_count))
+    parts.append(Element("fet", "vbn_capacitor", CAPACITOR, ("vss", "vbn", "vss", "vss"), VBN_CAPACITORS))
 
     # pmos diode behind its switch, fed by as many nmos cells
     parts += stack("feed", "vbp", "vbn", PMOS_DIODE_CELLS, cascode_n, switch_n)

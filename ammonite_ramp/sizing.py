@@ -42,9 +42,10 @@ LOAD_CAPACITANCE = 2e-12
 OUT_PARASITICS = 0.6e-12
 STEP_PERIOD = 5e-9
 SETTLE_FRACTION = 0.25
-# The bias block holds the NMOS cell's drain at a tap of R_REF, 28 of its 46 units, VREF 28 / 46, through the
-# cascodes' gate, and the switch pair's common node at tap 39 through VSWN (design review, cascoded lines).
-CELL_DRAIN_N = 0.3043
+# The bias block holds the NMOS cell's drain at a tap of R_REF, 27 of its 46 units, VREF 27 / 46, through the
+# cascodes' gate, and the switch pair's common node at tap 39 through VSWN (design review, cascoded lines and
+# rails of the third attempt).
+CELL_DRAIN_N = 0.2935
 TAIL_N = 0.4239
 CELL_DRAIN_P = 0.27
 ZOUT_MINIMUM = 0.6e9

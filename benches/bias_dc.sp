@@ -24,7 +24,7 @@ vtop top 0 {ramp_top}
 egate gate_follow 0 vbn 0 1
 vstep gate_step gate_follow 0
 xgm gm_drain gate_step 0 unit_n
-vgm gm_drain 0 0.3043
+vgm gm_drain 0 0.2935
 
 * one unit of the load resistor at VREF, for VREF / R_REF with the 46 units and 32 cells of the sizing table
 xunit unit 0 0 sky130_fd_pr__res_high_po W=2.85 L=3.66
@@ -71,7 +71,7 @@ let rail_n_magnitude = mag(rail_n)
 let rail_n_phase = 180 / pi * cph(rail_n)
 meas ac vswn_ugf when rail_n_magnitude=1 fall=1
 meas ac vswn_phase find rail_n_phase at=vswn_ugf
-let rail_c = (v(xdut.replica_drain) / v(xdut.reference28)) / (1 - v(xdut.replica_drain) / v(xdut.reference28))
+let rail_c = (v(xdut.replica_drain) / v(xdut.reference27)) / (1 - v(xdut.replica_drain) / v(xdut.reference27))
 let rail_c_magnitude = mag(rail_c)
 let rail_c_phase = 180 / pi * cph(rail_c)
 meas ac vcn_ugf when rail_c_magnitude=1 fall=1

@@ -2,7 +2,7 @@ dac_unit transfer: all 256 codes clocked in by a counter at 50 MHz, OUT held at 
 
 .param vdd=1.5
 .param unit_current=606.5n
-.param cell_n=0.3043
+.param cell_n=0.2935
 .param tail_n=0.4239
 .param cell_p=0.27
 .param span=0.495

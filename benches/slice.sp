@@ -2,7 +2,7 @@ slice cell bench: unit current, output impedance, off-side leakage and common-no
 
 .param vdd=1.5
 .param unit_current=606.5n
-.param cell_n=0.3043
+.param cell_n=0.2935
 .param tail_n=0.4239
 .param cell_p=0.27
 .param ramp_top={0.714*vdd+0.006}

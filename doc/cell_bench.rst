@@ -11,7 +11,7 @@ Set-up
 
 The bench feeds the unit current of the sizing table, 606.5 nA, into a diode-connected unit_n and a diode-connected unit_p to make VBN and VBP.
 VCN and VSWN come from a replica of the NMOS line, a unit_n, a cascode of the kit's nfet_01v8_lvt of W 1 um and L 0.5 um, and a steer_n with OUT and DUMP on VDD.
-One controlled source drives VCN so that the replica cell's drain sits at 0.3043 V, and another drives VSWN so that the replica's common node sits at 0.4239 V.
+One controlled source drives VCN so that the replica cell's drain sits at 0.2935 V, and another drives VSWN so that the replica's common node sits at 0.4239 V.
 VSWP comes from a replica of a unit_p and a steer_p, closed by a controlled source that holds the PMOS cell's drain 0.27 V below VDD.
 These are the drain and common-node targets of the sizing table and of the bias block (doc/bias.rst).
 The controlled sources and the reference currents are bench elements and stand in for the bias block, so that the cells are measured on their own.
@@ -39,8 +39,7 @@ The controlled sources and the reference currents are bench elements and stand i
 Results
 =======
 
-The figures below come from ``signoff sim signoff/ramp.toml slice --corner CORNER`` for each of the five CI corners, after ``make layouts`` and ``signoff run signoff/ramp.toml --only drc,lvs``, on the extracted netlists.
-The runs were made on the uncommitted change above commit caf36e3 that adds the cascode to slice_n and takes the NMOS switch of W 0.42 um and L 0.35 um.
+The figures below come from ``signoff sim signoff/ramp.toml slice`` at the five CI corners, after ``make layouts``, on the extracted netlists of the sources of the third attempt of the settling repair, whose bench holds the NMOS cell's drain at 0.2935 V.
 The cells have the sizes of the sizing table (doc/sizing.rst): unit_n W 1 um, L 12 um with a cascode of W 1 um, L 0.5 um and an NMOS switch of W 0.42 um, L 0.35 um, and unit_p W 16 um, L 4 um with a PMOS switch of W 1 um, L 0.35 um.
 
 .. list-table::
@@ -55,11 +54,11 @@ The cells have the sizes of the sizing table (doc/sizing.rst): unit_n W 1 um, L 
      - fs_hot_high
    * - i_n_na
      - 540 to 660
-     - 590.2
-     - 587.1
-     - 590.7
-     - 590.9
-     - 587.7
+     - 589.0
+     - 585.0
+     - 589.9
+     - 590.0
+     - 585.8
    * - i_p_na
      - 540 to 660
      - 588.1
@@ -69,18 +68,18 @@ The cells have the sizes of the sizing table (doc/sizing.rst): unit_n W 1 um, L 
      - 592.5
    * - zout_n_530mv_gohm
      - at least 0.6
-     - 2.377
-     - 0.588
-     - 5.578
-     - 4.993
-     - 0.790
+     - 2.660
+     - 0.662
+     - 6.301
+     - 5.619
+     - 0.882
    * - zout_n_1020mv_gohm
      - printed
-     - 13.733
-     - 3.959
-     - 24.450
-     - 22.332
-     - 6.232
+     - 14.758
+     - 4.288
+     - 26.607
+     - 24.175
+     - 6.717
    * - zout_p_530mv_gohm
      - printed
      - 0.186
@@ -111,11 +110,11 @@ The cells have the sizes of the sizing table (doc/sizing.rst): unit_n W 1 um, L 
      - 2243.6
    * - swing_n_mv
      - at most 50
-     - 47.9
-     - 46.6
-     - 50.5
-     - 51.6
-     - 44.5
+     - 49.5
+     - 48.0
+     - 52.3
+     - 53.4
+     - 45.9
    * - swing_p_mv
      - at most 50
      - 64.2
@@ -125,18 +124,18 @@ The cells have the sizes of the sizing table (doc/sizing.rst): unit_n W 1 um, L 
      - 62.8
    * - drain_swing_n_mv
      - printed
-     - 1.17
-     - 1.35
-     - 1.19
-     - 1.26
-     - 1.17
+     - 0.82
+     - 0.97
+     - 0.81
+     - 0.87
+     - 0.83
    * - drain_n_v
      - printed
-     - 0.3025
-     - 0.3017
-     - 0.3028
-     - 0.3028
-     - 0.3021
+     - 0.2919
+     - 0.2914
+     - 0.2921
+     - 0.2921
+     - 0.2916
    * - tail_n_v
      - printed
      - 0.4061
@@ -148,22 +147,16 @@ The cells have the sizes of the sizing table (doc/sizing.rst): unit_n W 1 um, L 
 Findings
 ========
 
-The cascoded slice_n meets the unit current and the leakage targets at every CI corner, and its output impedance at the top of the ramp is 4.0 to 24.5 Gohm, against 2.0 to 2.4 Gohm without the cascode in the CI run of commit 3e54774.
-It misses two targets, which stand as stretch rows of signoff/ramp.toml, which signoff prints on every run.
+The cascoded slice_n meets the unit current, the leakage and the output impedance targets at every CI corner, and its output impedance is 0.66 to 6.3 Gohm at the bottom of the ramp and 4.3 to 26.6 Gohm at its top, against 2.0 to 2.4 Gohm at the top without the cascode in the CI run of commit 3e54774.
+With the drain target of the second attempt, 0.3043 V, the same bench gave 0.588 Gohm at the bottom at ss_hot_low, where the cascode kept only 11 mV above saturation. Moving the target to 0.2935 V gives the cascode the margin (design review, finding U1).
 
-The output impedance of slice_n at the bottom of the ramp is 0.588 Gohm at ss_hot_low, against the 0.6 Gohm that the bow of the INL budget assumes (design review R8).
-The bench feeds the unit current of tt, 606.5 nA, at every corner, where the sizing feeds each corner's own, 593.0 nA at ss_hot_low (doc/sizing.rst).
-Single-device runs of the same line with ``characterise.operating`` at ss_hot_low with OUT at 0.53 V give 0.588 Gohm at 606.5 nA and 0.643 Gohm at 593.0 nA, so the extracted wiring costs nothing here and the miss comes from the higher current.
-At that point the line keeps 11 mV on its cascode and 28 mV on its switch above saturation.
-
-The common node of slice_n swings 44.5 to 51.6 mV when its pair switches, against the project's target of 50 mV, and misses it by 0.5 and 1.6 mV at ff_cold_high and sf_cold_low.
+The common node of slice_n swings 45.9 to 53.4 mV when its pair switches, against the project's target of 50 mV, and misses it at ff_cold_high and sf_cold_low, a stretch row that signoff prints.
 In the run of commit 3e54774 it swung 27 to 39 mV, when the node also carried the drain of the unit cell, W 1.5 um and L 16 um, and the switches were W 1 um, L 0.5 um.
-The cell's own drain below the cascode moves only 1.2 to 1.4 mV in the same runs.
-The same bench on the schematic (``--schematic``) gives 65.4 mV at tt and 63.5 mV at ss_hot_low, since the extracted wiring adds capacitance to the node.
+The cell's own drain below the cascode moves only 0.81 to 0.97 mV in the same runs.
 Both drives of this bench cross at mid-swing, which leaves both switches partly off at the crossing.
 
 The common node of slice_n sits at 0.401 to 0.407 V with OUT at 0.53 V, below the replica's 0.4239 V, because the replica's switch has its drain on VDD and the slice's has it on OUT, and the threshold of a switch of L 0.35 um rises as its drain falls (drain-induced barrier lowering).
-The cell's drain sits within 3 mV of its 0.3043 V target.
+The cell's drain sits within 2.2 mV of its 0.2935 V target.
 
 The PMOS cell of W/L 4 needs less headroom than the plan's W 3 um, L 9 um, which needed about 0.35 V and left its switch in triode at the top of the ramp.
 The replica now holds it 0.27 V below VDD, and slice_p carries 578 to 593 nA into OUT at 1.02 V with an output impedance of 35 to 98 Mohm there.

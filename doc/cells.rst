@@ -46,7 +46,7 @@ An NMOS switch is on with its gate at VSWN and off with its gate at VSS. A PMOS 
 Both levels are chosen so that the on-switch stays saturated and the common node does not move when the pair switches.
 NMOS dumps go to VDD and PMOS dumps to VSS.
 
-In slice_n the cascode's gate sits on VCN, which holds the drain of the unit cell at 0.3043 V.
+In slice_n the cascode's gate sits on VCN, which holds the drain of the unit cell at 0.2935 V.
 The cascode sets the slice's output impedance and keeps the cell's drain still while the pair switches, so the switches can be of the least size that the sizing allows, W 0.42 um and L 0.35 um.
 VSWN then holds the common node of the NMOS pair at 0.4239 V.
 In slice_p the on-switch itself works as the cascode, and VSWP holds the drain of the PMOS cell 0.27 V below VDD.

@@ -364,6 +364,50 @@ Every other row stays met: DNL, INL and span on the static bench, noise at most 
 The change adds no device, and so does not change CI's run time. The standard-threshold follower is the one device of the generator that is not an lvt device.
 The unit's crossing must stay above half the swing at every CI corner. If the carries still leave more than the budget, the next levers are the segment pair's crossing and common-node swing for the carry's own residue (S5), and more decoupling on VSWN and more drain margin on the NMOS cells for the rail, each an attempt of its own.
 
+Team review after the first attempt
+===================================
+
+The team's review of the plan, *Design review of the ramp generator plan*, added findings R15 to R24 after the generator's first schematic and the first attempt of the settling repair.
+They are summarised here with the part of this project that answers each.
+
+.. list-table:: Findings R15 to R24 of the team's review
+   :header-rows: 1
+   :widths: 6 47 47
+
+   * - ID
+     - Finding
+     - Status
+   * - R15
+     - The settling budget rows added up to more than 0.25 LSB. The output pole alone leaves 0.17 LSB at 5 ns at ss_hot_low and 0.22 LSB with resistors high, so the rails and a carry's glitch share 0.08 and 0.03 LSB.
+     - The carry bench scores every step against that one band. The held-rail split of each attempt below divides a slot's error between the rails and the carry's own residue.
+   * - R16
+     - Windows that start from a DC state miss the rails' mean droop under a running ramp.
+     - ``make ramp`` runs the whole ramp at tt. It has not been run on the second or third attempt.
+   * - R17
+     - The CI windows hold two of the seven segment carries.
+     - Open. The carry bench's windows are unchanged, and the first segment carry is held by ``make ramp`` only.
+   * - R18
+     - The first attempt's level PMOS lifts the gates' last 0.2 to 0.3 V too slowly, and the carry's tails then draw their charge from OUT late in the slot. A cascode for each line was tried by hand and cut both errors two to seven times.
+     - Taken up by the second attempt, which builds the cascode and makes the gates three times lighter.
+   * - R19
+     - The first attempt's followers were nfet_01v8, outside the plan's device set, with no row in signoff/pending.
+     - The second attempt's followers are nfet_01v8_lvt, and every device of the generator's schematic netlists is nfet_01v8_lvt, pfet_01v8_lvt or res_high_po, at L of 0.35 um or more. The device check that the finding asks for is not written.
+   * - R20
+     - A gate within 10 mV at 1.5 ns still leaves about three times the share.
+     - The smaller switch's gates lift within about 1 ns at ss_hot_low in the hand runs of the second attempt.
+   * - R21
+     - The droop target left 0.6 to 1.0 LSB after four carries at the bottom window.
+     - The held-rail split at the bottom window is taken at each attempt.
+   * - R22
+     - A device check whose item stands in pending as a whole cannot fail.
+     - Open with R19.
+   * - R23
+     - The plan, R13 and the work items disagreed on CI's time.
+     - CI aims at 60 minutes on 2 cores and must stay within 90 (doc/runtime.rst).
+   * - R24
+     - The lift's hardest corners, ss_cold_low and fs_cold_low, are outside CI.
+     - Not run for the second or third attempt's windows. The second attempt's reviewer found sf_cold_low the weakest lift for a level PMOS of pfet_01v8, which this design does not use (T6).
+
 Cascoded lines of the second attempt
 ====================================
 
@@ -627,3 +671,229 @@ The second attempt is built as variant C with 14 pF on VCN, with one difference 
 Once the cascode sets the output impedance, the sizing code's rule picks a smaller NMOS cell, W 1 um and L 12 um in place of W 1.5 um and L 16 um, since it is the smallest of the candidates that holds 0.6 Gohm at the bottom of the ramp at ss_hot_low, stays saturated at every corner and crossing, and meets the INL target of the behavioural Monte Carlo (doc/sizing.rst).
 The hand runs above used the larger cell. The cell's smaller area raises its mismatch, and the behavioural Monte Carlo's DNL at the 99.9th percentile is 0.489 LSB against 0.5 LSB.
 The sizing code also picks a VBN filter of 200 kohm in place of 1 Mohm, the first of its candidates whose bias share of the noise is at most 30 uV with the new cell.
+
+Rails of the third attempt
+==========================
+
+This part writes down the third attempt of the settling repair before it is built, so that it can be reviewed on its own.
+It keeps the cascoded lines of the second attempt and changes three sizes of their bias: the decoupling of VSWP, the decoupling of VSWN, and the cell's drain target.
+
+The failing case
+----------------
+
+The second attempt as built (commit 3944f05, signoff sim of the carry bench on the schematic at the five CI corners) settles within 5 ns at tt, ff_cold_high and sf_cold_low, in 6.03 ns at ss_hot_low and in 5.91 ns at fs_hot_high.
+At ss_hot_low the bottom carries, codes 893 to 896, end 0.35 to 0.47 LSB above their levels, while VSWN falls by 1.83 mV over the four carries.
+At fs_hot_high the steps into codes 13 to 19 of the top window end 0.26 to 0.43 LSB below their levels. Those are the steps at which each unit goes from 3 to 4 and its three PMOS cells leave OUT, and VSWP, which holds 4.5 pF, rises by 9.5 mV at the reset and by another 17 mV over the first 20 codes.
+The same top window on the first attempt's sources settles in 5.51 ns at code 17 at fs_hot_high, so the PMOS side's error is older than the repair and was hidden by the larger errors of the bottom window.
+Review finding T3 of the second attempt also stands: at ss_hot_low the cascode keeps only 12 mV above its saturation voltage at the bottom of the ramp while the cell keeps 41 mV (the sizing report's headroom table).
+
+Hand runs
+---------
+
+Each variant below is a copy of the netlist of commit 3944f05 with the change edited in, run through the carry bench's own code for the windows named, with the static deck on the same copy for the levels.
+They are diagnostics and no part of the design.
+
+.. list-table:: Hand runs on the second attempt: settling (ns) at code, and ends of slots against the static levels (LSB)
+   :header-rows: 1
+
+   * - Variant
+     - Corner, windows
+     - Settling
+     - Bottom carries, 893 to 896
+   * - as built
+     - ss_hot_low, major and bottom
+     - 6.03 at 896
+     - +0.35 to +0.47
+   * - 80 pF on VSWN
+     - ss_hot_low, bottom
+     - 5.43 at 896
+     - +0.27 to +0.33
+   * - 17 pF on VSWP
+     - fs_hot_high, top
+     - 3.28 at 1020
+     -
+   * - 34 pF on VSWP
+     - fs_hot_high, top
+     - 3.27 at 1020
+     -
+   * - cell's drain at tap 26 and 17 pF on VSWP
+     - ss_hot_low, major and bottom
+     - 5.92 at 896
+     - +0.33 to +0.44
+   * - D: tap 26, 80 pF on VSWN and 17 pF on VSWP
+     - ss_hot_low, major and bottom
+     - 5.41 at 896
+     - +0.26 to +0.32
+   * - D
+     - sf_cold_low, major and bottom
+     - 4.10 at 510
+     -
+   * - D
+     - fs_hot_high, all three
+     - 3.29 at 894
+     -
+   * - D with VCN held by an ideal source
+     - ss_hot_low, bottom
+     - 5.47 at 896
+     - +0.29 to +0.33
+   * - D with VBN held by an ideal source
+     - ss_hot_low, bottom
+     - 4.49 at 893
+     - +0.10 to +0.11
+   * - D with VSWN, VCN and VBN held
+     - ss_hot_low, bottom
+     - 4.47 at 893
+     - +0.12 to +0.13
+   * - D with a level PMOS of W 3 um
+     - ss_hot_low, major and bottom
+     - 6.39 at 896
+     - +0.49 to +0.59
+   * - D with a level PMOS of W 3 um
+     - sf_cold_low, major and bottom
+     - 3.44 at 899
+     -
+   * - D with a level PMOS of W 2 um and of W 4.5 um
+     - ss_hot_low, major and bottom
+     - 5.95 and 6.69 at 896
+     -
+   * - D with a level PMOS of L 2 um, a weak hold
+     - ss_hot_low, major and bottom
+     - 9.27 at 510
+     -
+   * - D with each park NMOS gated by the other output
+     - ss_hot_low, major and bottom
+     - 6.59 at 510
+     -
+   * - D with each park NMOS in series with one gated by the other output, W 2 um
+     - ss_hot_low, major and bottom
+     - 5.37 at 896
+     - +0.22 to +0.31
+   * - the same
+     - sf_cold_low, major and bottom
+     - 5.26 at 512
+     -
+   * - D with cascodes of W 2 um, cell's drain at tap 26 or 28
+     - ss_hot_low, major and bottom
+     - 5.65 and 5.73 at 896
+     -
+
+Doubling VSWN's decoupling halves its droop and takes about a third off the bottom carries' error.
+Four times the decoupling of VSWP holds that rail within a few millivolts through the reset and the first codes, and the top window settles as fast as the others.
+Moving the cell's drain target from tap 28 to tap 26 (0.2826 V) gives the cascode 34 mV of margin at the bottom of the ramp at ss_hot_low and the cell 20 mV, where they had 12 and 41 mV, and its line 0.84 Gohm in place of 0.69 Gohm (single-line operating points of the sizing code), which is the fix that review finding T3 proposed.
+With those three (variant D) the bottom window at ss_hot_low still misses by 0.4 ns.
+The splits show where the rest comes from. Holding VBN alone brings the window within 4.5 ns, while holding VCN changes nothing, so the remaining error is the kick that VBN takes at each carry, about 40 uV for about 2 ns, which reaches all 896 cells that are on.
+The kick recovers within the slot, so it is charge coupled through the gate-drain capacitance of the cells of the lines that switch, whose drains dip while their tails dip as the pair's gates cross, and not a droop of the bias.
+Changes to the drive that shorten the tails' dip, a faster or a weaker finish of the lift and two ways of making one gate rise before the other falls, trade the bottom window against the major carries or sf_cold_low and do not close ss_hot_low.
+
+The change
+----------
+
+.. list-table:: Bias of the cascoded lines, as built in the second attempt and as written for review
+   :header-rows: 1
+
+   * - Part
+     - Second attempt
+     - Third attempt
+   * - VSWP decoupling
+     - 6 MOS capacitors of W 10 um and L 10 um, 4.5 pF
+     - 24, 17 pF
+   * - VSWN decoupling
+     - 54, 40 pF
+     - 108, 80 pF
+   * - NMOS cell's drain target
+     - tap 28 of R_REF, 0.3043 V
+     - tap 26, 0.2826 V
+   * - switch pair's common node target
+     - tap 39, 0.4239 V
+     - unchanged
+
+Everything else of the second attempt stays, and the sizing code reruns for the new drain target.
+
+What must still hold
+--------------------
+
+Every row that the second attempt meets: DNL, INL and span on the static bench and in its 20 mismatch samples, carry DNL, noise within 120 uV, supply current, and the unit's clock path, setup and hold.
+The cell's 20 mV of margin at the bottom of the ramp at ss_hot_low must hold at every corner and crossing, which the sizing code checks.
+The rails' loops keep 60 degrees of phase margin on twice the decoupling of VSWN and four times that of VSWP.
+The 72 added capacitors take about 7,200 um2. The cell of the second attempt has 12 um2 of gate where the first attempt's had 24 um2, 12,240 um2 less over the 1,020 cells of the array, so the array and its decoupling are expected to stay within the area of the first attempt.
+The settling row is not expected to close at ss_hot_low. If it does not, the third attempt is recorded with the analysis above as the third of the issue's attempts, and the row stays open in signoff/pending with its best figure.
+
+Review of the third attempt
+---------------------------
+
+One reviewer was given the specification, the write-up above and the part *Cascoded lines of the second attempt* with its review and the change as built, and no other part of the project, and worked each case with single devices and small circuits on the kit's models.
+
+.. list-table:: Findings of the review of the third attempt
+   :header-rows: 1
+   :widths: 5 9 38 28 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - U1
+     - moderate
+     - At tap 26 and 600 nA the cell keeps 14 mV above its saturation voltage at ss_hot_low, not 20 mV, losing 1.3 mV for each 1% more unit current, and 3 sigma of cascode and cell threshold put it 9.6 mV below.
+     - The drain target goes to tap 27, 0.2935 V, which the reviewer proposed. The sizing code's operating points at each corner's own unit current give the cell 31 mV, the cascode 23 mV and the switch 28 mV at the bottom of the ramp at ss_hot_low, the least of every corner and crossing. At tap 26 the sizing rule also refused the cell of W 1 um and L 12 um, whose DNL at the 99.9th percentile rose to 0.510 LSB, and took one of W 1.5 um.
+     - The sizing report's headroom table and ``saturated`` over every corner and crossing.
+   * - U2
+     - minor
+     - The rule of 0.6 Gohm for each line is missed by single-cell lines at 2 sigma of switch threshold, which hold too few cells to matter.
+     - The rule stays on the one-cell line at its nominal sizes. The lines' mismatch reaches INL through the static bench's mismatch samples.
+     - The static bench's 20 mismatch samples.
+   * - U3
+     - moderate
+     - The change leaves VBN, which the split names as the remaining error, as it is. A model of one unit's bottom carry gives VBN a share of 0.18 LSB at the end of the slot for a lift that finishes in 0.3 ns, 0.09 LSB with 70 pF more on VBN and 0.06 LSB with 140 pF more. The second attempt's smaller cell halved the gate capacitance on VBN.
+     - 99 MOS capacitors of W 10 um and L 10 um, about 70 pF, go on VBN beside its filter's. A hand run with them (tap 27, 80 pF on VSWN, 17 pF on VSWP) settles the major and bottom windows within 4.91 ns at ss_hot_low. With 140 pF it was 4.73 ns at tap 26.
+     - The carry bench at the five CI corners and bias_start, since VBN's time constant grows.
+   * - U4
+     - concern
+     - On and off cells hold different gate charge at their drains, so over a whole ramp VBN may shift slowly, by an estimated 51 to 86 uV at code 896, 0.27 to 0.46 LSB, which a window that starts from a DC state does not see.
+     - The added decoupling halves the estimate. The whole ramp is to show it.
+     - ``make ramp`` at tt and at ss_hot_low.
+   * - U5
+     - minor
+     - The lower drain raises the cell's drain conductance from 33 to 50%/V at ss_hot_low, so VCN's noise reaches OUT about 1.5 times more.
+     - Taken into the noise row, which is measured.
+     - The noise bench at the five CI corners.
+   * - U6
+     - minor
+     - Several figures do not add up. The margin of 20 mV holds at 573 nA, the cut of the bottom carries' error is 23 to 30%, 24 capacitors give 13 to 18 pF at VSWP's level over the corners rather than 17 pF, and the area argument leaves out the second attempt's VCN capacitors and cascodes.
+     - The figures of the change as built are written below.
+     - None needed.
+   * - U7
+     - concern
+     - Variant D was not run at tt or ff_cold_high, and the top window only at fs_hot_high.
+     - The carry bench runs all three windows at the five CI corners on the change as built.
+     - The carry bench.
+
+The change as built
+-------------------
+
+.. list-table:: Bias of the cascoded lines, as built in the second and third attempts
+   :header-rows: 1
+
+   * - Part
+     - Second attempt
+     - Third attempt
+   * - VSWP decoupling
+     - 6 MOS capacitors of W 10 um and L 10 um, 4.5 pF
+     - 24, 13 to 18 pF over the corners at VSWP's level
+   * - VSWN decoupling
+     - 54, 40 pF
+     - 108, 80 pF
+   * - VBN decoupling beside the filter's capacitors
+     -
+     - 99, about 70 pF
+   * - NMOS cell's drain target
+     - tap 28 of R_REF, 0.3043 V
+     - tap 27, 0.2935 V
+   * - switch pair's common node target
+     - tap 39, 0.4239 V
+     - unchanged
+
+The 171 added capacitors take about 17,100 um2, against the 12,240 um2 of gate that the smaller cell of the second attempt saved over the array, and the area row, a stretch row, is now more likely to be missed once the generator is laid out.
+
+The third attempt as built settles within 5 ns at the five CI corners on the schematic, 4.91 ns at ss_hot_low, and meets every other binding row there (doc/ramp_gen.rst, section *Settling repair*).
+Its margin at ss_hot_low is 0.09 ns. The windows hold two of the seven segment carries and start from DC states (R16, R17), the layout's parasitics are not yet in the lines' tails (R20), and the lift's hardest corners outside CI were run only on variant D (R24), so the row is held by CI on the schematic and is to be checked again by ``make ramp`` and after extraction.

@@ -21,7 +21,7 @@ Design
      - CK_k and D_k[7:0] of its phase, OUT, and the biases and rails of xbias
    * - xbias
      - bias
-     - VREF, and VBN, VBP, VSWN and VSWP to the four units
+     - VREF, and VBN, VBP, VSWN, VSWP and VCN to the four units
    * - R_TOP
      - 2 load units of res_high_po in series, W 2.85 um, L 3.66 um
      - VDD to OUT
@@ -31,7 +31,7 @@ Design
 
 The load divider sets the Thevenin source of OUT at 5/7 of VDD and its resistance R_TH at 10/7 of a load unit, 800 ohm at tt.
 R_REF of the bias block is 46 units of the same resistor, so the span, I_REF times R_TH times the cell ratio, is a ratio of resistor units and of unit cells (design review R7).
-The rails VSWN and VSWP are decoupled inside the bias block with 40 pF and 4.5 pF.
+The rails VSWN, VSWP and VCN are decoupled inside the bias block with 80 pF, 17 pF and 14 pF.
 ramp_gen adds no supply decoupling, since VDD and VSS come from the chip's supply grid.
 
 At code 0 every unit steers its three PMOS cells into OUT and dumps its 252 NMOS cells into VDD, which puts OUT 12 cell currents above the Thevenin source, about 1.077 V at tt.
@@ -121,8 +121,7 @@ Runs of the same deck with states of 0.5 us rather than 1 us, with a largest ste
 Results
 -------
 
-The figures below are those of the CI run of commit 65776dd on a clean clone, on two cores of this machine (doc/runtime.rst).
-A run of ``make signoff`` on the sources of commit e517324 gave the same figures within 0.0002 LSB.
+The figures below are those of ``signoff sim signoff/ramp.toml static carry noise psrr glitch --schematic`` on the sources of the third attempt of the settling repair (Settling repair), at the five CI corners and in the static bench's 20 mismatch samples.
 They are on the schematic of ramp_gen, whose unit cells are the extracted layouts of unit_n and unit_p, since signoff supplies the library's cells ahead of the copies in the netlist.
 
 .. list-table:: Static figures at the CI corners
@@ -136,39 +135,39 @@ They are on the schematic of ramp_gen, whose unit cells are the extracted layout
      - Span (V)
      - R_TH (ohm)
    * - tt
-     - 0.018
+     - 0.017
      - 1008
-     - 0.118
+     - 0.047
      - 1008
-     - 0.4920
+     - 0.4916
      - 800.1
    * - ss_hot_low
-     - 0.020
+     - 0.019
      - 1008
-     - 0.171
+     - 0.127
      - 1008
-     - 0.4918
+     - 0.4913
      - 818.3
    * - ff_cold_high
-     - 0.018
+     - 0.017
      - 1008
-     - 0.106
+     - 0.037
      - 1008
-     - 0.4922
+     - 0.4919
      - 789.7
    * - sf_cold_low
-     - 0.017
+     - 0.016
      - 13
-     - 0.113
+     - 0.040
      - 12
-     - 0.4917
+     - 0.4913
      - 786.7
    * - fs_hot_high
-     - 0.111
+     - 0.112
      - 13
-     - 0.287
+     - 0.227
      - 12
-     - 0.4917
+     - 0.4913
      - 821.4
    * - limit
      - 0.5
@@ -178,18 +177,19 @@ They are on the schematic of ramp_gen, whose unit cells are the extracted layout
      - 0.45 or more
      -
 
-In the 20 fixed-seed mismatch samples at tt, DNL is 0.132 to 0.215 LSB, 0.171 on average with a standard deviation of 0.028, and INL is 0.224 to 0.474 LSB, 0.310 on average with a standard deviation of 0.077.
-The span of the samples is 0.481 to 0.489 V.
+In the 20 fixed-seed mismatch samples at tt, DNL is 0.171 to 0.367 LSB and INL is 0.218 to 0.570 LSB, against 0.132 to 0.215 LSB and 0.224 to 0.474 LSB with the first design's cell of W 1.5 um and L 16 um, which has twice the area.
+The span of the samples is 0.481 to 0.501 V.
 
-Without mismatch DNL and INL are largest at code 1008, the last step of the ramp's bottom segment carries, where OUT is lowest and the NMOS cells' output impedance falls, and at fs_hot_high at codes 12 and 13, where a PMOS cell carries 1.021 of an NMOS cell's current (doc/bias.rst).
+Without mismatch DNL and INL are largest at code 1008, the last step of the ramp's bottom segment carries, where OUT is lowest and the NMOS lines' output impedance falls, and at fs_hot_high at codes 12 and 13, where a PMOS cell carries 1.021 of an NMOS cell's current (doc/bias.rst).
+The cascodes raise the NMOS lines' output impedance at the bottom of the ramp, so INL at tt fell from 0.118 LSB with the first design to 0.047 LSB.
 The span is 0.6% short of the plan's 0.495 V, the 0.6% of cell current that the copy of the pass device loses to its higher drain voltage (doc/bias.rst).
-The two faults of the static rows raise DNL to 1.11 LSB at code 896 (msb_double_w) and DNL to 5.0 LSB, INL to 2.6 LSB and the span to 0.371 V (tail_open) at tt, in runs of the patched copies by ``signoff sim``.
+The two faults of the static rows raised DNL to 1.11 LSB at code 896 (msb_double_w) and DNL to 5.0 LSB, INL to 2.6 LSB and the span to 0.371 V (tail_open) at tt on the first design, in runs of the patched copies by ``signoff sim``.
 
 .. image:: pictures/ramp_gen_linearity_tt.svg
 
-.. image:: pictures/ramp_gen_linearity_sample_1.svg
+.. image:: pictures/ramp_gen_linearity_sample_12.svg
 
-The pictures are written by ``python3 -m ammonite_ramp.plots`` from the tables of the CI run, at tt without mismatch and for sample 1, the sample with the largest INL.
+The pictures are written by ``python3 -m ammonite_ramp.plots`` from the tables of that run, at tt without mismatch and for sample 12, the sample with the largest INL.
 
 Noise and supply rejection
 ==========================
@@ -204,7 +204,8 @@ The load divider passes 5/7 of VDD to OUT, so the rejection at low frequencies i
 
 An operating point from .nodeset on the latches alone found the bias block with VBP near 0 V and VSWP near VDD, an equilibrium that a transient leaves within 2 us.
 Holding the latches, with .ic in a transient or with sources in an operating point, gives the normal operating point.
-Before commit ae9b78b the first run clocked the code in from code 0 and ran for 20 us, and the analysis then sat 0.15 to 0.19 LSB below that transient's OUT, since VBN still settled with the filter's time constant. The forced operating point gives the same noise within 0.01 uV at the five CI corners, in a signoff sim of both forms on the same netlists, and the table below holds the figures of the CI run of commit 2542f44.
+Before commit ae9b78b the first run clocked the code in from code 0 and ran for 20 us, and the analysis then sat 0.15 to 0.19 LSB below that transient's OUT, since VBN still settled with the filter's time constant. The forced operating point gave the same noise within 0.01 uV at the five CI corners, in a signoff sim of both forms on the same netlists.
+The table below holds the figures of the signoff sim of the third attempt of the settling repair (Settling repair).
 
 .. list-table:: Noise from 1 kHz to 1 GHz at code 510 on the schematic, against the sizing report
    :header-rows: 1
@@ -215,43 +216,41 @@ Before commit ae9b78b the first run clocked the code in from code 0 and ran for 
      - OUT at code 510 (V)
      - Operating point against the forced state (LSB)
    * - tt
-     - 103.3
-     - 93.2
-     - 0.8311
-     - +0.0003
+     - 98.8
+     - 89.3
+     - 0.8314
+     - +0.0008
    * - ss_hot_low
-     - 115.0
-     - 100.1
-     - 0.7776
-     - +0.0001
+     - 108.3
+     - 94.3
+     - 0.7779
+     - -0.0008
    * - ff_cold_high
-     - 94.1
-     - 88.3
-     - 0.8846
-     - +0.0004
-   * - sf_cold_low
-     - 96.5
-     - 87.8
-     - 0.7777
+     - 91.9
+     - 85.1
+     - 0.8849
      - -0.0007
+   * - sf_cold_low
+     - 92.1
+     - 84.3
+     - 0.7780
+     - +0.0008
    * - fs_hot_high
-     - 111.1
-     - 100.3
-     - 0.8848
-     - -0.0009
+     - 107.0
+     - 95.1
+     - 0.8850
+     - +0.0006
    * - limit
      - 120
      -
      -
      - 0.25 at most
 
-The noise bench reads 6 to 15% above the sizing report, which adds the kit's noise of one cell with its switch for each on-cell, the load and the bias chain, and leaves out the logic, the rail buffers and the switches' gate noise through the rails.
-The margin to the limit is 5 uV at ss_hot_low.
-At tt, taking the load's 38.9 uV and the bias chain's 27.2 uV of the sizing report out of the bench's 103.3 uV in power leaves 91.7 uV for the cells, against the sizing report's 80.2 uV from the kit's per-cell noise (R9).
-If the whole excess lay in the cells, the cells' noise density in the generator would be 1.31 times the sizing report's figure per cell.
+The noise bench reads 8 to 15% above the sizing report, which adds the kit's noise of one cell with its cascode and switch for each on-cell, the load and the bias chain, and leaves out the logic, the rail buffers, VCN and the switches' gate noise through the rails.
+The margin to the limit is 11.7 uV at ss_hot_low.
 The analysis's operating point lies within 0.001 LSB of the forced state at every corner, and the check holds.
 
-The psrr bench at tt reads 2.93 dB at 1 kHz, the least rejection of the band, against 2.92 dB by hand from the divider's 5/7. The gain falls to 0.47 at 100 MHz, near the pole of R_TH and the 2 pF load.
+The psrr bench at tt reads 2.91 dB at 3.2 MHz, the least rejection of the band, against 2.92 dB by hand from the divider's 5/7 at low frequencies. In the first design the gain fell to 0.47 at 100 MHz, near the pole of R_TH and the 2 pF load, which was not read again.
 
 The noise of the load network alone, the kit's R_TOP and R_BOT with 2.6 pF, is 38.90 uV from 1 kHz to 1 GHz at tt in ngspice, against 38.92 uV by hand from 4kT R_TH over the pole, which is 0.975 of kT/C over the band (``test_load_network_noise_against_kt_over_c_by_hand``).
 
@@ -483,7 +482,7 @@ The upper panel shows OUT against the static level of each slot's code, the lowe
 Settling repair
 ---------------
 
-The tables above are those of the NMOS output stage before the settling repair, whose follower took the switch gates' charge from VSWN.
+The tables of the carry bench above are those of the NMOS output stage before the settling repair, whose follower took the switch gates' charge from VSWN, and the tables below give each attempt of the repair.
 The repair (issue 14) is written up in *Design review*, section *Switch drive of the settling repair*, which holds the change as first written, the findings of its review, and the change as built, which follows the findings but was not reviewed again. Each attempt of the repair is to be recorded here with the window figures at ss_hot_low and fs_hot_high.
 
 The first attempt lifts the switch gates from VDD through a standard-threshold follower, which stops below VSWN, and turns the level PMOS on with the other output's boost node.
@@ -659,6 +658,89 @@ At ss_hot_low the bottom carries end +0.35 to +0.47 LSB above their levels, and 
 At fs_hot_high the steps into codes 13 to 19 of the top window, where each unit steps from 3 to 4 and its PMOS cells leave OUT, end 0.26 to 0.43 LSB low, since VSWP rises by 9.5 mV at the reset and by another 17 mV over the first 20 codes on its 4.5 pF.
 That error is older than the repair. A hand run of the top window at fs_hot_high on the sources of commit caf36e3 settles in 5.51 ns at code 17, where the carry bench of attempt 1 scored its worst at the bottom window.
 
+The third attempt keeps the cascoded lines and changes four sizes of their bias (design review, section *Rails of the third attempt*).
+VSWP holds 24 MOS capacitors in place of 6, VSWN 108 in place of 54, VBN another 99 beside its filter's, and the cell's drain target moves from tap 28 to tap 27 of R_REF, 0.2935 V.
+Its figures come from ``signoff sim signoff/ramp.toml static carry noise psrr glitch --schematic`` on the working tree of the third attempt, with AMMONITE_RAMP_STORE set, at the five CI corners with the static bench's 20 mismatch samples.
+
+.. list-table:: Attempt 3 against attempt 2
+   :header-rows: 1
+
+   * - Figure
+     - ss_hot_low, attempt 2
+     - ss_hot_low, attempt 3
+     - fs_hot_high, attempt 2
+     - fs_hot_high, attempt 3
+   * - settling (ns) at code
+     - 6.03 at 896
+     - 4.91 at 896
+     - 5.91 at 16
+     - 3.26 at 1020
+   * - worst slot-end error (LSB) at code
+     - +0.47 at 896
+     - +0.23 at 896
+     - -0.43 at 16
+     - -0.11 at 16
+   * - VSWN droop in the bottom window, and what is left at its end (mV)
+     - 1.83, 1.70
+     - 0.92, 0.89
+     - 1.52, 1.32
+     - 0.77, 0.72
+   * - VBN at its lowest in the bottom window, and low at its end (mV)
+     - not read, 0.019
+     - 0.027, 0.006
+     - not read, 0.009
+     - 0.012, 0.003
+   * - noise at code 510 (uV)
+     - 108.6
+     - 108.3
+     - 107.1
+     - 107.0
+   * - DNL and INL on the static bench (LSB)
+     - 0.019, 0.138
+     - 0.019, 0.127
+     - 0.112, 0.228
+     - 0.112, 0.227
+
+.. list-table:: Attempt 3 at the five CI corners
+   :header-rows: 1
+
+   * - Corner
+     - Settling (ns) at code
+     - Worst slot-end error (LSB) at code
+     - Carry DNL (LSB) at code
+     - Supply current (mA)
+   * - tt
+     - 3.08 at 1020
+     - +0.09 at 1020
+     - 0.08 at 1017
+     - 1.151
+   * - ss_hot_low
+     - 4.91 at 896
+     - +0.23 at 896
+     - 0.26 at 513
+     - 1.100
+   * - ff_cold_high
+     - 3.31 at 895
+     - +0.09 at 894
+     - 0.07 at 1
+     - 1.195
+   * - sf_cold_low
+     - 4.43 at 510
+     - -0.18 at 512
+     - 0.26 at 509
+     - 1.133
+   * - fs_hot_high
+     - 3.26 at 1020
+     - -0.11 at 16
+     - 0.19 at 13
+     - 1.219
+
+The third attempt meets the settling row on the schematic at the five CI corners, with 0.09 ns to spare at ss_hot_low, and every other binding row with it.
+Over the 20 mismatch samples at tt the static bench gives DNL of 0.17 to 0.37 LSB and INL of 0.22 to 0.57 LSB.
+Hand runs of variant D of the design review, with the drain target at tap 26 and without the VBN capacitors, settled in 3.82 ns at ss_cold_low and 4.05 ns at fs_cold_low, the lift's hardest corners outside CI (team review R24). The built change was not run there.
+The windows hold the segment carries into segments 4 and 7 only (team review R17), and each window starts from a DC state (R16), so the whole ramp (Whole ramp) is the check of the carries into the other segments and of the rails' mean droop.
+The margin at ss_hot_low is small. The bottom window there ends its carries 0.19 to 0.23 LSB above their levels against the band of 0.25 LSB, where the steps after them end 0.09 LSB above theirs, and the hand runs of the design review put most of the rest on the kick that VBN takes at each carry.
+
 Whole ramp
 ----------
 
@@ -720,24 +802,28 @@ The largest interleaved impulse is the figure that tracks the design. It is held
 
 ``tests/test_staircase.py`` holds the ratio to a hand case of four interleaved glitches of 10, 20, 15 and 5 mV for 1 ns and a glitch together of their sum, 50 pV s over 20 pV s, whichever carry holds the largest, and runs the clocks and counters of both windows alone in ngspice to check that every unit presents code 128 on the one edge of the first window.
 
-.. list-table:: Glitch bench at tt on the schematic, CI run of commit 2542f44
+.. list-table:: Glitch bench at tt on the schematic, signoff sim of the third attempt of the settling repair
    :header-rows: 1
 
    * - Figure
-     - Value
+     - Third attempt
+     - First design, CI run of commit 2542f44
    * - impulse of the four units stepping together (pV s)
+     - 4.08
      - 33.62
-   * - impulses of the interleaved carries into codes 509 to 512 (pV s)
-     - 7.67, 7.42, 7.53, 7.70
+   * - largest impulse of the interleaved carries into codes 509 to 512 (pV s)
+     - 1.03
+     - 7.70
    * - glitch.ratio
+     - 3.97
      - 4.37
    * - specification's stretch target
      - 4 at least
+     - 4 at least
 
-The ratio comes out above the superposition bound of 4, since the four carries on one edge also draw four times the switch gates' charge from VSWN at once.
-The step together then ends its 20 ns slot only 1.72 LSB below its first level rather than 4, so its band is narrower and more of its glitch lies outside it.
-The bench's glitch measure on the raw files of the same run gives these figures, and over the first 5 ns of its slot the step together gives 31.37 pV s, within 4% of the 30.32 pV s that the four interleaved carries add up to.
-The largest interleaved impulse of 7.70 pV s is about 16 LSB ns, some 45 times R15's budget, and its repair is the work of issue 14.
+The cascoded lines and their lighter gates cut the largest interleaved impulse seven times, to about 2.1 LSB ns, which is still some six times the budget of design review R15, while every step settles within 5 ns.
+The ratio now lies just below the superposition bound of 4 and misses the stretch target by 0.03.
+With the first design it came out above 4, since the four carries on one edge then drew four times the switch gates' charge from VSWN at once, and the step together ended its slot only 1.72 LSB below its first level rather than 4.
 Before design review R14 the bench compared one unit stepping alone with the interleaved carry, and read 0.99 in the CI run of commit 93aebea, since an interleaved step is one unit stepping alone.
 
 Cross-check of the static levels

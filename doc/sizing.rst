@@ -18,17 +18,17 @@ Each budget is its worst over the corners named in its own section. The limits o
      - Bound
      - Margin
    * - span
-     - 0.4794 V at ss_hot_low
+     - 0.4778 V at ss_hot_low
      - at least 0.45 V
-     - +7%
+     - +6%
    * - INL at the 99.9th percentile
-     - 0.725 LSB at fs_hot_high
+     - 0.7404 LSB at fs_hot_high
      - at most 0.8 LSB
-     - +9%
+     - +7%
    * - DNL at the 99.9th percentile
-     - 0.4889 LSB at fs_hot_high
+     - 0.4981 LSB at fs_hot_high
      - at most 0.5 LSB
-     - +2%
+     - +0%
    * - settling
      - 4.556 ns at sf_hot_low_rchigh
      - at most 5 ns
@@ -38,11 +38,11 @@ Each budget is its worst over the corners named in its own section. The limits o
      - at most 1 ns
      - +10%
    * - noise at code 510
-     - 94.28 uV at fs_hot_high
+     - 95.1 uV at fs_hot_high
      - at most 120 uV
      - +21%
    * - bias share of the noise
-     - 28.44 uV at ff_cold_high
+     - 28.37 uV at ff_cold_high
      - at most 30 uV
      - +5%
    * - supply current
@@ -54,9 +54,9 @@ Each budget is its worst over the corners named in its own section. The limits o
      - at most 200 uA
      - +9%
    * - NMOS output impedance at the bottom
-     - 0.6264 Gohm at ss_hot_low
+     - 0.7053 Gohm at ss_hot_low
      - at least 0.6 Gohm
-     - +4%
+     - +18%
    * - CI run time of the benches
      - 57.22 single-thread minutes at the stand-in's costs
      - at most 120 single-thread minutes
@@ -156,7 +156,7 @@ The load divider and the reference resistor are strings of one unit res_high_po 
 Unit cells and switches
 =======================
 
-The NMOS cell is the smallest of the candidates that, with the smallest switch that gives it 0.6 Gohm at the bottom of the ramp at ss_hot_low (design review R8), stays saturated at every corner and crossing and meets the INL target in the behavioural Monte Carlo. The PMOS cell keeps the W/L of 4 of design review R11, which sets its headroom, and is the smallest scaling of it whose sigma(I)/I is at most 2.5% at every corner, since its three cells enter every segment carry. Each NMOS cell has a cascode of its own between it and its switch, and the cascode sets the output impedance, so that the switch can be the smallest that keeps the rule. The NMOS cell drain is held at 0.3043 V by VCN, the cascodes' gate, the NMOS switch pair's common node at 0.4239 V by VSWN, and the PMOS cell drain 0.27 V below VDD by VSWP, each from a replica. sigma(I)/I is gm/Id times the kit's threshold matching constant over the square root of the area.
+The NMOS cell is the smallest of the candidates that, with the smallest switch that gives it 0.6 Gohm at the bottom of the ramp at ss_hot_low (design review R8), stays saturated at every corner and crossing and meets the INL target in the behavioural Monte Carlo. The PMOS cell keeps the W/L of 4 of design review R11, which sets its headroom, and is the smallest scaling of it whose sigma(I)/I is at most 2.5% at every corner, since its three cells enter every segment carry. Each NMOS cell has a cascode of its own between it and its switch, and the cascode sets the output impedance, so that the switch can be the smallest that keeps the rule. The NMOS cell drain is held at 0.2935 V by VCN, the cascodes' gate, the NMOS switch pair's common node at 0.4239 V by VSWN, and the PMOS cell drain 0.27 V below VDD by VSWP, each from a replica. sigma(I)/I is gm/Id times the kit's threshold matching constant over the square root of the area.
 
 .. list-table:: Chosen sizes
    :header-rows: 1
@@ -195,27 +195,27 @@ The NMOS cell is the smallest of the candidates that, with the smallest switch t
      - PMOS gm/Id (1/V)
      - PMOS sigma(I)/I
    * - tt
-     - 7.16
-     - 1.13%
+     - 7.13
+     - 1.12%
      - 14.32
      - 1.95%
    * - ss_hot_low
-     - 6.11
-     - 0.96%
+     - 6.05
+     - 0.95%
      - 13.38
      - 1.82%
    * - ff_cold_high
-     - 8.32
+     - 8.30
      - 1.31%
      - 15.51
      - 2.11%
    * - sf_cold_low
-     - 8.10
-     - 1.28%
+     - 8.07
+     - 1.27%
      - 16.47
      - 2.24%
    * - fs_hot_high
-     - 6.31
+     - 6.25
      - 0.99%
      - 12.62
      - 1.72%
@@ -243,12 +243,12 @@ Each cell is steered to OUT with OUT on a source at the bottom of the ramp (NMOS
      - PMOS Z (Gohm)
    * - tt
      - 1.033
-     - 0.887
-     - 0.303
-     - 0.082
-     - 0.033
+     - 0.874
+     - 0.292
+     - 0.071
+     - 0.044
      - 0.093
-     - 4.910
+     - 5.442
      - 0.892
      - 0.212
      - 0.124
@@ -256,12 +256,12 @@ Each cell is steered to OUT with OUT on a source at the bottom of the ramp (NMOS
      - 0.058
    * - ss_hot_low
      - 1.038
-     - 0.881
-     - 0.302
-     - 0.041
-     - 0.012
+     - 0.868
+     - 0.291
+     - 0.031
+     - 0.023
      - 0.028
-     - 0.626
+     - 0.705
      - 0.803
      - 0.213
      - 0.118
@@ -269,12 +269,12 @@ Each cell is steered to OUT with OUT on a source at the bottom of the ramp (NMOS
      - 0.046
    * - ff_cold_high
      - 1.020
-     - 0.889
-     - 0.303
-     - 0.115
-     - 0.046
+     - 0.876
+     - 0.292
+     - 0.104
+     - 0.056
      - 0.160
-     - 13.102
+     - 14.584
      - 0.998
      - 0.212
      - 0.130
@@ -282,25 +282,25 @@ Each cell is steered to OUT with OUT on a source at the bottom of the ramp (NMOS
      - 0.067
    * - sf_cold_low
      - 1.003
-     - 0.880
-     - 0.303
-     - 0.110
-     - 0.042
+     - 0.867
+     - 0.292
+     - 0.100
+     - 0.053
      - 0.051
-     - 4.681
+     - 5.264
      - 0.554
      - 0.214
      - 0.144
      - 0.096
      - 0.066
    * - fs_hot_high
-     - 1.059
-     - 0.891
-     - 0.302
-     - 0.048
-     - 0.021
+     - 1.058
+     - 0.877
+     - 0.292
+     - 0.038
+     - 0.032
      - 0.133
-     - 3.119
+     - 3.436
      - 1.251
      - 0.211
      - 0.101
@@ -308,12 +308,12 @@ Each cell is steered to OUT with OUT on a source at the bottom of the ramp (NMOS
      - 0.046
    * - ss_cold_low
      - 1.104
-     - 0.952
-     - 0.302
-     - 0.105
-     - 0.036
+     - 0.939
+     - 0.292
+     - 0.094
+     - 0.047
      - 0.053
-     - 3.654
+     - 4.173
      - 0.606
      - 0.216
      - 0.143
@@ -321,12 +321,12 @@ Each cell is steered to OUT with OUT on a source at the bottom of the ramp (NMOS
      - 0.066
    * - ff_hot_low
      - 0.954
-     - 0.818
-     - 0.302
-     - 0.055
-     - 0.021
+     - 0.805
+     - 0.292
+     - 0.045
+     - 0.032
      - 0.029
-     - 1.086
+     - 1.206
      - 1.040
      - 0.209
      - 0.104
@@ -334,12 +334,12 @@ Each cell is steered to OUT with OUT on a source at the bottom of the ramp (NMOS
      - 0.037
    * - ss_cold_low_rclow
      - 1.112
-     - 0.959
-     - 0.302
-     - 0.090
-     - 0.033
+     - 0.946
+     - 0.292
+     - 0.079
+     - 0.044
      - 0.049
-     - 2.345
+     - 2.648
      - 0.596
      - 0.216
      - 0.138
@@ -347,12 +347,12 @@ Each cell is steered to OUT with OUT on a source at the bottom of the ramp (NMOS
      - 0.053
    * - ff_hot_low_rchigh
      - 0.947
-     - 0.811
-     - 0.303
-     - 0.069
-     - 0.023
+     - 0.798
+     - 0.292
+     - 0.059
+     - 0.034
      - 0.032
-     - 1.708
+     - 1.908
      - 1.050
      - 0.210
      - 0.110
@@ -360,12 +360,12 @@ Each cell is steered to OUT with OUT on a source at the bottom of the ramp (NMOS
      - 0.046
    * - sf_hot_low_rchigh
      - 0.929
-     - 0.802
-     - 0.302
-     - 0.064
-     - 0.021
+     - 0.789
+     - 0.292
+     - 0.053
+     - 0.032
      - 0.030
-     - 1.397
+     - 1.563
      - 0.762
      - 0.212
      - 0.124
@@ -373,12 +373,12 @@ Each cell is steered to OUT with OUT on a source at the bottom of the ramp (NMOS
      - 0.059
    * - fs_cold_high_rclow
      - 1.133
-     - 0.969
-     - 0.303
-     - 0.096
-     - 0.041
+     - 0.956
+     - 0.292
+     - 0.085
+     - 0.052
      - 0.155
-     - 8.176
+     - 9.003
      - 1.043
      - 0.213
      - 0.121
@@ -399,32 +399,32 @@ The ramp is built by ``ammonite_ramp.transfer`` from the cell-and-switch I(V) ta
      - Largest DNL (LSB)
      - PMOS to NMOS current
    * - tt
-     - 0.4816
+     - 0.4807
      - 0.039
-     - 0.015
-     - 0.9995
+     - 0.013
+     - 1.0015
    * - ss_hot_low
-     - 0.4794
-     - 0.136
-     - 0.028
-     - 1.0062
+     - 0.4778
+     - 0.148
+     - 0.038
+     - 1.0097
    * - ff_cold_high
-     - 0.4820
-     - 0.043
-     - 0.020
-     - 0.9977
+     - 0.4814
+     - 0.033
+     - 0.015
+     - 0.9991
    * - sf_cold_low
-     - 0.4820
-     - 0.141
-     - 0.067
-     - 0.9816
+     - 0.4813
+     - 0.131
+     - 0.063
+     - 0.9831
    * - fs_hot_high
-     - 0.4801
-     - 0.193
-     - 0.081
-     - 1.0237
+     - 0.4786
+     - 0.209
+     - 0.091
+     - 1.0270
 
-The Monte Carlo draws every unit cell of 10,000 dies (seed 20260) with the worst sigma(I)/I of each polarity over the corners (1.31% NMOS at ff_cold_high, 2.24% PMOS at sf_cold_low) and applies the I(V) tables and the PMOS to NMOS current ratio (1.0237) of the corner with the largest bow, fs_hot_high.
+The Monte Carlo draws every unit cell of 10,000 dies (seed 20260) with the worst sigma(I)/I of each polarity over the corners (1.31% NMOS at ff_cold_high, 2.24% PMOS at sf_cold_low) and applies the I(V) tables and the PMOS to NMOS current ratio (1.0270) of the corner with the largest bow, fs_hot_high.
 
 .. list-table:: Behavioural Monte Carlo
    :header-rows: 1
@@ -433,11 +433,11 @@ The Monte Carlo draws every unit cell of 10,000 dies (seed 20260) with the worst
      - Median
      - 99.9th percentile
    * - largest DNL (LSB)
-     - 0.268
-     - 0.489
+     - 0.276
+     - 0.498
    * - largest best-fit INL (LSB)
-     - 0.414
-     - 0.725
+     - 0.430
+     - 0.740
    * - largest sigma of one step's DNL (LSB)
      - 0.110
      - 
@@ -464,7 +464,7 @@ The clock path and the logic current come from ``ammonite_ramp.logic``, which dr
      - 0.7
    * - ff_cold_high
      - 0.480
-     - 114.8
+     - 114.9
      - 7.7
    * - sf_cold_low
      - 0.962
@@ -473,27 +473,27 @@ The clock path and the logic current come from ``ammonite_ramp.logic``, which dr
    * - fs_hot_high
      - 0.654
      - 182.8
-     - 60.7
+     - 60.8
    * - ss_cold_low
      - 0.971
      - 93.0
      - 0.0
    * - ff_hot_low
      - 0.676
-     - 138.8
-     - 33.3
+     - 138.9
+     - 33.4
    * - ss_cold_low_rclow
      - 0.977
      - 93.2
      - 0.0
    * - ff_hot_low_rchigh
      - 0.675
-     - 140.9
+     - 141.0
      - 35.5
    * - sf_hot_low_rchigh
      - 0.863
-     - 120.7
-     - 25.1
+     - 120.8
+     - 25.2
    * - fs_cold_high_rclow
      - 0.543
      - 110.1
@@ -519,44 +519,44 @@ The bias share comes from a .noise run of the reference resistor, a PMOS master 
      - Cell density over 4kT(2/3)gm
    * - tt
      - 38.9
-     - 74.6
+     - 75.4
      - 6.5
-     - 27.0
-     - 88.6
-     - 1.21e-25
-     - 2.53
+     - 26.9
+     - 89.3
+     - 1.2e-25
+     - 2.51
    * - ss_hot_low
      - 42.6
-     - 78.7
+     - 79.9
      - 7.0
-     - 25.6
-     - 93.3
-     - 1.22e-25
-     - 2.56
+     - 25.4
+     - 94.3
+     - 1.2e-25
+     - 2.54
    * - ff_cold_high
      - 35.8
-     - 71.0
+     - 71.5
      - 6.2
      - 28.4
-     - 84.6
-     - 1.19e-25
-     - 2.50
+     - 85.1
+     - 1.18e-25
+     - 2.49
    * - sf_cold_low
      - 35.7
-     - 70.3
+     - 70.9
      - 6.2
-     - 27.8
-     - 83.9
-     - 1.16e-25
-     - 2.49
+     - 27.7
+     - 84.3
+     - 1.15e-25
+     - 2.48
    * - fs_hot_high
      - 42.6
-     - 79.6
+     - 80.6
      - 7.0
-     - 26.3
-     - 94.3
-     - 1.27e-25
-     - 2.58
+     - 26.1
+     - 95.1
+     - 1.25e-25
+     - 2.56
 
 Settling in the staircase
 =========================

@@ -249,8 +249,10 @@ def test_noise_at_out_refuses_a_bad_bias():
 
 
 def test_noise_of_the_chain_against_the_filter_by_hand(tmp_path):
-    # the filter's kT/C at VBN through the on-cells' gm, and the amplifier's input noise through the mirror to VBN
-    # and the filter's corner: the block's .noise must land within 20% of the two added by hand
+    # Above 100 kHz VBN's noise is the filter resistor's and the diode node's, each through the filter's pole, and
+    # the amplifiers' and the cells' flicker noise, which no hand figure holds, has fallen away. The block's .noise
+    # over that band, through the on-cells' gm, must land within 20% of those added by hand. Over the whole band
+    # the block gives 15.4 uV at tt where the same sources by hand give 12.8 uV.
     corner = spice.corners()["tt"]
     devices = sizing.devices()
     deck = f"""noise of the bias chain
@@ -268,46 +270,62 @@ xdut vdd 0 vref vbn vbp vswn vswp vcn bias
 egate gate_follow 0 vbn 0 1
 vstep gate_step gate_follow 0
 xgm gm_drain gate_step 0 unit_n
-vgm gm_drain 0 0.3043
+vgm gm_drain 0 0.2935
 xunit unit 0 0 {bias.RESISTOR_MODEL} W={sizing.load()['load']['resistor_w']:g} L={sizing.load()['load']['resistor_l']:g}
 vunit unit 0 0.5
+icopy copy 0 {sizing.load()['load']['reference_current'] / bias.PASS_CELLS:g}
+xcopy copy copy vdd unit_p
+ecopy copy_follow 0 copy 0 1
+vcopy_step copy_step copy_follow 0
+xgmp gmp_drain copy_step vdd unit_p
+vgmp gmp_drain 0 0.7
 .control
 op
 let before = abs(i(vgm))
+let before_p = abs(i(vgmp))
 let r_unit_ohm = 0.5 / abs(i(vunit))
 print r_unit_ohm
 alter vstep dc = 1m
+alter vcopy_step dc = -1m
 op
 let gm_cell_s = (abs(i(vgm)) - op1.before) / 1m
-print gm_cell_s
+let gm_copy_s = (abs(i(vgmp)) - op1.before_p) / 1m
+print gm_cell_s gm_copy_s
 alter vstep dc = 0
+alter vcopy_step dc = 0
 noise v(vbn) vref dec 20 1k 1g
 setplot previous
 wrdata spectrum.txt onoise_spectrum
 .endc
 .end
 """
-    found = spice.run(deck, tmp_path, ["r_unit_ohm", "gm_cell_s"])
+    found = spice.run(deck, tmp_path, ["r_unit_ohm", "gm_cell_s", "gm_copy_s"])
     frequency, (density,) = bias.table(tmp_path / "spectrum.txt", 1)
-    figure = bias.noise_at_out(frequency, density ** 2, found["gm_cell_s"], found["r_unit_ohm"])
 
     table = sizing.load()
-    capacitance = bias.filter_capacitors(table["filter"]["capacitance_f"]) * bias.CAPACITOR.w * bias.CAPACITOR.l \
-        * bias.GATE_CAPACITANCE
+    load = table["load"]
+    capacitors = bias.filter_capacitors(table["filter"]["capacitance_f"]) + bias.VBN_CAPACITORS
+    capacitance = capacitors * bias.CAPACITOR.w * bias.CAPACITOR.l * bias.GATE_CAPACITANCE
     kelvin = corner.temp + noise.KELVIN
-    filter_v2 = noise.BOLTZMANN * kelvin / capacitance
+    diode_gm = load["reference_cells"] * found["gm_cell_s"]
+    resistance = table["filter"]["resistance_ohm"]
+    corner_hz = 1 / (2 * math.pi * (resistance + 1 / diode_gm) * capacitance)
     # the amplifier as two input devices of the reference OTA in weak inversion, 2 uA each: 2 (2 q I) / gm^2
     gm_input = 2e-6 / (1.4 * noise.BOLTZMANN * kelvin / 1.602176634e-19)
     amplifier_v2 = 2 * 2 * 1.602176634e-19 * 2e-6 / gm_input ** 2
-    r_reference = table["load"]["reference_units"] * found["r_unit_ohm"]
-    diode_gm = table["load"]["reference_cells"] * found["gm_cell_s"]
-    corner_hz = 1 / (2 * math.pi * (table["filter"]["resistance_ohm"] + 1 / diode_gm) * capacitance)
-    amplifier_vbn = amplifier_v2 / (r_reference * diode_gm) ** 2 * math.pi / 2 * corner_hz
-    load = table["load"]
+    r_reference = load["reference_units"] * found["r_unit_ohm"]
+    # the diode's cells and the copy feed the kit's channel noise, 2.8 times 4kT(2/3)gm, into the diode node
+    channel = 2.8 * 4 * noise.BOLTZMANN * kelvin * 2 / 3 * (diode_gm + bias.PASS_CELLS * found["gm_copy_s"])
+    at_diode = channel / diode_gm ** 2 + amplifier_v2 / (r_reference * diode_gm) ** 2
+    hand = (4 * noise.BOLTZMANN * kelvin * resistance + at_diode) / (1 + (frequency / corner_hz) ** 2)
+
     top, bottom = load["top_units"] * found["r_unit_ohm"], load["bottom_units"] * found["r_unit_ohm"]
-    gain = 504 * found["gm_cell_s"] * top * bottom / (top + bottom)
-    hand = math.sqrt(filter_v2 + amplifier_vbn) * gain
-    assert figure == pytest.approx(hand, rel=0.2)
+    gain = (504 * found["gm_cell_s"]) ** 2
+    band = (1e5, 1e9)
+    figures = [noise.output({"bias": (frequency, spectrum * gain)}, top * bottom / (top + bottom),
+                            sizing.LOAD_CAPACITANCE + sizing.OUT_PARASITICS, band)[0]
+               for spectrum in (density ** 2, hand)]
+    assert figures[0] == pytest.approx(figures[1], rel=0.2)
 
 
 def test_printed_values(tmp_path):
@@ -354,3 +372,10 @@ def test_main_fails_without_its_files(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert bias.main(["noise"]) == 1
     assert "bias:" in capsys.readouterr().err
+
+
+def test_loop_gain_deck_reads_the_taps_that_the_rails_hold():
+    text = (sizing.ROOT / "benches" / "bias_dc.sp").read_text()
+    assert f"v(xdut.replica_drain) / v(xdut.reference{bias.DRAIN_TAP_N})" in text
+    assert f"v(xdut.replica_n) / v(xdut.reference{bias.TAIL_TAP_N})" in text
+    assert not set(re.findall(r"reference(\d+)", text)) - {str(bias.DRAIN_TAP_N), str(bias.TAIL_TAP_N)}

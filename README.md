@@ -2,7 +2,7 @@
 
 ammonite-ramp is a Python library that writes Magic Tcl for matched analog layout on SKY130, and the shared ramp generator of a column-parallel single-slope ADC built with it. The generator has four interleaved 8-bit current-steering DAC units on quarter-phase clocks, PMOS sources for the lower bits and NMOS sources for the upper bits, summed in one resistive load. It is judged as a 10-bit converter at 200 MHz against the specification in `signoff/ramp.limits.toml`.
 
-This release holds the hand sizing of the generator and its central cells. The sizing code computes every size and budget from short ngspice runs of the kit's models and writes the sizing table `ammonite_ramp/sizing.toml` and the report `doc/sizing.rst`. The cells are the NMOS and PMOS unit current sources, their differential steering switch pairs, and the slices that join one source to its pair inside a guard ring. Each cell has an xschem schematic and a layout that the library writes as Magic Tcl, both sized from the table. The 8-bit DAC unit, with its flip-flops, thermometer decoder, clock buffer, switch pairs and 255 unit cells, has a generated schematic and a set of benches that signoff runs on it (doc/dac_unit.rst). So has the bias block, with its reference loop, cell diodes, VBN filter and switch-rail buffers (doc/bias.rst). The generator ramp_gen joins the four units, the bias block and the load divider in one schematic, on which signoff runs the static, noise and supply-rejection benches, the carry bench of the 200 MHz staircase in three windows clocked by XSPICE phase clocks and counters, and the glitch bench, and plants four faults (doc/ramp_gen.rst). None of these has a layout yet.
+This release holds the hand sizing of the generator and its central cells. The sizing code computes every size and budget from short ngspice runs of the kit's models and writes the sizing table `ammonite_ramp/sizing.toml` and the report `doc/sizing.rst`. The cells are the NMOS and PMOS unit current sources, their differential steering switch pairs, and the slices that join one source to its pair inside a guard ring, the NMOS slice through a cascode. Each cell has an xschem schematic and a layout that the library writes as Magic Tcl, both sized from the table. The 8-bit DAC unit, with its flip-flops, thermometer decoder, clock buffer, switch pairs, cascodes and 255 unit cells, has a generated schematic and a set of benches that signoff runs on it (doc/dac_unit.rst). So has the bias block, with its reference loop, cell diodes, VBN filter, switch-rail buffers and the buffer of the cascodes' gate (doc/bias.rst). The generator ramp_gen joins the four units, the bias block and the load divider in one schematic, on which signoff runs the static, noise and supply-rejection benches, the carry bench of the 200 MHz staircase in three windows clocked by XSPICE phase clocks and counters, and the glitch bench, and plants four faults (doc/ramp_gen.rst). None of these has a layout yet.
 
 ## Commands
 
