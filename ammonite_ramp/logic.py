@@ -130,8 +130,9 @@ SLAVE = (
     ("keep_p", "set set_bar vdd vdd"),
 )
 # An NMOS follower from VDD lifts each output to near VSWN, so that most of the switch gates' charge comes from VDD
-# and only the rest from VSWN through the PMOS that sets the final level. Where it stops above VSWN, at the fast
-# corners, it gives the held gate up to about 0.1 uA, which the PMOS returns to the rail whatever the code. That
+# and only the rest from VSWN through the PMOS that sets the final level. Where it stops above VSWN it gives the
+# held gate about 0.1 uA at ff_cold_high and some uA at the hot corners of 1.575 V, which the PMOS returns to the
+# rail whatever the code and which buffer_vswn cannot sink at sf_hot_high (design review, T5). That
 # PMOS turns on with the other output's boost node, as this output's park NMOS turns off, so that the two never
 # conduct together. Each output is pulled down from the other output's chain, so that both outputs switch on the
 # same stage and the crossing is set by boost against park.

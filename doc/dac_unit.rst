@@ -59,7 +59,7 @@ The kit selects its model bins on the whole width, so one device of 32 fingers o
 The clock buffer is two inverters from CK to CLK_B and CLK, skewed for the rising edge of CK, the only edge that captures.
 The flip-flop's master is a transmission gate into a latch with a weak keeper of L 4 um, transparent while CK is low.
 Its slave is written through transmission gates and drives the pair with a low-swing output stage, from VSS to VSWN for an NMOS pair and from VSWP to VDD for a PMOS pair.
-In the NMOS output stage an lvt follower from VDD lifts each switch gate to near VSWN, and a PMOS from VSWN, turned on as the output's park NMOS turns off, sets the final level, so that most of the gates' charge comes from VDD (design review, sections *Switch drive of the settling repair* and *Cascoded lines of the second attempt*). At the fast corners the follower stops above VSWN and gives the held gate up to about 0.1 uA at ff_cold_high, which the PMOS returns to the rail whatever the code.
+In the NMOS output stage an lvt follower from VDD lifts each switch gate to near VSWN, and a PMOS from VSWN, turned on as the output's park NMOS turns off, sets the final level, so that most of the gates' charge comes from VDD (design review, sections *Switch drive of the settling repair* and *Cascoded lines of the second attempt*). At the fast corners the follower stops above VSWN and gives the held gate about 0.1 uA at ff_cold_high, which the PMOS returns to the rail whatever the code. At the hot corners of 1.575 V outside CI it gives some uA, more than the VSWN buffer sinks (design review, finding T5).
 The decoder is static CMOS with two stages on every line, and its output inverters have a PMOS of W 1.5 um so that they overpower the master's keeper within about 1.3 ns at the slow corners.
 All logic devices off the clock path have L of at least 0.5 um and, but for those output inverters, the minimum width of 0.42 um, which holds the leakage at fs_hot_high (design review R4).
 

@@ -621,8 +621,8 @@ Where the write-up left a detail open the reviewer assumed one, and two of the f
    * - T5
      - moderate
      - The lvt follower's stopping point moves one to one with VDD while VSWN moves about 0.28 to one. At sf_hot_high and ff_hot_high, corners outside CI, a held gate sits 22 to 108 mV above VSWN and each line gives 0.7 to 3.2 uA into the rail, 29 to 127 uA in all, which buffer_vswn must sink.
-     - Measured on the built netlist at sf_hot_high in the third attempt's hand runs, where the rail's current and the held gates are read.
-     - A hand run of the bottom window at sf_hot_high, and ``make corners`` for the bias block.
+     - Open. A hand run of the bottom window on variant D of the third attempt at sf_hot_high confirms it: buffer_vswn cannot sink the followers' current, and the VSWN loop holds the replica's common node at 0.533 V against its target of 0.424 V, while the held gates sit 5.6 mV above VSWN and the window still settles within 4.41 ns. The buffer's sink or the follower's stopping point is to change before the corners outside CI are signed off.
+     - A hand run of the bottom window at sf_hot_high. ``make corners`` runs the bias block without the units and does not see it.
    * - T6
      - moderate
      - A level PMOS of pfet_01v8 at L 0.15 um is below its threshold at sf_cold_low and takes 7.8 ns to bring a gate within 5 mV.
