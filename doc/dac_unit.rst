@@ -123,7 +123,7 @@ The dac_unit_setup bench then drives the schematic with D changing exactly at th
      - Found, worst of the CI corners
      - Worst corner
    * - setup
-     - 2.0 ns
+     - 2.0 ns for the carries searched, 31 to 32 and 127 to 128. D[7:5] falling from 111 to 000 needs more at ss_hot_low and ss_cold_low, and in use D changes on the falling edge of CK
      - 1.354 ns
      - sf_cold_low, 31 to 32
    * - hold
@@ -136,7 +136,7 @@ The dac_unit_setup bench then drives the schematic with D changing exactly at th
      - every corner
 
 The figures above are those that ``make timing`` printed on the sources of commit 3944f05, with the lvt follower, the switch of W 0.42 um and the cascoded lines, the same to the picosecond as those of commit 6ecf191 with the first drive.
-The setup is set by the decoder's lines, which pass two gates before their flip-flops, and is the same on both transitions searched.
+The setup is set by the decoder's lines, which pass two gates before their flip-flops, and is the same on both transitions searched, in neither of which a segment turns off.
 A negative hold means that D may change slightly before the edge and still not be taken.
 The search covers the CI corners only, and the crossings of the sizing report were not searched.
 
@@ -185,7 +185,7 @@ Results
 =======
 
 The figures below come from ``make unit`` on the sources of the third attempt of the settling repair, at the five CI corners.
-The unit is its schematic, but for its unit cells, which are the extracted layouts of unit_n and unit_p, since signoff supplies the library's cells ahead of the copies in the unit's netlist. The benches hold the NMOS cell's drain at 0.2935 V and the switch pairs' common node at 0.4239 V.
+The netlists hold the unit and its cells unit_n and unit_p as schematics, not as the cells' extracted layouts, and no device in them has a junction area, since xschem's LVS netlists carry no ad, as, pd or ps. The benches hold the NMOS cell's drain at 0.2935 V and the switch pairs' common node at 0.4239 V.
 Crossings are shares of each pair's swing from its low rail, and setup and hold errors are shares of the step.
 
 .. list-table:: Figures of the unit bench at the CI corners
@@ -374,4 +374,4 @@ The miss stands as a stretch row of signoff/ramp.extra-unit.toml, which ``make u
 
 The glitch of the carry 127 to 128 into the load network is 0.8 to 2.7 pV s, the most at sf_cold_low, against 2.5 to 12.6 pV s with the first drive.
 
-At the stated setup and hold the captured share of each step is within 0.0002 of 1 and of 0, so the unit takes the new code at the setup limit and keeps the old one at the hold limit.
+At the stated setup and hold the captured share of each step is within 0.0002 of 1 and of 0, so on the carries 31 to 32 and 127 to 128 the unit takes the new code at the setup limit and keeps the old one at the hold limit.

@@ -385,7 +385,7 @@ They are summarised here with the part of this project that answers each.
      - ``make ramp`` runs the whole ramp at tt. It has not been run on the second or third attempt.
    * - R17
      - The CI windows hold two of the seven segment carries.
-     - Open. The carry bench's windows are unchanged, and the first segment carry is held by ``make ramp`` only.
+     - Open. No CI window holds the steps into codes 125 to 128, which fail settling and carry DNL once unit cells are their layouts and devices carry junction areas.
    * - R18
      - The first attempt's level PMOS lifts the gates' last 0.2 to 0.3 V too slowly, and the carry's tails then draw their charge from OUT late in the slot. A cascode for each line was tried by hand and cut both errors two to seven times.
      - Taken up by the second attempt, which builds the cascode and makes the gates three times lighter.
@@ -895,5 +895,9 @@ The change as built
 
 The 171 added capacitors take about 17,100 um2, against the 12,240 um2 of gate that the smaller cell of the second attempt saved over the array, and the area row, a stretch row, is now more likely to be missed once the generator is laid out.
 
-The third attempt as built settles within 5 ns at the five CI corners on the schematic, 4.91 ns at ss_hot_low, and meets every other binding row there (doc/ramp_gen.rst, section *Settling repair*).
-Its margin at ss_hot_low is 0.09 ns. The windows hold two of the seven segment carries and start from DC states (R16, R17), the layout's parasitics are not yet in the lines' tails (R20), and the lift's hardest corners outside CI were run only on variant D (R24), so the row is held by CI on the schematic and is to be checked again by ``make ramp`` and after extraction.
+On the carry bench's netlists and windows the third attempt as built settles within 5 ns at the five CI corners, 4.91 ns at ss_hot_low, and meets the carry DNL row and every other binding row there (doc/ramp_gen.rst, section *Settling repair*).
+It does not meet the settling and carry DNL rows on the schematic.
+Both fail at the segment carries of the upper ramp, for example the steps into codes 125 to 128, once the unit cells are their layouts and the devices carry their junction areas.
+The carry bench's netlists hold neither the layouts nor the junction areas, and its windows hold neither of the first two segment carries (R17).
+The bench's margin at ss_hot_low is 0.09 ns. Its windows also start from DC states (R16), the layout's parasitics are not yet in the lines' tails (R20), and the lift's hardest corners outside CI were run only on variant D (R24).
+Both rows stand in signoff/pending.

@@ -76,7 +76,7 @@ Ports
      - Note
    * - setup
      - 2.0 ns
-     - stated limit of the DAC unit (doc/dac_unit.rst)
+     - stated limit of the DAC unit (doc/dac_unit.rst) for the carries that ``make timing`` searches, 31 to 32 and 127 to 128 of a unit. D[7:5] falling from 111 to 000 needs more at ss_hot_low and ss_cold_low, and in use D_k changes on the falling edge of CK_k
    * - hold
      - 0.5 ns
      - stated limit of the DAC unit
@@ -122,7 +122,8 @@ Results
 -------
 
 The figures below are those of ``signoff sim signoff/ramp.toml static carry noise psrr glitch --schematic`` on the sources of the third attempt of the settling repair (Settling repair), at the five CI corners and in the static bench's 20 mismatch samples.
-They are on the schematic of ramp_gen, whose unit cells are the extracted layouts of unit_n and unit_p, since signoff supplies the library's cells ahead of the copies in the netlist.
+They come from netlists of the schematic of ramp_gen in which unit_n and unit_p are their schematics, not the cells' extracted layouts, since signoff sim writes the schematic unit_n and unit_p into the generator's decks with or without ``--schematic``.
+No device of these netlists has a junction area, since xschem's LVS netlists carry no ad, as, pd or ps.
 
 .. list-table:: Static figures at the CI corners
    :header-rows: 1
@@ -375,7 +376,7 @@ The same comparison on the plan's window of codes 884 to 904, made before the wi
 Results
 -------
 
-The figures below are those of the carry bench in the CI run of commit 93aebea on a clean clone, pinned to two cores (doc/runtime.rst), on the schematic of ramp_gen.
+The figures below are those of the carry bench in the CI run of commit 93aebea on a clean clone, pinned to two cores (doc/runtime.rst), on the schematic of ramp_gen, with the schematic unit cells and no junction areas, as in the static bench's results.
 Since commit 8b3b674 every window starts from the nodeset of its forced DC state.
 The carry bench of the CI run of commit 2542f44 and a signoff sim of the bench on the sources of commit f2f8a2f, on the same netlists at the five CI corners, agree within 0.0085 LSB in every scored step's slot-end error and DNL and within 0.018 ns in its settling time, and the figures of the rows within 0.002 LSB and 0.002 ns, so the tables below stand. The windows' operating points agree with their forced states within 1e-7 LSB. The slot ends differ by more, up to 0.0085 LSB at code 896 at fs_hot_high, since a transient that starts from another path to the same operating point takes other time steps, and that misses the 0.001 LSB that the repair of design review R13 asked of the levels.
 
@@ -735,11 +736,14 @@ Its figures come from ``signoff sim signoff/ramp.toml static carry noise psrr gl
      - 0.19 at 13
      - 1.219
 
-The third attempt meets the settling row on the schematic at the five CI corners, with 0.09 ns to spare at ss_hot_low, and every other binding row with it.
+On the carry bench's netlists and windows the third attempt settles within 5 ns at the five CI corners, with 0.09 ns to spare at ss_hot_low, and meets the carry DNL row and every other binding row with it.
+It does not meet the settling and carry DNL rows on the schematic.
+Both fail at the segment carries of the upper ramp, for example the steps into codes 125 to 128, once the unit cells are their layouts and the devices carry their junction areas (issue 31).
+The carry bench's netlists hold neither the layouts nor the junction areas, and its windows hold neither of the first two segment carries (team review R17).
 Over the 20 mismatch samples at tt the static bench gives DNL of 0.17 to 0.37 LSB and INL of 0.22 to 0.57 LSB.
 Hand runs of variant D of the design review, with the drain target at tap 26 and without the VBN capacitors, settled in 3.82 ns at ss_cold_low and 4.05 ns at fs_cold_low, the lift's hardest corners outside CI (team review R24). The built change was not run there.
-The windows hold the segment carries into segments 4 and 7 only (team review R17), and each window starts from a DC state (R16), so the whole ramp (Whole ramp) is the check of the carries into the other segments and of the rails' mean droop.
-The margin at ss_hot_low is small. The bottom window there ends its carries 0.19 to 0.23 LSB above their levels against the band of 0.25 LSB, where the steps after them end 0.09 LSB above theirs, and the hand runs of the design review put most of the rest on the kick that VBN takes at each carry.
+Each window starts from a DC state (R16), so on the same netlists the whole ramp (Whole ramp) is the check of the carries into the other segments and of the rails' mean droop.
+The bench's margin at ss_hot_low is small. The bottom window there ends its carries 0.19 to 0.23 LSB above their levels against the band of 0.25 LSB, where the steps after them end 0.09 LSB above theirs, and the hand runs of the design review put most of the rest on the kick that VBN takes at each carry.
 
 Whole ramp
 ----------
@@ -821,7 +825,7 @@ The largest interleaved impulse is the figure that tracks the design. It is held
      - 4 at least
      - 4 at least
 
-The cascoded lines and their lighter gates cut the largest interleaved impulse seven times, to about 2.1 LSB ns, which is still some six times the budget of design review R15, while every step settles within 5 ns.
+The cascoded lines and their lighter gates cut the largest interleaved impulse seven times, to about 2.1 LSB ns, which is still some six times the budget of design review R15, while every step of the carry bench's windows settles within 5 ns on its netlists.
 The ratio now lies just below the superposition bound of 4 and misses the stretch target by 0.03.
 With the first design it came out above 4, since the four carries on one edge then drew four times the switch gates' charge from VSWN at once, and the step together ended its slot only 1.72 LSB below its first level rather than 4.
 Before design review R14 the bench compared one unit stepping alone with the interleaved carry, and read 0.99 in the CI run of commit 93aebea, since an interleaved step is one unit stepping alone.
